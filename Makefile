@@ -1,0 +1,57 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/nowmask.toml
+CORNERS := tt_1p20V_27C ss_0p90V_m40C ff_1p32V_125C sf_0p90V_m40C fs_1p32V_125C
+BENCHES := pattern access detect detect_mc precharge power leakage
+GENERATED := benches/pattern.sp benches/access.sp benches/power.sp benches/precharge.sp
+
+.PHONY: all decks typ corners mc sim test pytest signoff pending cputime check-decks sweep layout datasheet \
+        tff-sweep powerup err-skew
+
+all: decks
+
+# GENERATED DECKS
+decks: $(GENERATED)
+$(GENERATED) &: nowmask/decks.py nowmask/program.py nowmask/spice.py
+	$(PYTHON) -m nowmask.decks benches
+
+check-decks:
+	mkdir -p build/decks-check && $(PYTHON) -m nowmask.decks build/decks-check
+	@for deck in $(notdir $(GENERATED)); do \
+	  cmp -s benches/$$deck build/decks-check/$$deck || { echo "benches/$$deck differs from its generator: run make decks"; exit 1; }; \
+	done
+
+# DESIGN RUNS
+typ: decks
+	signoff sim $(CONFIG) pattern --corner tt_1p20V_27C
+
+corners: decks
+	signoff run $(CONFIG) --only spec
+
+mc: decks
+	@case "$(VDD)" in \
+	  0.9|0.90) ;; \
+	  "") echo "make mc: give VDD (the mismatch row is specified at VDD=0.9)"; exit 2;; \
+	  *) echo "make mc: no mismatch corner at VDD=$(VDD); the specification runs it at 0.9 V only"; exit 2;; \
+	esac
+	signoff sim $(CONFIG) detect_mc --corner ss_0p90V_m40C --samples 40
+
+sim: decks
+	@echo " $(BENCHES) " | grep -q " $(BENCH) " || { echo "make sim: unknown BENCH '$(BENCH)'; one of: $(BENCHES)"; exit 2; }
+	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make sim: unknown CORNER '$(CORNER)'; one of: $(CORNERS)"; exit 2; }
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# CI CHECK
+test: pytest check-decks signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: decks
+	@echo "== pending (signoff/pending)"; cat signoff/pending; echo
+	mkdir -p build; signoff run $(CONFIG) 2>&1 | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
+	  $(PYTHON) -m nowmask.cputime build/signoff/nowmask; \
+	  tail -n 1 build/signoff.log | grep -q "^SIGNOFF FAIL\|^SIGNOFF ERROR" && exit 1; exit $$status
+
+cputime:
+	$(PYTHON) -m nowmask.cputime build/signoff/nowmask

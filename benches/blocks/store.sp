@@ -1,0 +1,143 @@
+store bench: decision, precharge gate, data latch and error evaluator
+.include ../../spice/store.sp
+
+.param tso=7n
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vst vdds 0 {vdd}
+
+* CLOCK
+vclk clkin 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+xclk clk clkin vdd 0 sg13g2_buf_2
+xclkb clkb clk vdd 0 sg13g2_inv_2
+
+* SENSE OUTPUT
+* Reads: 0-read, 1-read, 0-read whose SO rises 0.3 ns after the edge, late discharge, squashed read.
+vso soin 0 pwl(0 0 {tso} 0 {tso+30p} {vdd} 15.1n {vdd} 15.13n 0 25.3n 0 25.33n {vdd} 35.1n {vdd} 35.13n 0
++ 41.5n 0 41.53n {vdd} 55.1n {vdd} 55.13n 0)
+xso so soin vdd 0 sg13g2_buf_1
+
+* STORE AND LOADS
+xs clk clkb so pcb dout err vdds 0 store
+xpre pcbload pcb vdd vdd sg13_lv_pmos w=2u l=0.13u
+cpcb pcb 0 2f
+xdl doutl dout vdd 0 sg13g2_inv_1
+xel errl err vdd 0 sg13g2_inv_1
+
+* First rail to fire, for the resolution time
+erails rails 0 vol='v(xs.md)+v(xs.mn)'
+
+* Not discharged, no error, in the low half before the first read.
+.ic v(xs.sd)={vdd} v(xs.sn)=0 v(xs.md)=0 v(xs.mn)={vdd} v(pcb)={vdd}
++ v(xs.dq)={vdd} v(xs.dqb)=0 v(xs.ed)=0 v(xs.edb)={vdd}
++ v(xs.ma)={vdd} v(xs.mb)=0 v(xs.sa)=0 v(xs.sb)={vdd} v(err)=0
+
+.control
+save v(clk) v(so) v(xs.md) v(xs.mn) v(pcb) v(dout) v(err) v(vdd) i(vst)
+tran 5p 58n 0 20p
+let half = v(vdd)[0]/2
+let vsup = v(vdd)[0]
+set half = "$&half"
+
+* READ 1, SO HIGH BEFORE THE FALLING EDGE
+let tf1 = -1
+let tso1 = -1
+meas tran tf1 when v(clk)=$half fall=1
+meas tran tso1 when v(so)=$half rise=1
+let mdmax = -1
+meas tran mdmax max v(xs.md) from=10n to=15n
+let pcbf = -1
+let pcbr = -1
+meas tran pcbf when v(pcb)=$half fall=1 from=10n
+meas tran pcbr when v(pcb)=$half rise=1 from=10n
+let md_fires = mdmax gt half
+let pcb_low_ns = (pcbr - pcbf)*1e9
+let d1 = -1
+meas tran d1 find v(dout) at=14.5n
+let dout_read1 = d1 gt half
+echo "md_fires = $&md_fires"
+echo "pcb_low_ns = $&pcb_low_ns"
+echo "dout_read1 = $&dout_read1"
+
+* READ 2, SO LOW THROUGH THE LOW HALF
+let pcbmin2 = -1
+meas tran pcbmin2 min v(pcb) from=20n to=25n
+let d2 = -1
+meas tran d2 find v(dout) at=24.5n
+let pcb_pulse_read2 = pcbmin2 lt half
+let dout_read2 = d2 gt half
+echo "dout_read2 = $&dout_read2"
+echo "pcb_pulse_read2 = $&pcb_pulse_read2"
+
+* SO RISING AFTER THE EDGE THAT CLOSES READ 2
+let errmax = 2*vsup
+meas tran errmax max v(err) from=15n to=45n
+let err_false = errmax gt half
+echo "err_false = $&err_false"
+
+* READ 4, LATE DISCHARGE
+let tr5 = -1
+let terr = -1
+let errmin = -1
+meas tran tr5 when v(clk)=$half rise=5
+meas tran terr when v(err)=$half rise=1 from=44n
+meas tran errmin min v(err) from=47.5n to=55n
+let err_late = (errmin gt half) and (terr - tr5 lt 2.5n)
+let err_late_delay_ns = (terr - tr5)*1e9
+let e6 = -1
+meas tran e6 find v(err) at=57.9n
+let err_after_squashed = e6 gt half
+echo "err_late = $&err_late"
+echo "err_late_delay_ns = $&err_late_delay_ns"
+echo "err_after_squashed = $&err_after_squashed"
+
+* ENERGY OVER READS 1 AND 2
+let q = -1
+meas tran q integ i(vst) from=5n to=25n
+let energy_pj = -q*vsup/2*1e12
+echo "energy_pj = $&energy_pj"
+
+* SO EDGE 5 PS BEFORE THE FALLING EDGE
+let dso = tso1 - 7.015n
+let tsor = tf1 - 5p - dso - 15p
+set tsor = "$&tsor"
+set dso = "$&dso"
+set tf1 = "$&tf1"
+alterparam tso = $tsor
+reset
+save v(clk) v(so) v(rails)
+tran 2p 12n 0 10p
+let tf = -1
+let ts = -1
+let trail = -1
+meas tran tf when v(clk)=$half fall=1
+meas tran ts when v(so)=$half rise=1
+meas tran trail when v(rails)=$half rise=1 from=9n
+let resolve_ps = (trail - tf)*1e12
+let so_lead_ps = (tf - ts)*1e12
+echo "resolve_ps = $&resolve_ps"
+echo "resolve_so_lead_ps = $&so_lead_ps"
+
+* LATEST SO RISE THAT STILL GIVES M_D
+* Bisection on the lead of SO over the falling edge, both at the store's pins.
+set lo = -300
+set hi = 200
+repeat 11
+  let lead = ($lo + $hi)/2
+  set lead = "$&lead"
+  let tsob = $tf1 - lead*1p - $dso - 15p
+  set tsob = "$&tsob"
+  alterparam tso = $tsob
+  reset
+  save v(xs.md)
+  tran 2p 12n 0 10p
+  let mdend = v(xs.md)[length(v(xs.md))-1]
+  if mdend gt $half
+    set hi = $lead
+  else
+    set lo = $lead
+  end
+end
+echo "store_setup_ps = $hi"
+.endc

@@ -1,0 +1,163 @@
+"""Writes the plain ngspice decks whose stimulus is long: pattern, access and power."""
+
+import sys
+from pathlib import Path
+
+from .program import edges, idle, read, stimulus
+from .reads import DECISION_LEAD_NS
+from .spice import CRITICAL_ROW, ONE_ROW, ROOT, ROWS, detection_states, drivers, initial_conditions, top_instance
+
+PERIOD_NS = 10.0  # 100 MHz
+LOW_HALF_NS = 0.35  # precharge bench: at most 0.3 of the shortest fault-free period of any corner
+VDD = "{vdd}"
+
+
+def _title(name):
+    return f"nowmask {name} bench (written by python3 -m nowmask.decks; edit the generator, not this file)"
+
+
+def _body(cycles, stored, writes=False, supply="vdd", supply_source="Vdd vdd 0 {vdd}"):
+    sources, timing = stimulus(cycles, VDD)
+    parts = [
+        ".include ../spice/array.sp",
+        ".include ../spice/colcore.sp",
+        ".include ../spice/nowmask.sp",
+        "",
+        "* SUPPLY AND STIMULUS",
+        supply_source,
+        sources,
+        drivers(writes),
+        "",
+        "* PORT",
+        top_instance(writes, supply),
+        initial_conditions(stored, "vdd"),
+        "",
+        f".tran 10p {timing.end_ns:.4f}n 0 500p uic",
+    ]
+    return "\n".join(parts), timing
+
+
+def pattern():
+    """Checkerboard written and read back, then its inverse, all at 100 MHz."""
+    checker = [row % 2 for row in range(ROWS)]
+    inverse = [1 - bit for bit in checker]
+    cycles = [idle(PERIOD_NS, write=(row, checker[row])) for row in range(ROWS)]
+    cycles += [read(PERIOD_NS, row) for row in range(ROWS)]
+    cycles += [idle(PERIOD_NS, write=(row, inverse[row])) for row in range(ROWS)]
+    cycles += [read(PERIOD_NS, row) for row in range(ROWS)]
+    expected = {index: checker[cycle.row] for index, cycle in enumerate(cycles[ROWS:2 * ROWS], start=ROWS)}
+    expected.update({index: inverse[cycle.row] for index, cycle in enumerate(cycles[3 * ROWS:], start=3 * ROWS)})
+
+    # every cell starts opposite to what is written first, so each write must flip it
+    body, timing = _body(cycles, {row: inverse[row] for row in range(ROWS)}, writes=True)
+    control = [".control", "save v(dout) v(err) v(vdd)", "run", "rusage all", "let half = v(vdd)[0]/2"]
+    wrong, flagged = [], []
+    for index, bit in expected.items():
+        control.append(f"meas tran dout_c{index} find v(dout) at={timing.rise[index + 1] - DECISION_LEAD_NS:.4f}n")
+        control.append(f"meas tran err_c{index} find v(err) at={timing.fall[index + 1]:.4f}n")
+        wrong.append(f"(dout_c{index} {'lt' if bit else 'gt'} half)")
+        flagged.append(f"(err_c{index} gt half)")
+    control.append("let bit_errors = " + " + ".join(wrong))
+    control.append("let err_flags = " + " + ".join(flagged))
+    control += ['echo "bit_errors = $&bit_errors"', 'echo "err_flags = $&err_flags"', ".endc"]
+    return "\n".join([_title("pattern"), body, *control, ".end", ""])
+
+
+def access():
+    """0-read of the critical cell after a 1-read; RWL at the far end to SO, both at 50%."""
+    cycles = [idle(PERIOD_NS), read(PERIOD_NS, ONE_ROW), read(PERIOD_NS, CRITICAL_ROW)]
+    body, timing = _body(cycles, detection_states())
+    start = timing.rise[2] - 0.5
+    control = [
+        ".control",
+        f"save v(xdut.rwl{CRITICAL_ROW}) v(xdut.so) v(vdd)",
+        "run",
+        "rusage all",
+        "let half = v(vdd)[0]/2",
+        f"meas tran rwl_rise when v(xdut.rwl{CRITICAL_ROW})=$&half rise=1 from={start:.4f}n",
+        f"meas tran so_rise when v(xdut.so)=$&half rise=1 from={start:.4f}n",
+        "let read_access_ns = (so_rise - rwl_rise)*1e9",
+        'echo "read_access_ns = $&read_access_ns"',
+        ".endc",
+    ]
+    return "\n".join([_title("access"), body, *control, ".end", ""])
+
+
+def power():
+    """Alternating 1- and 0-reads at 100 MHz; the port's own supply, averaged over four settled cycles."""
+    cycles = [idle(PERIOD_NS)] + [read(PERIOD_NS, row) for row in (ONE_ROW, CRITICAL_ROW) * 4]
+    body, timing = _body(cycles, detection_states(), supply="vdd_port",
+                         supply_source="Vdd vdd 0 {vdd}\nVport vdd_port 0 {vdd}")
+    start, stop = timing.rise[5], timing.rise[9]
+    control = [
+        ".control",
+        "save i(vport) v(vdd_port)",
+        "run",
+        "rusage all",
+        f"meas tran charge integ i(vport) from={start:.4f}n to={stop:.4f}n",
+        f"let read_power_mw = -charge*v(vdd_port)[0]/{(stop - start) * 1e-9:.6g}*1e3",
+        'echo "read_power_mw = $&read_power_mw"',
+        ".endc",
+    ]
+    return "\n".join([_title("power"), body, *control, ".end", ""])
+
+
+def precharge():
+    """The low half after a timing fault, from the power-up state: rows 14 and 15 (two 0-read cells) held on
+    by their latches, the store decided "discharged" and RBL at 0 V. CLK at the port rises after LOW_HALF_NS."""
+    held = (CRITICAL_ROW - 1, CRITICAL_ROW)
+    stored = {row: int(row == ONE_ROW) for row in range(ROWS)}
+    parts = [
+        _title("precharge"),
+        ".include ../spice/array.sp",
+        ".include ../spice/colcore.sp",
+        ".include ../spice/nowmask.sp",
+        "",
+        "* SUPPLY AND STIMULUS",
+        "Vdd vdd 0 {vdd}",
+        f"Vclk clk_src 0 PWL(0 0 {LOW_HALF_NS - 0.06:.4f}n 0 {LOW_HALF_NS - 0.01:.4f}n {{vdd}})",
+        "Vre re_src 0 0",
+        *(f"Va{bit} a{bit}_src 0 {{vdd}}" for bit in range(4)),
+        drivers(),
+        "",
+        "* PORT",
+        top_instance(),
+        initial_conditions(stored, "vdd", held=held),
+        ".ic v(xdut.rbl)=0 v(xdut.so)={vdd}",
+        "",
+        f".tran 5p {LOW_HALF_NS + 1.0:.4f}n 0 20p uic",
+        ".control",
+        "save v(clk) v(xdut.rbl) v(xdut.xcol.pcb) v(xdut.rwl14) v(xdut.rwl15) v(vdd)",
+        "run",
+        "rusage all",
+        "let half = v(vdd)[0]/2",
+        "meas tran clk_rise when v(clk)=$&half rise=1",
+        "meas tran pcb_rise when v(xdut.xcol.pcb)=$&half rise=1",
+        "meas tran bl_end find v(xdut.rbl) at=pcb_rise",
+        "meas tran rwl14_min min v(xdut.rwl14) from=0 to=clk_rise",
+        "meas tran rwl15_min min v(xdut.rwl15) from=0 to=clk_rise",
+        "let bl_end_frac = bl_end/v(vdd)[0]",
+        "let rwl14_held_frac = rwl14_min/v(vdd)[0]",
+        "let rwl15_held_frac = rwl15_min/v(vdd)[0]",
+        "let low_half_ns = clk_rise*1e9",
+        'echo "bl_end_frac = $&bl_end_frac"',
+        'echo "rwl14_held_frac = $&rwl14_held_frac"',
+        'echo "rwl15_held_frac = $&rwl15_held_frac"',
+        'echo "low_half_ns = $&low_half_ns"',
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(parts)
+
+
+DECKS = {"pattern": pattern, "access": access, "power": power, "precharge": precharge}
+
+
+def write(folder):
+    for name, make in DECKS.items():
+        (Path(folder) / f"{name}.sp").write_text(make())
+
+
+if __name__ == "__main__":
+    write(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "benches")

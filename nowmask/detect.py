@@ -1,0 +1,160 @@
+"""Detection benches: fault-free period, the sweep below it with the replay protocol, and the mismatch run."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import protocol
+from .program import edges, idle, read, with_period
+from .reads import count, first_unhandled_error, sample
+from .search import fault_free_period
+from .spice import CRITICAL_ROW, ONE_ROW, Run, detection_states, simulate
+
+LONG_PERIOD_NS = 20.0  # no corner has a timing fault here; the estimate run
+SETUP_ESTIMATE_NS = 0.3  # SO to store, added to the read time for the bracket's estimate
+SEARCH_STEPS = 6
+PASSES = 3  # simulations of one program: open loop, then one more for each replay inserted
+SWEEP = [round(1.0 - 0.05 * step, 2) for step in range(9)]  # 1.0 down to 0.6
+MISMATCH_SHARE = 0.7
+
+
+def detection_sequence(period_ns):
+    """RE low, then reads that alternate cell A and the critical cell B, with a run of four 1-reads."""
+    a, b = ONE_ROW, CRITICAL_ROW
+    return [idle(period_ns)] + [read(period_ns, row) for row in (a, b, a, a, a, a, b)]
+
+
+def crossing(time, values, threshold, start, stop):
+    """First rising crossing of threshold between start and stop, or None."""
+    window = (time >= start) & (time <= stop)
+    t, v = time[window], values[window]
+    above = np.nonzero((v[1:] >= threshold) & (v[:-1] < threshold))[0]
+    if len(above) == 0:
+        return None
+    k = above[0]
+    return float(t[k] + (threshold - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
+def read_times(cycles, waves, vdd):
+    """CLK at the port's buffer to SO at 50%, for every read whose SO rises in its own high half."""
+    timing = edges(cycles)
+    times = []
+    for index, cycle in enumerate(cycles):
+        if cycle.row is None:
+            continue
+        clock = crossing(waves.time, waves.signals["clk"], vdd / 2, timing.rise[index] - 0.2, timing.fall[index])
+        sense = crossing(waves.time, waves.signals["so"], vdd / 2, timing.rise[index], timing.fall[index])
+        if clock is not None and sense is not None:
+            times.append(sense - clock)
+    return times
+
+
+def estimate_period(times):
+    """Bracket estimate of the fault-free period from the slowest read: twice its read time plus setup."""
+    if not times:
+        raise RuntimeError("no read time found in the estimate run")
+    return 2 * (max(times) + SETUP_ESTIMATE_NS)
+
+
+class Bench:
+    def __init__(self, folder, vdd, log):
+        self.run = Run(folder=Path(folder))
+        self.vdd = vdd
+        self.stored = detection_states()
+        self.log = log
+
+    def open_loop(self, period_ns, name):
+        cycles = detection_sequence(period_ns)
+        waves = simulate(cycles, self.stored, self.vdd, self.run, name)
+        reads = sample(cycles, waves, self.stored, self.vdd)
+        faults = sum(r.timing_fault for r in reads)
+        self.log.write(f"{name} period {period_ns:.4f} ns: {faults} timing faults in open loop\n")
+        self.log.flush()
+        return cycles, waves, reads
+
+    def passes(self, period_ns):
+        return not any(r.timing_fault for r in self.open_loop(period_ns, f"search_{self.run.count:02d}")[2])
+
+    def with_replay(self, period_ns, name):
+        """Counts for the detection sequence at a period, with the replay protocol applied pass by pass."""
+        cycles = detection_sequence(period_ns)
+        for attempt in range(PASSES):
+            waves = simulate(cycles, self.stored, self.vdd, self.run, f"{name}_pass{attempt + 1}")
+            reads = sample(cycles, waves, self.stored, self.vdd)
+            failed = first_unhandled_error(cycles, reads)
+            if failed is None:
+                break
+            if attempt == PASSES - 1:
+                cycles = protocol.squash_tail(cycles, failed)
+                reads = sample(cycles, waves, self.stored, self.vdd)
+                self.log.write(f"{name}: passes ran out, reads after cycle {failed} counted as squashed\n")
+            else:
+                cycles = protocol.insert_replay(cycles, failed)
+        result = count(reads)
+        result["replays"] = sum(c.replay_of is not None for c in cycles) // 2
+        self.log.write(f"{name} period {period_ns:.4f} ns: " + ", ".join(f"{k} {v}" for k, v in result.items()) + "\n")
+        for r in reads:
+            self.log.write(f"    cycle {r.index} row {r.row} stored {r.stored} decision {r.decision} dout {r.dout} "
+                           f"err {r.err} squashed {int(r.squashed)}\n")
+        return result
+
+    def fault_free(self):
+        cycles, waves, reads = self.open_loop(LONG_PERIOD_NS, "estimate")
+        if any(r.timing_fault for r in reads):
+            raise RuntimeError(f"timing faults at {LONG_PERIOD_NS} ns, so no bracket can be estimated")
+        times = read_times(cycles, waves, self.vdd)
+        estimate = estimate_period(times)
+        self.log.write(f"read times {', '.join(f'{t:.4f}' for t in times)} ns, estimate {estimate:.4f} ns\n")
+        search = fault_free_period(self.passes, estimate, steps=SEARCH_STEPS)
+        self.log.write(f"fault-free period {search.period_ns:.4f} ns after {len(search.trials)} trials\n")
+        return search.period_ns
+
+
+def environment():
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set: run this bench under signoff")
+
+
+def full():
+    folder, vdd = environment()
+    with open(folder / "detect.log", "w") as log:
+        bench = Bench(folder, vdd, log)
+        tff = bench.fault_free()
+        missed = false = 0
+        for share in SWEEP:
+            result = bench.with_replay(tff * share, f"sweep_{share:.2f}")
+            missed += result["missed_detections"]
+            if share == 1.0:
+                false += result["false_errors"]
+        double = bench.with_replay(2 * tff, "double")
+        missed += double["missed_detections"]
+        false += double["false_errors"]
+    print(f"tff_ns = {tff:.4f}")
+    print(f"missed_detections = {missed}")
+    print(f"false_errors = {false}")
+    print(f"runs = {bench.run.count}")
+    print(f"cpu_s = {bench.run.cpu_s:.1f}")
+
+
+def mismatch():
+    folder, vdd = environment()
+    with open(folder / "detect_mc.log", "w") as log:
+        bench = Bench(folder, vdd, log)
+        tff = bench.fault_free()
+        result = bench.with_replay(tff * MISMATCH_SHARE, f"share_{MISMATCH_SHARE:.2f}")
+    print(f"tff_ns = {tff:.4f}")
+    print(f"missed_detections = {result['missed_detections']}")
+    print(f"timing_faults = {result['timing_faults']}")
+    print(f"runs = {bench.run.count}")
+    print(f"cpu_s = {bench.run.cpu_s:.1f}")
+
+
+if __name__ == "__main__":
+    commands = {"full": full, "mc": mismatch}
+    if len(sys.argv) != 2 or sys.argv[1] not in commands:
+        raise SystemExit(f"usage: python3 -m nowmask.detect {{{'|'.join(commands)}}}")
+    commands[sys.argv[1]]()

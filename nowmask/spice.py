@@ -1,0 +1,179 @@
+"""Transient runs of the whole port in ngspice, for the command benches."""
+
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .program import ROWS, edges, stimulus
+from .reads import Waves
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ("spice/array.sp", "spice/colcore.sp", "spice/nowmask.sp")
+CRITICAL_ROW = 15  # cell B, far end of RBL and of its RWL
+ONE_ROW = 0  # cell A, holds 1
+
+# probes of the top, as instanced in nowmask and colcore
+PROBES = {
+    "clk": "v(xdut.clk_buf)",
+    "so": "v(xdut.so)",
+    "md": "v(xdut.xcol.xstore.md)",
+    "mn": "v(xdut.xcol.xstore.mn)",
+    "dout": "v(dout)",
+    "err": "v(err)",
+    "rbl": "v(xdut.rbl)",
+}
+
+_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|"
+                    r"too (few|many) parameters|could not find", re.I | re.M)
+
+
+def cell_node(row, node):
+    return f"xdut.xcol.xcell{row}.{node}" if row < 2 else f"xdut.xarr.xcell{row}.{node}"
+
+
+def detection_states():
+    """Stored bits of the detection sequence: cell A holds 1, the other fifteen hold the 0-read value."""
+    return {row: int(row == ONE_ROW) for row in range(ROWS)}
+
+
+def _volts(share, vdd):
+    if isinstance(vdd, str):
+        return "{vdd}" if share == 1 else f"{{{share}*vdd}}" if share else "0"
+    return f"{share * vdd:.6g}"
+
+
+# store decided "discharged" in a low half: PCB low, DOUT 0, no error pending
+STORE_DISCHARGED = {"sd": 0, "sn": 1, "md": 1, "mn": 0, "dq": 0, "dqb": 1, "ed": 0, "edb": 1, "nf": 0, "eo": 1,
+                    "ma": 1, "mb": 0, "sa": 0, "sb": 1}
+
+
+def initial_conditions(stored, vdd, held=()):
+    """Cells, hold latches (rows in `held` on) and the store at the start of a run, which is a low half with
+    the store decided "discharged", so RBL is being precharged. vdd is a number or the string "vdd"."""
+    lines = []
+    for row in range(ROWS):
+        bit = stored[row]
+        hold = int(row in held)
+        lines.append(f".ic v({cell_node(row, 'q')})={_volts(bit, vdd)} v({cell_node(row, 'qb')})={_volts(1 - bit, vdd)}")
+        lines.append(f".ic v(xdut.xdec.xrow{row}.hold)={_volts(hold, vdd)} v(xdut.xdec.xrow{row}.holdb)={_volts(1 - hold, vdd)}")
+    lines.append(".ic " + " ".join(f"v(xdut.xcol.xstore.{node})={_volts(level, vdd)}" for node, level in STORE_DISCHARGED.items()))
+    lines.append(f".ic v(xdut.xcol.pcb)=0 v(dout)=0 v(err)=0")
+    return "\n".join(lines)
+
+
+@dataclass
+class Run:
+    folder: Path
+    cpu_s: float = 0.0
+    count: int = 0
+
+
+def top_instance(writes=False, supply="vdd"):
+    wwl = " ".join(f"wwl{row}" if writes else "wwl_off" for row in range(ROWS))
+    return f"Xdut clk re a0 a1 a2 a3 {wwl} wbl wblb dout err {supply} 0 nowmask"
+
+
+def drivers(writes=False):
+    """Kit buffers after the ideal sources, so every input has a real impedance and real edges."""
+    lines = ["Xbclk clk clk_src vdd 0 sg13g2_buf_4", "Xbre re re_src vdd 0 sg13g2_buf_1"]
+    lines += [f"Xba{bit} a{bit} a{bit}_src vdd 0 sg13g2_buf_1" for bit in range(4)]
+    if writes:
+        lines += [f"Xbwwl{row} wwl{row} wwl{row}_src vdd 0 sg13g2_buf_1" for row in range(ROWS)]
+        lines += ["Xbwbl wbl wbl_src vdd 0 sg13g2_buf_4", "Xbwblb wblb wblb_src vdd 0 sg13g2_buf_4"]
+    else:
+        lines += ["Vwrite_off wwl_src 0 0", "Xbwwl wwl_off wwl_src vdd 0 sg13g2_buf_1"]
+        lines += ["Vwrite_bl wbl_src 0 {vdd}", "Xbwbl wbl wbl_src vdd 0 sg13g2_buf_1", "Xbwblb wblb wbl_src vdd 0 sg13g2_buf_1"]
+    lines += ["Xldout dout_load dout vdd 0 sg13g2_inv_1", "Xlerr err_load err vdd 0 sg13g2_inv_1"]
+    return "\n".join(lines)
+
+
+def deck(cycles, stored, vdd, header, netlist, output, extra=""):
+    sources, timing = stimulus(cycles, vdd)
+    levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
+    probes = " ".join(PROBES.values())
+    return f"""* nowmask detection run
+.include {header}
+.include {netlist}
+{levels}
+Vdd vdd 0 {vdd}
+{sources}
+{drivers()}
+{top_instance()}
+{initial_conditions(stored, vdd)}
+{extra}
+.tran 10p {timing.end_ns:.4f}n 0 500p uic
+.control
+save {probes}
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {output} {probes}
+.endc
+.end
+"""
+
+
+def read_wrdata(path):
+    """Waves from a wrdata file with one time column and a header of vector names."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"no waveform file {path}")
+    lines = path.read_text().split("\n")
+    if not lines or not lines[0].strip():
+        raise ValueError(f"{path} has no header")
+    names = lines[0].split()
+    if names[0] != "time":
+        raise ValueError(f"{path}: first column is {names[0]}, not time")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 2:
+        raise ValueError(f"{path}: {data.shape} values for {len(names)} columns")
+    by_vector = {vector.lower(): name for name, vector in PROBES.items()}
+    signals = {}
+    for column, vector in enumerate(names[1:], start=1):
+        name = by_vector.get(vector.lower())
+        if name is None:
+            raise ValueError(f"{path}: unknown column {vector}")
+        signals[name] = data[:, column]
+    missing = set(PROBES) - set(signals)
+    if missing:
+        raise ValueError(f"{path}: columns missing: {sorted(missing)}")
+    return Waves(time=data[:, 0] * 1e9, signals=signals)
+
+
+def simulate(cycles, stored, vdd, run, name, extra=""):
+    """Run one program and return its waves; any ngspice error raises."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise RuntimeError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run under signoff)")
+    folder = run.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    source = folder / f"{name}.sp"
+    output = folder / f"{name}.txt"
+    log = folder / f"{name}.log"
+    output.unlink(missing_ok=True)
+    source.write_text(deck(cycles, stored, vdd, header, netlist, output.name, extra))
+    start = time.process_time()
+    children = os.times()
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", source.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                              timeout=1800)
+    after = os.times()
+    run.cpu_s += (after.children_user - children.children_user) + (after.children_system - children.children_system)
+    run.cpu_s += time.process_time() - start
+    run.count += 1
+    text = log.read_text(errors="replace")
+    problems = _ERROR.findall(text)
+    if done.returncode != 0 or problems:
+        first = next((line for line in text.split("\n") if _ERROR.search(line)), f"exit {done.returncode}")
+        raise RuntimeError(f"ngspice failed in {source}: {first.strip()}")
+    waves = read_wrdata(output)
+    if waves.time[-1] < edges(cycles).end_ns - 0.01:
+        raise RuntimeError(f"{source} stopped at {waves.time[-1]:.3f} ns")
+    output.unlink()  # waveforms are not kept
+    return waves

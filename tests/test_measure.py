@@ -1,0 +1,52 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nowmask.detect import crossing, estimate_period
+from nowmask.spice import read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_wrdata_reads_time_in_ns_and_names_signals():
+    waves = read_wrdata(CASES / "wrdata_ok.txt")
+    assert np.allclose(waves.time, [0.0, 1.0, 2.0])
+    assert waves.at("so", 1.5) == pytest.approx(0.6)
+    assert waves.at("rbl", 2.0) == pytest.approx(0.2)
+    assert waves.at("md", 0.0) == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("name", ["wrdata_unknown_column.txt", "wrdata_garbled.txt", "missing.txt"])
+def test_bad_wrdata_fails(name):
+    with pytest.raises((ValueError, FileNotFoundError)):
+        read_wrdata(CASES / name)
+
+
+def test_crossing_is_rising_only():
+    time = np.linspace(0, 4, 401)
+    values = np.interp(time, [0, 1, 2, 3, 4], [1.0, 0.0, 0.0, 1.0, 1.0])
+    # the falling crossing at 0.5 is not taken, the rising one at 2.5 is
+    assert crossing(time, values, 0.5, 0.0, 4.0) == pytest.approx(2.5)
+    assert crossing(time, values, 0.5, 0.0, 2.0) is None
+
+
+@pytest.mark.parametrize("times", [[0.8, 1.9], [1.9, 0.8]])
+def test_estimate_takes_the_slowest_read(times):
+    assert estimate_period(times) == pytest.approx(2 * (1.9 + 0.3))
+
+
+def test_estimate_without_reads_fails():
+    with pytest.raises(RuntimeError):
+        estimate_period([])
+
+
+def test_bench_times_add_runs_per_bench():
+    from nowmask.cputime import bench_times
+    assert bench_times(CASES / "cputime" / "spec") == [("detect", 1, 100.0), ("pattern", 2, 19.75)]
+
+
+def test_bench_time_missing_fails():
+    from nowmask.cputime import bench_times
+    with pytest.raises(ValueError):
+        bench_times(CASES / "cputime_missing" / "spec")
