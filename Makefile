@@ -49,9 +49,14 @@ pytest:
 
 signoff: decks
 	@echo "== pending (signoff/pending)"; cat signoff/pending; echo
-	mkdir -p build; signoff run $(CONFIG) 2>&1 | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
-	  $(PYTHON) -m nowmask.cputime build/signoff/nowmask; \
-	  tail -n 1 build/signoff.log | grep -q "^SIGNOFF FAIL\|^SIGNOFF ERROR" && exit 1; exit $$status
+	@mkdir -p build; failed=0; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
+	  status=$${PIPESTATUS[0]}; \
+	  echo "== simulation time of $$name"; $(PYTHON) -m nowmask.cputime build/signoff/$$name || failed=1; \
+	  if [ $$status -ne 0 ] || tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF \(FAIL\|ERROR\)'; then failed=1; fi; \
+	done; exit $$failed
 
 cputime:
 	$(PYTHON) -m nowmask.cputime build/signoff/nowmask

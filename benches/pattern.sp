@@ -99,69 +99,69 @@ save v(dout) v(err) v(vdd)
 run
 rusage all
 let half = v(vdd)[0]/2
-meas tran dout_c16 find v(dout) at=170.9500n
+meas tran dout_c16 find v(dout) at=176.0000n
 meas tran err_c16 find v(err) at=176.0000n
-meas tran dout_c17 find v(dout) at=180.9500n
+meas tran dout_c17 find v(dout) at=186.0000n
 meas tran err_c17 find v(err) at=186.0000n
-meas tran dout_c18 find v(dout) at=190.9500n
+meas tran dout_c18 find v(dout) at=196.0000n
 meas tran err_c18 find v(err) at=196.0000n
-meas tran dout_c19 find v(dout) at=200.9500n
+meas tran dout_c19 find v(dout) at=206.0000n
 meas tran err_c19 find v(err) at=206.0000n
-meas tran dout_c20 find v(dout) at=210.9500n
+meas tran dout_c20 find v(dout) at=216.0000n
 meas tran err_c20 find v(err) at=216.0000n
-meas tran dout_c21 find v(dout) at=220.9500n
+meas tran dout_c21 find v(dout) at=226.0000n
 meas tran err_c21 find v(err) at=226.0000n
-meas tran dout_c22 find v(dout) at=230.9500n
+meas tran dout_c22 find v(dout) at=236.0000n
 meas tran err_c22 find v(err) at=236.0000n
-meas tran dout_c23 find v(dout) at=240.9500n
+meas tran dout_c23 find v(dout) at=246.0000n
 meas tran err_c23 find v(err) at=246.0000n
-meas tran dout_c24 find v(dout) at=250.9500n
+meas tran dout_c24 find v(dout) at=256.0000n
 meas tran err_c24 find v(err) at=256.0000n
-meas tran dout_c25 find v(dout) at=260.9500n
+meas tran dout_c25 find v(dout) at=266.0000n
 meas tran err_c25 find v(err) at=266.0000n
-meas tran dout_c26 find v(dout) at=270.9500n
+meas tran dout_c26 find v(dout) at=276.0000n
 meas tran err_c26 find v(err) at=276.0000n
-meas tran dout_c27 find v(dout) at=280.9500n
+meas tran dout_c27 find v(dout) at=286.0000n
 meas tran err_c27 find v(err) at=286.0000n
-meas tran dout_c28 find v(dout) at=290.9500n
+meas tran dout_c28 find v(dout) at=296.0000n
 meas tran err_c28 find v(err) at=296.0000n
-meas tran dout_c29 find v(dout) at=300.9500n
+meas tran dout_c29 find v(dout) at=306.0000n
 meas tran err_c29 find v(err) at=306.0000n
-meas tran dout_c30 find v(dout) at=310.9500n
+meas tran dout_c30 find v(dout) at=316.0000n
 meas tran err_c30 find v(err) at=316.0000n
-meas tran dout_c31 find v(dout) at=320.9500n
+meas tran dout_c31 find v(dout) at=326.0000n
 meas tran err_c31 find v(err) at=326.0000n
-meas tran dout_c48 find v(dout) at=490.9500n
+meas tran dout_c48 find v(dout) at=496.0000n
 meas tran err_c48 find v(err) at=496.0000n
-meas tran dout_c49 find v(dout) at=500.9500n
+meas tran dout_c49 find v(dout) at=506.0000n
 meas tran err_c49 find v(err) at=506.0000n
-meas tran dout_c50 find v(dout) at=510.9500n
+meas tran dout_c50 find v(dout) at=516.0000n
 meas tran err_c50 find v(err) at=516.0000n
-meas tran dout_c51 find v(dout) at=520.9500n
+meas tran dout_c51 find v(dout) at=526.0000n
 meas tran err_c51 find v(err) at=526.0000n
-meas tran dout_c52 find v(dout) at=530.9500n
+meas tran dout_c52 find v(dout) at=536.0000n
 meas tran err_c52 find v(err) at=536.0000n
-meas tran dout_c53 find v(dout) at=540.9500n
+meas tran dout_c53 find v(dout) at=546.0000n
 meas tran err_c53 find v(err) at=546.0000n
-meas tran dout_c54 find v(dout) at=550.9500n
+meas tran dout_c54 find v(dout) at=556.0000n
 meas tran err_c54 find v(err) at=556.0000n
-meas tran dout_c55 find v(dout) at=560.9500n
+meas tran dout_c55 find v(dout) at=566.0000n
 meas tran err_c55 find v(err) at=566.0000n
-meas tran dout_c56 find v(dout) at=570.9500n
+meas tran dout_c56 find v(dout) at=576.0000n
 meas tran err_c56 find v(err) at=576.0000n
-meas tran dout_c57 find v(dout) at=580.9500n
+meas tran dout_c57 find v(dout) at=586.0000n
 meas tran err_c57 find v(err) at=586.0000n
-meas tran dout_c58 find v(dout) at=590.9500n
+meas tran dout_c58 find v(dout) at=596.0000n
 meas tran err_c58 find v(err) at=596.0000n
-meas tran dout_c59 find v(dout) at=600.9500n
+meas tran dout_c59 find v(dout) at=606.0000n
 meas tran err_c59 find v(err) at=606.0000n
-meas tran dout_c60 find v(dout) at=610.9500n
+meas tran dout_c60 find v(dout) at=616.0000n
 meas tran err_c60 find v(err) at=616.0000n
-meas tran dout_c61 find v(dout) at=620.9500n
+meas tran dout_c61 find v(dout) at=626.0000n
 meas tran err_c61 find v(err) at=626.0000n
-meas tran dout_c62 find v(dout) at=630.9500n
+meas tran dout_c62 find v(dout) at=636.0000n
 meas tran err_c62 find v(err) at=636.0000n
-meas tran dout_c63 find v(dout) at=640.9500n
+meas tran dout_c63 find v(dout) at=646.0000n
 meas tran err_c63 find v(err) at=646.0000n
 let bit_errors = (dout_c16 gt half) + (dout_c17 lt half) + (dout_c18 gt half) + (dout_c19 lt half) + (dout_c20 gt half) + (dout_c21 lt half) + (dout_c22 gt half) + (dout_c23 lt half) + (dout_c24 gt half) + (dout_c25 lt half) + (dout_c26 gt half) + (dout_c27 lt half) + (dout_c28 gt half) + (dout_c29 lt half) + (dout_c30 gt half) + (dout_c31 lt half) + (dout_c48 lt half) + (dout_c49 gt half) + (dout_c50 lt half) + (dout_c51 gt half) + (dout_c52 lt half) + (dout_c53 gt half) + (dout_c54 lt half) + (dout_c55 gt half) + (dout_c56 lt half) + (dout_c57 gt half) + (dout_c58 lt half) + (dout_c59 gt half) + (dout_c60 lt half) + (dout_c61 gt half) + (dout_c62 lt half) + (dout_c63 gt half)
 let err_flags = (err_c16 gt half) + (err_c17 gt half) + (err_c18 gt half) + (err_c19 gt half) + (err_c20 gt half) + (err_c21 gt half) + (err_c22 gt half) + (err_c23 gt half) + (err_c24 gt half) + (err_c25 gt half) + (err_c26 gt half) + (err_c27 gt half) + (err_c28 gt half) + (err_c29 gt half) + (err_c30 gt half) + (err_c31 gt half) + (err_c48 gt half) + (err_c49 gt half) + (err_c50 gt half) + (err_c51 gt half) + (err_c52 gt half) + (err_c53 gt half) + (err_c54 gt half) + (err_c55 gt half) + (err_c56 gt half) + (err_c57 gt half) + (err_c58 gt half) + (err_c59 gt half) + (err_c60 gt half) + (err_c61 gt half) + (err_c62 gt half) + (err_c63 gt half)

@@ -4,7 +4,6 @@ import sys
 from pathlib import Path
 
 from .program import edges, idle, read, stimulus
-from .reads import DECISION_LEAD_NS
 from .spice import CRITICAL_ROW, ONE_ROW, ROOT, ROWS, detection_states, drivers, initial_conditions, top_instance
 
 PERIOD_NS = 10.0  # 100 MHz
@@ -53,7 +52,7 @@ def pattern():
     control = [".control", "save v(dout) v(err) v(vdd)", "run", "rusage all", "let half = v(vdd)[0]/2"]
     wrong, flagged = [], []
     for index, bit in expected.items():
-        control.append(f"meas tran dout_c{index} find v(dout) at={timing.rise[index + 1] - DECISION_LEAD_NS:.4f}n")
+        control.append(f"meas tran dout_c{index} find v(dout) at={timing.fall[index + 1]:.4f}n")
         control.append(f"meas tran err_c{index} find v(err) at={timing.fall[index + 1]:.4f}n")
         wrong.append(f"(dout_c{index} {'lt' if bit else 'gt'} half)")
         flagged.append(f"(err_c{index} gt half)")

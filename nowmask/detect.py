@@ -8,13 +8,13 @@ import numpy as np
 
 from . import protocol
 from .program import edges, idle, read, with_period
-from .reads import count, first_unhandled_error, sample
+from .reads import count, disagreements, first_unhandled_error, precharge_on_faults, sample
 from .search import fault_free_period
 from .spice import CRITICAL_ROW, ONE_ROW, Run, detection_states, simulate
 
-LONG_PERIOD_NS = 20.0  # no corner has a timing fault here; the estimate run
-SETUP_ESTIMATE_NS = 0.3  # SO to store, added to the read time for the bracket's estimate
-SEARCH_STEPS = 6
+LONG_PERIOD_NS = 10.0  # 100 MHz, where no corner has a timing fault; the estimate run
+BRACKET = (0.9, 1.35)  # shares of the estimate, twice the slowest read time
+SEARCH_STEPS = 5
 PASSES = 3  # simulations of one program: open loop, then one more for each replay inserted
 SWEEP = [round(1.0 - 0.05 * step, 2) for step in range(9)]  # 1.0 down to 0.6
 MISMATCH_SHARE = 0.7
@@ -52,10 +52,10 @@ def read_times(cycles, waves, vdd):
 
 
 def estimate_period(times):
-    """Bracket estimate of the fault-free period from the slowest read: twice its read time plus setup."""
+    """Bracket estimate of the fault-free period from the slowest read: twice its CLK to SO time."""
     if not times:
         raise RuntimeError("no read time found in the estimate run")
-    return 2 * (max(times) + SETUP_ESTIMATE_NS)
+    return 2 * max(times)
 
 
 class Bench:
@@ -94,6 +94,8 @@ class Bench:
                 cycles = protocol.insert_replay(cycles, failed)
         result = count(reads)
         result["replays"] = sum(c.replay_of is not None for c in cycles) // 2
+        result["dout_disagreements"] = disagreements(reads)
+        result["precharge_on_faults"] = precharge_on_faults(cycles, waves, reads, self.vdd)
         self.log.write(f"{name} period {period_ns:.4f} ns: " + ", ".join(f"{k} {v}" for k, v in result.items()) + "\n")
         for r in reads:
             self.log.write(f"    cycle {r.index} row {r.row} stored {r.stored} decision {r.decision} dout {r.dout} "
@@ -107,7 +109,7 @@ class Bench:
         times = read_times(cycles, waves, self.vdd)
         estimate = estimate_period(times)
         self.log.write(f"read times {', '.join(f'{t:.4f}' for t in times)} ns, estimate {estimate:.4f} ns\n")
-        search = fault_free_period(self.passes, estimate, steps=SEARCH_STEPS)
+        search = fault_free_period(self.passes, estimate, steps=SEARCH_STEPS, low_share=BRACKET[0], high_share=BRACKET[1])
         self.log.write(f"fault-free period {search.period_ns:.4f} ns after {len(search.trials)} trials\n")
         return search.period_ns
 
@@ -153,8 +155,31 @@ def mismatch():
     print(f"cpu_s = {bench.run.cpu_s:.1f}")
 
 
+FINE_STEP_NS = 0.002
+FINE_STEPS = 15  # each side of the fault-free period
+
+
+def fine():
+    """2 ps steps across the fault-free period: DOUT against the decision, ERR without a fault, and precharge
+    on a read that ends as a fault."""
+    folder, vdd = environment()
+    totals = dict.fromkeys(("missed_detections", "false_errors", "dout_disagreements", "precharge_on_faults", "timing_faults"), 0)
+    with open(folder / "tff_sweep.log", "w") as log:
+        bench = Bench(folder, vdd, log)
+        tff = bench.fault_free()
+        for step in range(-FINE_STEPS, FINE_STEPS + 1):
+            result = bench.with_replay(tff + step * FINE_STEP_NS, f"fine_{step:+03d}")
+            for name in totals:
+                totals[name] += result[name]
+    print(f"tff_ns = {tff:.4f}")
+    for name, value in totals.items():
+        print(f"{name} = {value}")
+    print(f"runs = {bench.run.count}")
+    print(f"cpu_s = {bench.run.cpu_s:.1f}")
+
+
 if __name__ == "__main__":
-    commands = {"full": full, "mc": mismatch}
+    commands = {"full": full, "mc": mismatch, "fine": fine}
     if len(sys.argv) != 2 or sys.argv[1] not in commands:
         raise SystemExit(f"usage: python3 -m nowmask.detect {{{'|'.join(commands)}}}")
     commands[sys.argv[1]]()

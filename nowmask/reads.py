@@ -64,8 +64,8 @@ class Read:
 def sample(cycles, waves, stored, vdd):
     """One Read for each cycle with RE high.
 
-    The decision and DOUT of read k are taken just before rising edge k+1, where the window closes;
-    ERR is taken at falling edge k+1, where the replay controller samples it.
+    The rails of read k are taken just before rising edge k+1, where the window closes and the store resets.
+    DOUT and ERR are taken at falling edge k+1, where the replay controller samples them.
     """
     timing = edges(cycles)
     reads = []
@@ -81,7 +81,7 @@ def sample(cycles, waves, stored, vdd):
             row=cycle.row,
             stored=stored[cycle.row],
             decision=decision,
-            dout=level(waves.at("dout", close), vdd),
+            dout=level(waves.at("dout", timing.fall[index + 1]), vdd),
             err=level(waves.at("err", timing.fall[index + 1]), vdd),
             squashed=cycle.squashed,
         ))
@@ -109,3 +109,22 @@ def first_unhandled_error(cycles, reads):
         if not cycles[read.index + 1].squashed:
             return read.index
     return None
+
+
+def disagreements(reads):
+    """Reads whose DOUT differs from the store's decision where it is sampled."""
+    return sum(read.decision is not None and read.dout != read.decision for read in reads if not read.squashed)
+
+
+def precharge_on_faults(cycles, waves, reads, vdd):
+    """Reads that end as a timing fault (decision "not discharged" on a 0-read) yet saw PCB below VDD/2 in
+    their low half, which would mask the late discharge."""
+    timing = edges(cycles)
+    count = 0
+    for read in reads:
+        if read.squashed or read.decision != 1 or read.stored != 0:
+            continue
+        window = (waves.time >= timing.fall[read.index]) & (waves.time <= timing.rise[read.index + 1])
+        if window.any() and waves.signals["pcb"][window].min() < vdd / 2:
+            count += 1
+    return count

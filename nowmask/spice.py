@@ -26,6 +26,7 @@ PROBES = {
     "dout": "v(dout)",
     "err": "v(err)",
     "rbl": "v(xdut.rbl)",
+    "pcb": "v(xdut.xcol.pcb)",
 }
 
 _ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|"

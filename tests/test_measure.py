@@ -33,7 +33,7 @@ def test_crossing_is_rising_only():
 
 @pytest.mark.parametrize("times", [[0.8, 1.9], [1.9, 0.8]])
 def test_estimate_takes_the_slowest_read(times):
-    assert estimate_period(times) == pytest.approx(2 * (1.9 + 0.3))
+    assert estimate_period(times) == pytest.approx(2 * 1.9)
 
 
 def test_estimate_without_reads_fails():

@@ -2,13 +2,13 @@ import numpy as np
 import pytest
 
 from nowmask.program import edges, idle, read
-from nowmask.reads import Waves, count, first_unhandled_error, level, sample
+from nowmask.reads import Waves, count, disagreements, first_unhandled_error, level, precharge_on_faults, sample
 
 VDD = 1.2
 PERIOD = 10.0
 
 
-def synthetic(cycles, decisions, errors, douts=None):
+def synthetic(cycles, decisions, errors, douts=None, precharged=()):
     """Waves where read k decides decisions[k] in its low half and raises ERR for errors[k] in the next period,
     from T/4 after the rising edge that closes its window until the rising edge after that."""
     timing = edges(cycles)
@@ -17,6 +17,7 @@ def synthetic(cycles, decisions, errors, douts=None):
     mn = np.zeros_like(time)
     dout = np.zeros_like(time)
     err = np.zeros_like(time)
+    pcb = np.full_like(time, VDD)
     douts = douts or decisions
     for index in decisions:
         low = (time >= timing.fall[index] + 0.1) & (time < timing.rise[index + 1] + 0.05)
@@ -24,13 +25,15 @@ def synthetic(cycles, decisions, errors, douts=None):
             mn[low] = VDD
         elif decisions[index] == 0:
             md[low] = VDD
+        if decisions[index] == 0 or index in precharged:
+            pcb[(time >= timing.fall[index] + 0.2) & (time < timing.rise[index + 1])] = 0.0
         valid = (time >= timing.fall[index] + 0.1) & (time < timing.fall[index + 1] + 0.1)
         dout[valid] = VDD * (douts[index] or 0)
         if errors.get(index):
             period = timing.rise[index + 2] - timing.rise[index + 1] if index + 2 < len(timing.rise) else PERIOD
             held = (time >= timing.rise[index + 1] + period / 4) & (time < timing.rise[index + 1] + period)
             err[held] = VDD
-    return Waves(time=time, signals={"md": md, "mn": mn, "dout": dout, "err": err})
+    return Waves(time=time, signals={"md": md, "mn": mn, "dout": dout, "err": err, "pcb": pcb})
 
 
 def program():
@@ -134,3 +137,32 @@ def test_short_waveform_fails():
     cut = Waves(time=waves.time[:500], signals={k: v[:500] for k, v in waves.signals.items()})
     with pytest.raises(ValueError):
         sample(cycles, cut, STORED, VDD)
+
+
+def test_dout_against_decision():
+    cycles = program()
+    waves = synthetic(cycles, {1: 1, 2: 0, 3: 1, 4: 0}, {}, douts={1: 1, 2: 1, 3: 0, 4: 0})
+    assert disagreements(sample(cycles, waves, STORED, VDD)) == 2
+
+
+def test_precharge_pulse_on_a_fault_read_is_counted():
+    cycles = program()
+    # read 2 (cell B) decides "not discharged" but PCB still pulses; read 4 decides it with no pulse
+    waves = synthetic(cycles, {1: 1, 2: 1, 3: 1, 4: 1}, {2: 1, 4: 1}, precharged=(2,))
+    reads = sample(cycles, waves, STORED, VDD)
+    assert precharge_on_faults(cycles, waves, reads, VDD) == 1
+    # the pulse of a correct 0-read is normal precharge
+    clean = synthetic(cycles, {1: 1, 2: 0, 3: 1, 4: 0}, {})
+    assert precharge_on_faults(cycles, clean, sample(cycles, clean, STORED, VDD), VDD) == 0
+
+
+def test_dout_is_taken_at_the_falling_edge_after_the_window():
+    cycles = program()
+    timing = edges(cycles)
+    waves = synthetic(cycles, {1: 1, 2: 0, 3: 1, 4: 0}, {})
+    # DOUT of read 2 (a 0) settles only after the rising edge that closes its window, yet before the falling edge
+    late = (waves.time >= timing.fall[2]) & (waves.time < timing.rise[3] + 0.2)
+    waves.signals["dout"][late] = VDD
+    reads = sample(cycles, waves, STORED, VDD)
+    assert reads[1].dout == 0
+    assert count(reads)["missed_detections"] == 0

@@ -1,0 +1,69 @@
+Design notes
+============
+
+Each note is a failure met while designing, with its cause and the fix. Figures come from schematic
+simulations in ngspice on the kit's sg13_lv models; the run that made each is named.
+
+Decoder: two wordlines on together at the rising edge
+------------------------------------------------------
+
+The first OR driver was an AOI21 (CLK, dec, hold) into an inverter. At ss, 0.9 V, -40 C the old row
+dropped 0.95 to 1.27 ns after CLK, about 0.3 ns after the new row was up, so two cells shared RBL at
+the start of a read. The cause was the latch delay in series with a slow two-pMOS pull-up and the
+inverter. The driver is now NAND(NAND(CLK, dec), holdb), the latch writes holdb directly, and its pull-up
+is clocked by CLKB, which the clock buffer takes one stage earlier than CLK. The old row now drops 0.65 ns
+after CLK at ss while the new one rises at 0.61 ns (decoder bench).
+
+Store: a decision latch stuck half-way
+--------------------------------------
+
+When SO moved while the StrongARM latch was resolving, the input device of the falling side turned off
+and left that side floating. One rail then sat at a partial level for the whole low half and neither
+rail fired. CLKB-gated nMOS from the internal nodes to the tail now hold both sides statically whatever
+SO does after the decision (store bench, 2 ps sweep of the SO edge at ss and ff).
+
+Store: slow regeneration at the slow corner
+-------------------------------------------
+
+At ss, 0.9 V, -40 C the supply is close to the sum of the nMOS and pMOS thresholds, so the latch barely
+regenerates near its balance point (time constant 0.7 to 1 ns). A 0.25 ps step of the SO edge left both
+rails inactive at the rising edge. Resizing moved this by 20 ps only. We added a detector (nf) that
+raises ERR for a read whose decision has not resolved by the rising edge. A decision that resolves late
+in the low half but before the rising edge is not covered yet (see the design review table, S2).
+
+Sense inverter: trip point near mid-rail
+----------------------------------------
+
+The sense inverter's trip cannot be pushed far above mid-rail with one inverter at 0.9 V and -40 C,
+because it is capped near VDD - |Vtp|, and a longer nMOS has a lower threshold in this kit. A wide,
+long pMOS (1/0.3 um) gives 0.47 to 0.53 VDD. The read still meets its budget (1.47 ns RWL to SO at ss,
+column bench).
+
+Whole port: ERR not captured below 0.85 of the fault-free period
+----------------------------------------------------------------
+
+In the detect bench at tt (fault-free period 1.248 ns) every 0-read of the critical cell at 0.8 of the
+fault-free period and below decided "not discharged" with no ERR, so each fault was missed. The late
+discharge raised SO 0.1 ns after the falling edge, but the error latch took another 0.3 ns to set and
+the ERR flop's master closed at the rising edge before it flipped. The detection chain is too slow for
+the window, which at 0.6 of the fault-free period leaves only about 0.1 of that period between SO and
+the closing edge. The fix under way keeps the evaluator armed past the rising edge by a short delay,
+until before the next read can move SO, and captures ERR at that delayed edge.
+
+Whole port: DOUT behind the decision at the fault-free period
+-------------------------------------------------------------
+
+At the fault-free period at tt the critical 0-read resolved "discharged" so late that DOUT still showed
+the previous 1 just before the window closed. DOUT follows the decision through its latch about 0.1 ns
+after the rail fires. The benches sample DOUT together with ERR at the falling edge after the window,
+which is where the replay controller takes both.
+
+Whole-port runs: operating point and run time
+---------------------------------------------
+
+The first whole-port runs spent most of their time in the operating point, which needed gmin and
+source stepping at ss, 0.9 V, -40 C (27 s of a 45 s run), and about 9 s for each cycle at 100 MHz
+with reltol 1e-4 and a 50 ps step limit. The benches now start with `uic` from states set by `.ic` on
+every latch, cell and the store (the first cycle has RE low, as after reset), use reltol 1e-3 with
+Gear integration and a 0.5 ns step limit, and save only the nodes they measure. The access time moved by
+less than 1 ps, and a cycle now takes about 2 s.
