@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nowmask.toml
 CORNERS := tt_1p20V_27C ss_0p90V_m40C ff_1p32V_125C sf_0p90V_m40C fs_1p32V_125C
 BENCHES := pattern access detect detect_mc precharge power leakage
-GENERATED := benches/pattern.sp benches/access.sp benches/power.sp benches/precharge.sp
+GENERATED := $(addprefix benches/,pattern.sp access.sp power.sp precharge.sp powerup_re_low.sp powerup_read_first.sp)
 
 .PHONY: all decks typ corners mc sim test pytest signoff pending cputime check-decks sweep layout datasheet \
         tff-sweep powerup err-skew
@@ -40,6 +40,15 @@ sim: decks
 	@echo " $(BENCHES) " | grep -q " $(BENCH) " || { echo "make sim: unknown BENCH '$(BENCH)'; one of: $(BENCHES)"; exit 2; }
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make sim: unknown CORNER '$(CORNER)'; one of: $(CORNERS)"; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# LONG RUNS
+# Results are recorded in doc/design_review.rst, failures too.
+tff-sweep: decks
+	signoff sim $(CONFIG) tff_sweep
+
+powerup: decks
+	signoff sim $(CONFIG) powerup_re_low
+	signoff sim $(CONFIG) powerup_read_first
 
 # CI CHECK
 test: pytest check-decks signoff

@@ -4,7 +4,8 @@ import sys
 from pathlib import Path
 
 from .program import edges, idle, read, stimulus
-from .spice import CRITICAL_ROW, ONE_ROW, ROOT, ROWS, detection_states, drivers, initial_conditions, top_instance
+from .spice import (CRITICAL_ROW, ONE_ROW, ROOT, ROWS, STORE_NOT_DISCHARGED, detection_states, drivers,
+                    initial_conditions, top_instance)
 
 PERIOD_NS = 10.0  # 100 MHz
 LOW_HALF_NS = 0.35  # precharge bench: at most 0.3 of the shortest fault-free period of any corner
@@ -124,7 +125,7 @@ def precharge():
         initial_conditions(stored, "vdd", held=held),
         ".ic v(xdut.rbl)=0 v(xdut.so)={vdd}",
         "",
-        f".tran 5p {LOW_HALF_NS + 1.0:.4f}n 0 20p uic",
+        f".tran 5p {LOW_HALF_NS + 1.0:.4f}n 0 20p",
         ".control",
         "save v(clk) v(xdut.rbl) v(xdut.xcol.pcb) v(xdut.rwl14) v(xdut.rwl15) v(vdd)",
         "run",
@@ -150,7 +151,36 @@ def precharge():
     return "\n".join(parts)
 
 
-DECKS = {"pattern": pattern, "access": access, "power": power, "precharge": precharge}
+POWERUP_HELD = (3, 6, 9, 15)  # 0-read rows whose hold latches come up set
+RAMP_NS = 0.8
+
+
+def powerup(re_low_first):
+    """Supply ramp with four hold latches set, the store at "not discharged" and RBL at 0 V, then 1-reads of
+    cell A: at the second rising edge after a cycle with RE low, or at the first and second edges."""
+    first = idle(PERIOD_NS) if re_low_first else read(PERIOD_NS, ONE_ROW)
+    cycles = [first, read(PERIOD_NS, ONE_ROW)]
+    name = "powerup_re_low" if re_low_first else "powerup_read_first"
+    body, timing = _body(cycles, detection_states(), supply="vdd_port",
+                         supply_source=f"Vdd vdd 0 {{vdd}}\nVport vdd_port 0 PWL(0 0 {RAMP_NS}n {{vdd}})")
+    body = body.replace(initial_conditions(detection_states(), "vdd"),
+                        initial_conditions(detection_states(), "vdd", held=POWERUP_HELD, store=STORE_NOT_DISCHARGED)
+                        + "\n.ic v(xdut.rbl)=0")
+    control = [".control", "save v(dout) v(err) v(vdd)", "run", "rusage all", "let half = v(vdd)[0]/2"]
+    checks = []
+    for index, cycle in enumerate(cycles):
+        if cycle.row is None:
+            continue
+        control.append(f"meas tran dout_c{index} find v(dout) at={timing.fall[index + 1]:.4f}n")
+        control.append(f"meas tran err_c{index} find v(err) at={timing.fall[index + 1]:.4f}n")
+        control.append(f"let read{index + 1}_ok = (dout_c{index} gt half) * (err_c{index} lt half)")
+        checks.append(f'echo "edge{index + 1}_read_ok = $&read{index + 1}_ok"')
+    control += checks + [".endc"]
+    return "\n".join([_title(name), body, *control, ".end", ""])
+
+
+DECKS = {"pattern": pattern, "access": access, "power": power, "precharge": precharge,
+         "powerup_re_low": lambda: powerup(True), "powerup_read_first": lambda: powerup(False)}
 
 
 def write(folder):

@@ -15,6 +15,7 @@ from .spice import CRITICAL_ROW, ONE_ROW, Run, detection_states, simulate
 LONG_PERIOD_NS = 10.0  # 100 MHz, where no corner has a timing fault; the estimate run
 BRACKET = (0.9, 1.35)  # shares of the estimate, twice the slowest read time
 SEARCH_STEPS = 5
+MISMATCH_SEARCH_STEPS = 4  # forty samples must fit the run time of CI
 PASSES = 3  # simulations of one program: open loop, then one more for each replay inserted
 SWEEP = [round(1.0 - 0.05 * step, 2) for step in range(9)]  # 1.0 down to 0.6
 MISMATCH_SHARE = 0.7
@@ -24,6 +25,11 @@ def detection_sequence(period_ns):
     """RE low, then reads that alternate cell A and the critical cell B, with a run of four 1-reads."""
     a, b = ONE_ROW, CRITICAL_ROW
     return [idle(period_ns)] + [read(period_ns, row) for row in (a, b, a, a, a, a, b)]
+
+
+def estimate_sequence(period_ns):
+    """RE low, a 1-read of cell A, then the critical 0-read of cell B, whose read time sets the bracket."""
+    return [idle(period_ns), read(period_ns, ONE_ROW), read(period_ns, CRITICAL_ROW)]
 
 
 def crossing(time, values, threshold, start, stop):
@@ -65,8 +71,8 @@ class Bench:
         self.stored = detection_states()
         self.log = log
 
-    def open_loop(self, period_ns, name):
-        cycles = detection_sequence(period_ns)
+    def open_loop(self, period_ns, name, sequence=detection_sequence):
+        cycles = sequence(period_ns)
         waves = simulate(cycles, self.stored, self.vdd, self.run, name)
         reads = sample(cycles, waves, self.stored, self.vdd)
         faults = sum(r.timing_fault for r in reads)
@@ -102,14 +108,14 @@ class Bench:
                            f"err {r.err} squashed {int(r.squashed)}\n")
         return result
 
-    def fault_free(self):
-        cycles, waves, reads = self.open_loop(LONG_PERIOD_NS, "estimate")
+    def fault_free(self, steps=SEARCH_STEPS):
+        cycles, waves, reads = self.open_loop(LONG_PERIOD_NS, "estimate", estimate_sequence)
         if any(r.timing_fault for r in reads):
             raise RuntimeError(f"timing faults at {LONG_PERIOD_NS} ns, so no bracket can be estimated")
         times = read_times(cycles, waves, self.vdd)
         estimate = estimate_period(times)
         self.log.write(f"read times {', '.join(f'{t:.4f}' for t in times)} ns, estimate {estimate:.4f} ns\n")
-        search = fault_free_period(self.passes, estimate, steps=SEARCH_STEPS, low_share=BRACKET[0], high_share=BRACKET[1])
+        search = fault_free_period(self.passes, estimate, steps=steps, low_share=BRACKET[0], high_share=BRACKET[1])
         self.log.write(f"fault-free period {search.period_ns:.4f} ns after {len(search.trials)} trials\n")
         return search.period_ns
 
@@ -146,7 +152,7 @@ def mismatch():
     folder, vdd = environment()
     with open(folder / "detect_mc.log", "w") as log:
         bench = Bench(folder, vdd, log)
-        tff = bench.fault_free()
+        tff = bench.fault_free(MISMATCH_SEARCH_STEPS)
         result = bench.with_replay(tff * MISMATCH_SHARE, f"share_{MISMATCH_SHARE:.2f}")
     print(f"tff_ns = {tff:.4f}")
     print(f"missed_detections = {result['missed_detections']}")

@@ -48,12 +48,13 @@ def _volts(share, vdd):
     return f"{share * vdd:.6g}"
 
 
-# store decided "discharged" in a low half: PCB low, DOUT 0, no error pending
+# store decided in a low half, no error pending: "discharged" has PCB low and DOUT 0
 STORE_DISCHARGED = {"sd": 0, "sn": 1, "md": 1, "mn": 0, "dq": 0, "dqb": 1, "ed": 0, "edb": 1, "nf": 0, "eo": 1,
-                    "ma": 1, "mb": 0, "sa": 0, "sb": 1}
+                    "ma": 1, "mb": 0, "sa": 0, "sb": 1, "pcb": 0, "dout": 0}
+STORE_NOT_DISCHARGED = {**STORE_DISCHARGED, "sd": 1, "sn": 0, "md": 0, "mn": 1, "dq": 1, "dqb": 0, "pcb": 1, "dout": 1}
 
 
-def initial_conditions(stored, vdd, held=()):
+def initial_conditions(stored, vdd, held=(), store=STORE_DISCHARGED):
     """Cells, hold latches (rows in `held` on) and the store at the start of a run, which is a low half with
     the store decided "discharged", so RBL is being precharged. vdd is a number or the string "vdd"."""
     lines = []
@@ -62,8 +63,10 @@ def initial_conditions(stored, vdd, held=()):
         hold = int(row in held)
         lines.append(f".ic v({cell_node(row, 'q')})={_volts(bit, vdd)} v({cell_node(row, 'qb')})={_volts(1 - bit, vdd)}")
         lines.append(f".ic v(xdut.xdec.xrow{row}.hold)={_volts(hold, vdd)} v(xdut.xdec.xrow{row}.holdb)={_volts(1 - hold, vdd)}")
-    lines.append(".ic " + " ".join(f"v(xdut.xcol.xstore.{node})={_volts(level, vdd)}" for node, level in STORE_DISCHARGED.items()))
-    lines.append(f".ic v(xdut.xcol.pcb)=0 v(dout)=0 v(err)=0")
+    ports = {"pcb": "xdut.xcol.pcb", "dout": "dout"}
+    lines.append(".ic " + " ".join(f"v({ports.get(node, 'xdut.xcol.xstore.' + node)})={_volts(level, vdd)}"
+                                   for node, level in store.items()))
+    lines.append(".ic v(err)=0")
     return "\n".join(lines)
 
 

@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each case below was worked
+by hand through the plan. We keep the failing case, its severity, the fix or the reason for none, and the
+run or test that covers it. The result column says what was run and what it gave; a run not made yet
+is written so. Figures are from schematic simulations.
+
+Cases R1 to R10 came with the plan. Cases S1 to S3 came from a second reading of the plan and the
+specification; nothing had been simulated for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 20 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - result
+   * - R1
+     - serious
+     - At the fault-free period SO sits near the store's threshold at the falling edge. The store
+       decides "discharged" while DOUT, buffered from SO with another threshold, reads 1. A wrong
+       value is accepted with no ERR.
+     - DOUT is driven from the store's decision (an SR latch set by M_N, reset by M_D).
+     - detect at every corner counts a read whose DOUT differs from the stored bit without ERR as a
+       missed detection; ``make tff-sweep`` runs 2 ps steps across the fault-free period and counts
+       reads whose DOUT differs from the decision.
+     - detect: see the results table of the README. ``make tff-sweep`` has not been run yet.
+   * - R2
+     - serious
+     - With SO mid-rail at the falling edge the store takes long to resolve. Precharge and the
+       evaluator act on a half-resolved node, giving a false error at the fault-free period or a
+       precharge pulse that masks a late discharge.
+     - Dual-rail regenerative store; M_D alone starts precharge, M_N alone arms the evaluator, and
+       ERR is also raised for a read with neither rail fired at the rising edge.
+     - ``make tff-sweep`` at ss and ff counts ERR on reads without a fault and precharge pulses on
+       reads that end as a fault; the store bench sweeps the SO edge in 2 ps steps.
+     - Store bench sweep at ss and ff: no precharge pulse on an M_N read and no ERR on an M_D read;
+       one step at ss left both rails inactive at the rising edge and raised ERR.
+       ``make tff-sweep`` has not been run yet.
+   * - R3
+     - serious
+     - ERR valid only until the next falling edge races the controller's flop through its own clock
+       tree at ff.
+     - ERR is captured at the rising edge that closes the window and held static for one period.
+     - ``make err-skew``: store and a kit flop at ff and ss, the flop's clock skewed from -0.3 to
+       +0.3 ns against CLK.
+     - Not run yet.
+   * - R4
+     - serious
+     - At 0.8 of the fault-free period the critical read fails, the next read is squashed, and the
+       reissue at the same period fails again forever.
+     - The failed read is reissued in a stretched cycle (twice the period), then the squashed read.
+     - detect applies the protocol at every period of its sweep at every corner; the rtl bench case
+       belongs to the replay controller.
+     - detect: where ERR is raised the stretched reissue read correctly. The rtl bench is not built.
+   * - R5
+     - moderate
+     - The controller held one address, which the next request overwrote, so the wrong row was
+       replayed.
+     - Two-entry address history; replay the failed read, then the squashed one.
+     - rtl bench case with ERR followed by two different addresses.
+     - Not built (replay controller pending).
+   * - R6
+     - moderate
+     - After power-up several hold latches are set, RBL is low and the first 1-read returns 0 with
+       no ERR.
+     - One cycle with RE low after reset before the first read.
+     - ``make powerup``: VDD ramp, four hold latches set and the store at "not discharged" by .ic,
+       reads at the first and second rising edges. Every other bench also starts with one RE-low
+       cycle.
+     - Not run yet.
+   * - R7
+     - serious
+     - A read stack sized for the 4 ns access limit fills the whole 5 ns high half at 100 MHz at ss.
+     - The read stack is sized for 2.5 ns RWL to SO.
+     - access at ss, 0.9 V, -40 and 125 C; pattern at ss.
+     - access: 1.45 ns at -40 C, 1.35 ns at 125 C.
+   * - R8
+     - serious
+     - A precharge pMOS that outdrives two stacks in saturation leaves RBL near 0.65 VDD at fs, and a
+       two-read bench never holds two wordlines during precharge.
+     - The pMOS current at abs(Vds) = 0.1 VDD is at least twice one stack's at every corner, and the
+       precharge bench starts from two held 0-read rows and RBL at 0 V.
+     - precharge at all five corners, printing both RWLs through the low half; the column bench row
+       precharge_current_ratio.
+     - Column bench: ratio 2.84 at fs, at least 2.8 elsewhere.
+   * - R9
+     - moderate
+     - Qualifying with CLK in the predecoder puts four gates after the clock, over the 0.8 ns budget at
+       ss.
+     - The address settles in the low half and CLK qualifies each row at its OR driver.
+     - decoder bench row decoder_clk_to_rwl at ss, 0.9 V, -40 C.
+     - 0.62 ns at ss.
+   * - R10
+     - serious
+     - Forty mismatch samples of bisections over full-length runs would take about three CPU-hours.
+     - States by .ic, runs of eight cycles, a bracketed bisection of five steps, only the measured
+       nodes saved.
+     - CI prints each bench's simulation time.
+     - See the CI log. One detect corner took 364 s (tt) and 458 s (ss) of CPU before the bisection
+       was cut to five steps.
+   * - S1
+     - serious
+     - A write to the word being read, inside its detection window, can erase a timing fault (the
+       cell flips, the keeper restores RBL, the wrong 1 is accepted) or make a correct read's replay
+       return new data.
+     - Writes to a word are stalled from its read's rising edge until its ERR is sampled clear or its
+       replay is accepted. The rule belongs to the replay controller.
+     - rtl bench case of a write to the word being read.
+     - Not built (replay controller pending). No transistor bench writes during a read.
+   * - S2
+     - serious
+     - A main-sample decision that resolves late leaves DOUT at the previous value for most of the
+       low half, and a late M_D leaves too little precharge for the next read, which can then read 0
+       with no ERR.
+     - ERR for a read with neither rail fired at the rising edge (nf). DOUT and ERR are both taken at
+       the falling edge after the window. A check at a fixed time inside the low half is still open.
+     - Store bench 2 ps sweep; ``make tff-sweep``.
+     - Still open for the late M_D. The store bench found one step at ss with no rail fired at the
+       rising edge, which now raises ERR.
+   * - S3
+     - serious
+     - A and RE have no latest arrival time. A late address at short periods keeps the old row
+       decoded at the rising edge, and its 0-cell can discharge RBL for the new row's read.
+     - The interface gives A and RE a setup time before CLK rises, 0.8 ns at ss, 0.9 V, -40 C from the
+       decoder bench, and the decoder is budgeted to it.
+     - decoder bench prints a_setup_ns; detect changes A at the earliest time only.
+     - Detect at the latest arrival is not run yet. The replay controller's flow constraints are not
+       written yet.
