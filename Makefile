@@ -5,7 +5,7 @@ CORNERS := tt_1p20V_27C ss_0p90V_m40C ff_1p32V_125C sf_0p90V_m40C fs_1p32V_125C
 BENCHES := pattern access detect detect_mc precharge power leakage
 GENERATED := $(addprefix benches/,pattern.sp access.sp power.sp precharge.sp powerup_re_low.sp powerup_read_first.sp)
 
-.PHONY: all decks typ corners mc sim test pytest signoff cputime check-decks tff-sweep powerup err-skew
+.PHONY: all decks typ corners mc sim test pytest signoff cputime check-decks tff-sweep powerup err-skew detect-late-address
 
 all: decks
 
@@ -48,6 +48,9 @@ tff-sweep: decks
 powerup: decks
 	signoff sim $(CONFIG) powerup_re_low
 	signoff sim $(CONFIG) powerup_read_first
+
+detect-late-address:
+	signoff sim $(CONFIG) detect_late_address
 
 err-skew:
 	signoff sim $(CONFIG) err_skew --corner ff_1p32V_125C

@@ -5,7 +5,7 @@ nowmask precharge bench (written by python3 -m nowmask.decks; edit the generator
 
 * SUPPLY AND STIMULUS
 Vdd vdd 0 {vdd}
-Vclk clk_src 0 PWL(0 0 0.2900n 0 0.3400n {vdd})
+Vclk clk_src 0 PWL(0 0 0.1700n 0 0.2200n {vdd})
 Vre re_src 0 0
 Va0 a0_src 0 {vdd}
 Va1 a1_src 0 {vdd}
@@ -59,11 +59,14 @@ Xdut clk re a0 a1 a2 a3 wwl_off wwl_off wwl_off wwl_off wwl_off wwl_off wwl_off 
 .ic v(xdut.xdec.xrow14.hold)={vdd} v(xdut.xdec.xrow14.holdb)=0
 .ic v(xdut.xarr.xcell15.q)=0 v(xdut.xarr.xcell15.qb)={vdd}
 .ic v(xdut.xdec.xrow15.hold)={vdd} v(xdut.xdec.xrow15.holdb)=0
-.ic v(xdut.xcol.xstore.sd)=0 v(xdut.xcol.xstore.sn)={vdd} v(xdut.xcol.xstore.md)={vdd} v(xdut.xcol.xstore.mn)=0 v(xdut.xcol.xstore.dq)=0 v(xdut.xcol.xstore.dqb)={vdd} v(xdut.xcol.xstore.ed)=0 v(xdut.xcol.xstore.edb)={vdd} v(xdut.xcol.xstore.nf)=0 v(xdut.xcol.xstore.eo)={vdd} v(xdut.xcol.xstore.ma)={vdd} v(xdut.xcol.xstore.mb)=0 v(xdut.xcol.xstore.sa)=0 v(xdut.xcol.xstore.sb)={vdd} v(xdut.xcol.pcb)=0 v(dout)=0
+.ic v(xdut.xcol.xstore.sd)=0 v(xdut.xcol.xstore.sn)={vdd} v(xdut.xcol.xstore.md)={vdd} v(xdut.xcol.xstore.mn)=0
+.ic v(xdut.xcol.xstore.dq)=0 v(xdut.xcol.xstore.dqb)={vdd} v(xdut.xcol.xstore.ed)=0 v(xdut.xcol.xstore.edb)={vdd}
+.ic v(xdut.xcol.xstore.nf)=0 v(xdut.xcol.xstore.ma)={vdd} v(xdut.xcol.xstore.mb)=0 v(xdut.xcol.xstore.sa)=0
+.ic v(xdut.xcol.xstore.sb)={vdd} v(xdut.xcol.pcb)=0 v(dout)=0
 .ic v(err)=0
 .ic v(xdut.rbl)=0 v(xdut.so)={vdd}
 
-.tran 5p 1.3500n 0 20p
+.tran 5p 1.2200n 0 20p
 .control
 save v(clk) v(xdut.rbl) v(xdut.xcol.pcb) v(xdut.rwl14) v(xdut.rwl15) v(vdd)
 run

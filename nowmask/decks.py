@@ -8,7 +8,8 @@ from .spice import (CRITICAL_ROW, ONE_ROW, ROOT, ROWS, STORE_NOT_DISCHARGED, det
                     initial_conditions, top_instance)
 
 PERIOD_NS = 10.0  # 100 MHz
-LOW_HALF_NS = 0.35  # precharge bench: at most 0.3 of the shortest fault-free period of any corner
+LOW_HALF_NS = 0.22  # precharge bench: CLK source edge; at the port's pin the low half is then at most 0.3 of
+                    # the fault-free period at every corner (0.30 ns at ff against 0.3 x 1.04 ns)
 VDD = "{vdd}"
 
 
@@ -115,7 +116,7 @@ def precharge():
         "",
         "* SUPPLY AND STIMULUS",
         "Vdd vdd 0 {vdd}",
-        f"Vclk clk_src 0 PWL(0 0 {LOW_HALF_NS - 0.06:.4f}n 0 {LOW_HALF_NS - 0.01:.4f}n {{vdd}})",
+        f"Vclk clk_src 0 PWL(0 0 {LOW_HALF_NS - 0.05:.4f}n 0 {LOW_HALF_NS:.4f}n {{vdd}})",
         "Vre re_src 0 0",
         *(f"Va{bit} a{bit}_src 0 {{vdd}}" for bit in range(4)),
         drivers(),

@@ -65,15 +65,16 @@ def estimate_period(times):
 
 
 class Bench:
-    def __init__(self, folder, vdd, log):
+    def __init__(self, folder, vdd, log, setup_ns=None):
         self.run = Run(folder=Path(folder))
         self.vdd = vdd
+        self.setup_ns = setup_ns
         self.stored = detection_states()
         self.log = log
 
     def open_loop(self, period_ns, name, sequence=detection_sequence):
         cycles = sequence(period_ns)
-        waves = simulate(cycles, self.stored, self.vdd, self.run, name)
+        waves = simulate(cycles, self.stored, self.vdd, self.run, name, setup_ns=self.setup_ns)
         reads = sample(cycles, waves, self.stored, self.vdd)
         faults = sum(r.timing_fault for r in reads)
         self.log.write(f"{name} period {period_ns:.4f} ns: {faults} timing faults in open loop\n")
@@ -87,7 +88,7 @@ class Bench:
         """Counts for the detection sequence at a period, with the replay protocol applied pass by pass."""
         cycles = detection_sequence(period_ns)
         for attempt in range(PASSES):
-            waves = simulate(cycles, self.stored, self.vdd, self.run, f"{name}_pass{attempt + 1}")
+            waves = simulate(cycles, self.stored, self.vdd, self.run, f"{name}_pass{attempt + 1}", setup_ns=self.setup_ns)
             reads = sample(cycles, waves, self.stored, self.vdd)
             failed = first_unhandled_error(cycles, reads)
             if failed is None:
@@ -127,10 +128,13 @@ def environment():
         raise SystemExit(f"{missing} is not set: run this bench under signoff")
 
 
-def full():
+A_SETUP_NS = 0.8  # latest arrival of A and RE before the rising edge, from the decoder bench at ss
+
+
+def full(setup_ns=None):
     folder, vdd = environment()
     with open(folder / "detect.log", "w") as log:
-        bench = Bench(folder, vdd, log)
+        bench = Bench(folder, vdd, log, setup_ns)
         tff = bench.fault_free()
         missed = false = 0
         for share in SWEEP:
@@ -185,7 +189,7 @@ def fine():
 
 
 if __name__ == "__main__":
-    commands = {"full": full, "mc": mismatch, "fine": fine}
+    commands = {"full": full, "mc": mismatch, "fine": fine, "late-address": lambda: full(A_SETUP_NS)}
     if len(sys.argv) != 2 or sys.argv[1] not in commands:
         raise SystemExit(f"usage: python3 -m nowmask.detect {{{'|'.join(commands)}}}")
     commands[sys.argv[1]]()

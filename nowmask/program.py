@@ -75,9 +75,11 @@ def _steps(levels, times):
     return points
 
 
-def stimulus(cycles, vdd):
+def stimulus(cycles, vdd, setup_ns=None):
     """Ideal PWL sources: clk_src, re_src and a0_src..a3_src, and for a program with writes also
-    wbl_src, wblb_src and wwl0_src..wwl15_src. vdd is a number or a SPICE expression such as {vdd}."""
+    wbl_src, wblb_src and wwl0_src..wwl15_src. vdd is a number or a SPICE expression such as {vdd}.
+    A and RE change at the earliest time the interface allows, or with setup_ns at the latest: that long
+    before the rising edge of their cycle, but never before the earliest."""
     timing = edges(cycles)
     clock = [(0.0, 0)]
     for rise, fall in zip(timing.rise, timing.fall):
@@ -85,6 +87,8 @@ def stimulus(cycles, vdd):
 
     # A and RE of cycle k settle after the falling edge of cycle k-1; the trailing cycle has RE low
     change = [0.0] + [fall + ADDRESS_DELAY_NS for fall in timing.fall[:-1]]
+    if setup_ns is not None:
+        change = [change[0]] + [max(early, rise - setup_ns) for early, rise in zip(change[1:], timing.rise[1:])]
     rows = [cycle.row for cycle in cycles] + [None]
     enable = [0 if row is None else 1 for row in rows]
     address = []

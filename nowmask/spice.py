@@ -49,7 +49,7 @@ def _volts(share, vdd):
 
 
 # store decided in a low half, no error pending: "discharged" has PCB low and DOUT 0
-STORE_DISCHARGED = {"sd": 0, "sn": 1, "md": 1, "mn": 0, "dq": 0, "dqb": 1, "ed": 0, "edb": 1, "nf": 0, "eo": 1,
+STORE_DISCHARGED = {"sd": 0, "sn": 1, "md": 1, "mn": 0, "dq": 0, "dqb": 1, "ed": 0, "edb": 1, "nf": 0,
                     "ma": 1, "mb": 0, "sa": 0, "sb": 1, "pcb": 0, "dout": 0}
 STORE_NOT_DISCHARGED = {**STORE_DISCHARGED, "sd": 1, "sn": 0, "md": 0, "mn": 1, "dq": 1, "dqb": 0, "pcb": 1, "dout": 1}
 
@@ -64,8 +64,8 @@ def initial_conditions(stored, vdd, held=(), store=STORE_DISCHARGED):
         lines.append(f".ic v({cell_node(row, 'q')})={_volts(bit, vdd)} v({cell_node(row, 'qb')})={_volts(1 - bit, vdd)}")
         lines.append(f".ic v(xdut.xdec.xrow{row}.hold)={_volts(hold, vdd)} v(xdut.xdec.xrow{row}.holdb)={_volts(1 - hold, vdd)}")
     ports = {"pcb": "xdut.xcol.pcb", "dout": "dout"}
-    lines.append(".ic " + " ".join(f"v({ports.get(node, 'xdut.xcol.xstore.' + node)})={_volts(level, vdd)}"
-                                   for node, level in store.items()))
+    nodes = [f"v({ports.get(node, 'xdut.xcol.xstore.' + node)})={_volts(level, vdd)}" for node, level in store.items()]
+    lines += [".ic " + " ".join(nodes[start:start + 4]) for start in range(0, len(nodes), 4)]
     lines.append(".ic v(err)=0")
     return "\n".join(lines)
 
@@ -96,8 +96,8 @@ def drivers(writes=False):
     return "\n".join(lines)
 
 
-def deck(cycles, stored, vdd, header, netlist, output, extra=""):
-    sources, timing = stimulus(cycles, vdd)
+def deck(cycles, stored, vdd, header, netlist, output, extra="", setup_ns=None):
+    sources, timing = stimulus(cycles, vdd, setup_ns)
     levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
     probes = " ".join(PROBES.values())
     return f"""* nowmask detection run
@@ -149,7 +149,7 @@ def read_wrdata(path):
     return Waves(time=data[:, 0] * 1e9, signals=signals)
 
 
-def simulate(cycles, stored, vdd, run, name, extra=""):
+def simulate(cycles, stored, vdd, run, name, extra="", setup_ns=None):
     """Run one program and return its waves; any ngspice error raises."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -161,7 +161,7 @@ def simulate(cycles, stored, vdd, run, name, extra=""):
     output = folder / f"{name}.txt"
     log = folder / f"{name}.log"
     output.unlink(missing_ok=True)
-    source.write_text(deck(cycles, stored, vdd, header, netlist, output.name, extra))
+    source.write_text(deck(cycles, stored, vdd, header, netlist, output.name, extra, setup_ns))
     start = time.process_time()
     children = os.times()
     with open(log, "w") as handle:

@@ -72,3 +72,13 @@ def test_replay_needs_a_following_read():
         protocol.insert_replay(cycles, 1)
     with pytest.raises(ValueError):
         protocol.insert_replay(cycles + [read(5.0, 0)], 0)
+
+
+def test_latest_address_change_before_the_rising_edge():
+    cycles = [idle(10.0), read(10.0, 15), read(2.0, 0)]
+    sources, timing = stimulus(cycles, 1.2, setup_ns=0.8)
+    a0 = next(line for line in sources.split("\n") if line.startswith("Va0"))
+    points = corners(a0)
+    # row 15 settles 0.8 ns before rising edge 1; row 0 cannot change before falling edge 1 + 0.1 ns
+    assert points[1][0] == pytest.approx(timing.rise[1] - 0.8)
+    assert points[3][0] == pytest.approx(max(timing.fall[1] + ADDRESS_DELAY_NS, timing.rise[2] - 0.8))

@@ -2,6 +2,7 @@ store bench: decision, precharge gate, data latch and error evaluator
 .include ../../spice/store.sp
 
 .param tso=7n
+.param tsf=15.1n
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -14,7 +15,7 @@ xclkb clkb clk vdd 0 sg13g2_inv_2
 
 * SENSE OUTPUT
 * Reads: 0-read, 1-read, 0-read whose SO rises 0.3 ns after the edge, late discharge, squashed read.
-vso soin 0 pwl(0 0 {tso} 0 {tso+30p} {vdd} 15.1n {vdd} 15.13n 0 25.3n 0 25.33n {vdd} 35.1n {vdd} 35.13n 0
+vso soin 0 pwl(0 0 {tso} 0 {tso+30p} {vdd} {tsf} {vdd} {tsf+30p} 0 25.3n 0 25.33n {vdd} 35.1n {vdd} 35.13n 0
 + 41.5n 0 41.53n {vdd} 55.1n {vdd} 55.13n 0)
 xso so soin vdd 0 sg13g2_buf_1
 
@@ -78,6 +79,9 @@ echo "err_false = $&err_false"
 
 * READ 4, LATE DISCHARGE
 let tr5 = -1
+let tr2 = -1
+meas tran tr2 when v(clk)=$half rise=2
+set tr2 = "$&tr2"
 let terr = -1
 let errmin = -1
 meas tran tr5 when v(clk)=$half rise=5
@@ -140,4 +144,52 @@ repeat 11
   end
 end
 echo "store_setup_ps = $hi"
+
+* RESOLUTION AT THE APERTURE
+* Both ends of the final bracket, 0.25 ps apart, with the slower one taken. A read that has not
+* resolved by the end of the low half counts as the whole half.
+set tres = 0
+foreach lead $lo $hi
+  let tsob = $tf1 - $lead*1p - $dso - 15p
+  set tsob = "$&tsob"
+  alterparam tso = $tsob
+  reset
+  save v(clk) v(rails)
+  tran 2p 14.9n 0 10p
+  let tf = -1
+  let trail = 14.9n
+  meas tran tf when v(clk)=$half fall=1
+  meas tran trail when v(rails)=$half rise=1 from=9n
+  let tnew = (trail - tf)*1e12
+  let tmax = tnew
+  if $tres gt tnew
+    let tmax = $tres
+  end
+  set tres = "$&tmax"
+end
+echo "resolve_aperture_ps = $tres"
+
+* LATEST SO RISE THAT STILL RAISES ERR
+* Read 1 decides M_N, then SO rises near the rising edge that closes its window. The figure is
+* the SO edge after the CLK edge, both at the store's pins.
+alterparam tsf = 19.5n
+set lo = -200
+set hi = 800
+repeat 11
+  let late = ($lo + $hi)/2
+  set late = "$&late"
+  let tsow = $tr2 + late*1p - $dso - 15p
+  set tsow = "$&tsow"
+  alterparam tso = $tsow
+  reset
+  save v(err)
+  tran 2p 19.9n 0 10p
+  let errend = v(err)[length(v(err))-1]
+  if errend gt $half
+    set lo = $late
+  else
+    set hi = $late
+  end
+end
+echo "err_window_ps = $lo"
 .endc
