@@ -43,12 +43,21 @@ Whole port: ERR not captured below 0.85 of the fault-free period
 ----------------------------------------------------------------
 
 In the detect bench at tt (fault-free period 1.248 ns) every 0-read of the critical cell at 0.8 of the
-fault-free period and below decided "not discharged" with no ERR, so each fault was missed. The late
-discharge raised SO 0.1 ns after the falling edge, but the error latch took another 0.3 ns to set and
-the ERR flop's master closed at the rising edge before it flipped. The detection chain is too slow for
-the window, which at 0.6 of the fault-free period leaves only about 0.1 of that period between SO and
-the closing edge. The fix under way keeps the evaluator armed past the rising edge by a short delay,
-until before the next read can move SO, and captures ERR at that delayed edge.
+fault-free period and below decided "not discharged" with no ERR, so each fault was missed. The same
+held at ss (3.87 ns, from 0.8 down) and ff (1.04 ns, from 0.75 down). The late discharge raised SO 0.1 ns
+after the falling edge, but the error latch took another 0.3 ns to set and the ERR flop's master closed
+at the rising edge before it flipped. At 0.6 of the fault-free period only about 0.1 of that period lies
+between SO and the closing edge, so the detection chain must be much faster than that, or the window
+must reach past the rising edge.
+
+The store now keeps the evaluator armed past the rising edge. A six-inverter chain inside the store makes
+a delayed clock (clke, clkeb), the sample latch resets only after the capture so mn stays up as the
+arm, and the master of the ERR flop closes at the delayed edge. The set path is a two-high stack (SO,
+arm) straight onto the master's input, which cut SO to master from 175 ps to 63 ps at tt. The window
+closes 52 ps after CLK at ff, well before the next read can move SO (about 0.45 ns). The whole-port cases
+at tt now raise ERR on the critical read at 0.6 and 0.8 of the fault-free period and none at 1.0. The
+sample latch now resets later in the high half, 0.31 ns after CLK at tt against a 0.375 ns high half at
+0.6 of the fault-free period, which leaves little margin.
 
 Whole port: DOUT behind the decision at the fault-free period
 -------------------------------------------------------------

@@ -27,9 +27,14 @@ def detection_sequence(period_ns):
     return [idle(period_ns)] + [read(period_ns, row) for row in (a, b, a, a, a, a, b)]
 
 
-def estimate_sequence(period_ns):
-    """RE low, a 1-read of cell A, then the critical 0-read of cell B, whose read time sets the bracket."""
+def short_sequence(period_ns):
+    """The start of the detection sequence: RE low, a 1-read of cell A, then the critical 0-read of cell B.
+    Its read time sets the bracket, and the bisection runs on it; a full sequence then confirms the result."""
     return [idle(period_ns), read(period_ns, ONE_ROW), read(period_ns, CRITICAL_ROW)]
+
+
+FIRST_CRITICAL = 2  # cycle of the first read of cell B in the detection sequence
+CONFIRMS = 2  # steps up from the bisection's result at most, when the full sequence still faults
 
 
 def crossing(time, values, threshold, start, stop):
@@ -81,15 +86,23 @@ class Bench:
         self.log.flush()
         return cycles, waves, reads
 
-    def passes(self, period_ns):
-        return not any(r.timing_fault for r in self.open_loop(period_ns, f"search_{self.run.count:02d}")[2])
+    def passes(self, period_ns, sequence=short_sequence):
+        name = f"search_{self.run.count:02d}"
+        return not any(r.timing_fault for r in self.open_loop(period_ns, name, sequence)[2])
 
-    def with_replay(self, period_ns, name):
-        """Counts for the detection sequence at a period, with the replay protocol applied pass by pass."""
-        cycles = detection_sequence(period_ns)
+    def with_replay(self, period_ns, name, expect_fault=False):
+        """Counts for the detection sequence at a period, with the replay protocol applied pass by pass.
+        Below the fault-free period the first pass already carries the replay of the first critical read;
+        if no ERR justifies it, the plan starts again from the open-loop sequence."""
+        base = detection_sequence(period_ns)
+        cycles = protocol.insert_replay(base, FIRST_CRITICAL) if expect_fault else base
         for attempt in range(PASSES):
             waves = simulate(cycles, self.stored, self.vdd, self.run, f"{name}_pass{attempt + 1}", setup_ns=self.setup_ns)
             reads = sample(cycles, waves, self.stored, self.vdd)
+            if not protocol.squashes_justified(cycles, reads):
+                self.log.write(f"{name}: planned replay not justified by ERR, run again in open loop\n")
+                cycles = base
+                continue
             failed = first_unhandled_error(cycles, reads)
             if failed is None:
                 break
@@ -110,15 +123,22 @@ class Bench:
         return result
 
     def fault_free(self, steps=SEARCH_STEPS):
-        cycles, waves, reads = self.open_loop(LONG_PERIOD_NS, "estimate", estimate_sequence)
+        cycles, waves, reads = self.open_loop(LONG_PERIOD_NS, "estimate", short_sequence)
         if any(r.timing_fault for r in reads):
             raise RuntimeError(f"timing faults at {LONG_PERIOD_NS} ns, so no bracket can be estimated")
         times = read_times(cycles, waves, self.vdd)
         estimate = estimate_period(times)
         self.log.write(f"read times {', '.join(f'{t:.4f}' for t in times)} ns, estimate {estimate:.4f} ns\n")
         search = fault_free_period(self.passes, estimate, steps=steps, low_share=BRACKET[0], high_share=BRACKET[1])
-        self.log.write(f"fault-free period {search.period_ns:.4f} ns after {len(search.trials)} trials\n")
-        return search.period_ns
+        period = search.period_ns
+        step = search.high_ns - search.low_ns
+        for _ in range(CONFIRMS + 1):
+            if self.passes(period, detection_sequence):
+                self.log.write(f"fault-free period {period:.4f} ns after {len(search.trials)} trials and its confirmation\n")
+                self.log.flush()
+                return period
+            period += step
+        raise RuntimeError(f"the full detection sequence still faults at {period - step:.4f} ns")
 
 
 def environment():
@@ -138,7 +158,7 @@ def full(setup_ns=None):
         tff = bench.fault_free()
         missed = false = 0
         for share in SWEEP:
-            result = bench.with_replay(tff * share, f"sweep_{share:.2f}")
+            result = bench.with_replay(tff * share, f"sweep_{share:.2f}", expect_fault=share < 1.0)
             missed += result["missed_detections"]
             if share == 1.0:
                 false += result["false_errors"]
@@ -157,7 +177,7 @@ def mismatch():
     with open(folder / "detect_mc.log", "w") as log:
         bench = Bench(folder, vdd, log)
         tff = bench.fault_free(MISMATCH_SEARCH_STEPS)
-        result = bench.with_replay(tff * MISMATCH_SHARE, f"share_{MISMATCH_SHARE:.2f}")
+        result = bench.with_replay(tff * MISMATCH_SHARE, f"share_{MISMATCH_SHARE:.2f}", expect_fault=True)
     print(f"tff_ns = {tff:.4f}")
     print(f"missed_detections = {result['missed_detections']}")
     print(f"timing_faults = {result['timing_faults']}")
@@ -178,7 +198,7 @@ def fine():
         bench = Bench(folder, vdd, log)
         tff = bench.fault_free()
         for step in range(-FINE_STEPS, FINE_STEPS + 1):
-            result = bench.with_replay(tff + step * FINE_STEP_NS, f"fine_{step:+03d}")
+            result = bench.with_replay(tff + step * FINE_STEP_NS, f"fine_{step:+03d}", expect_fault=step < 0)
             for name in totals:
                 totals[name] += result[name]
     print(f"tff_ns = {tff:.4f}")

@@ -20,3 +20,10 @@ def insert_replay(cycles, failed):
 def squash_tail(cycles, failed):
     """Mark every cycle after `failed` as squashed, for a program whose passes ran out before its replay."""
     return [*cycles[:failed + 1], *(replace(cycle, squashed=True) for cycle in cycles[failed + 1:])]
+
+
+def squashes_justified(cycles, reads):
+    """Whether every squashed cycle follows a read that raised ERR (or left it undecided), as the
+    controller would have seen it. A planned squash that no ERR justifies means the plan was wrong."""
+    errors = {read.index: read.err for read in reads}
+    return all(errors.get(index - 1, 0) != 0 for index, cycle in enumerate(cycles) if cycle.squashed)

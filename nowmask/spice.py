@@ -3,7 +3,6 @@
 import os
 import re
 import subprocess
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -149,8 +148,27 @@ def read_wrdata(path):
     return Waves(time=data[:, 0] * 1e9, signals=signals)
 
 
+RETRY_OPTIONS = ".option reltol=1e-4"  # tighter steps get the kit's devices past most 'timestep too small' stops
+
+
+def _run_ngspice(folder, source, log, run):
+    children = os.times()
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", source.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                              timeout=1800)
+    after = os.times()
+    run.cpu_s += (after.children_user - children.children_user) + (after.children_system - children.children_system)
+    run.count += 1
+    text = log.read_text(errors="replace")
+    first = next((line.strip() for line in text.split("\n") if _ERROR.search(line)), None)
+    if done.returncode != 0 and first is None:
+        first = f"exit {done.returncode}"
+    return first
+
+
 def simulate(cycles, stored, vdd, run, name, extra="", setup_ns=None):
-    """Run one program and return its waves; any ngspice error raises."""
+    """Run one program and return its waves. A run stopped by 'timestep too small' is run once more with
+    tighter tolerances; any other ngspice error, or a second failure, raises."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -162,20 +180,14 @@ def simulate(cycles, stored, vdd, run, name, extra="", setup_ns=None):
     log = folder / f"{name}.log"
     output.unlink(missing_ok=True)
     source.write_text(deck(cycles, stored, vdd, header, netlist, output.name, extra, setup_ns))
-    start = time.process_time()
-    children = os.times()
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", source.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                              timeout=1800)
-    after = os.times()
-    run.cpu_s += (after.children_user - children.children_user) + (after.children_system - children.children_system)
-    run.cpu_s += time.process_time() - start
-    run.count += 1
-    text = log.read_text(errors="replace")
-    problems = _ERROR.findall(text)
-    if done.returncode != 0 or problems:
-        first = next((line for line in text.split("\n") if _ERROR.search(line)), f"exit {done.returncode}")
-        raise RuntimeError(f"ngspice failed in {source}: {first.strip()}")
+    problem = _run_ngspice(folder, source, log, run)
+    if problem and "timestep too small" in problem.lower():
+        source.rename(folder / f"{name}.first.sp")
+        log.rename(folder / f"{name}.first.log")
+        source.write_text(deck(cycles, stored, vdd, header, netlist, output.name, f"{extra}\n{RETRY_OPTIONS}", setup_ns))
+        problem = _run_ngspice(folder, source, log, run)
+    if problem:
+        raise RuntimeError(f"ngspice failed in {source}: {problem}")
     waves = read_wrdata(output)
     if waves.time[-1] < edges(cycles).end_ns - 0.01:
         raise RuntimeError(f"{source} stopped at {waves.time[-1]:.3f} ns")

@@ -82,3 +82,17 @@ def test_latest_address_change_before_the_rising_edge():
     # row 15 settles 0.8 ns before rising edge 1; row 0 cannot change before falling edge 1 + 0.1 ns
     assert points[1][0] == pytest.approx(timing.rise[1] - 0.8)
     assert points[3][0] == pytest.approx(max(timing.fall[1] + ADDRESS_DELAY_NS, timing.rise[2] - 0.8))
+
+
+def test_squash_must_follow_an_error():
+    from nowmask.reads import Read
+
+    cycles = protocol.insert_replay([idle(5.0), read(5.0, 0), read(5.0, 15), read(5.0, 0), read(5.0, 0)], 2)
+
+    def reads(err_on_critical):
+        return [Read(index=2, row=15, stored=0, decision=1, dout=1, err=err_on_critical, squashed=False),
+                Read(index=3, row=0, stored=1, decision=0, dout=0, err=0, squashed=True)]
+
+    assert protocol.squashes_justified(cycles, reads(1))
+    assert protocol.squashes_justified(cycles, reads(None))
+    assert not protocol.squashes_justified(cycles, reads(0))
