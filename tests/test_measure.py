@@ -50,3 +50,14 @@ def test_bench_time_missing_fails():
     from nowmask.cputime import bench_times
     with pytest.raises(ValueError):
         bench_times(CASES / "cputime_missing" / "spec")
+
+
+def test_sweep_lines_of_a_detect_log():
+    from nowmask.plots import sweep
+    assert sweep(CASES / "detect_log.txt") == [(0.6, 3, 0, 3, 0), (1.0, 0, 0, 0, 0), (2.0, 0, 0, 0, 1)]
+
+
+def test_detect_log_without_sweep_fails():
+    from nowmask.plots import sweep
+    with pytest.raises(ValueError):
+        sweep(CASES / "wrdata_ok.txt")
