@@ -49,7 +49,7 @@ def _volts(share, vdd):
 
 # store decided in a low half, no error pending: "discharged" has PCB low and DOUT 0
 STORE_DISCHARGED = {"sd": 0, "sn": 1, "md": 1, "mn": 0, "dq": 0, "dqb": 1, "ed": 0, "edb": 1, "nf": 0,
-                    "ma": 1, "mb": 0, "sa": 0, "sb": 1, "pcb": 0, "dout": 0}
+                    "ma": 1, "mb": 0, "sb": 1, "arm": 0, "armb": 1, "pcb": 0, "dout": 0}
 STORE_NOT_DISCHARGED = {**STORE_DISCHARGED, "sd": 1, "sn": 0, "md": 0, "mn": 1, "dq": 1, "dqb": 0, "pcb": 1, "dout": 1}
 
 

@@ -32,10 +32,10 @@ erails rails 0 vol='v(xs.md)+v(xs.mn)'
 * Not discharged, no error, in the low half before the first read.
 .ic v(xs.sd)={vdd} v(xs.sn)=0 v(xs.md)=0 v(xs.mn)={vdd} v(pcb)={vdd}
 + v(xs.dq)={vdd} v(xs.dqb)=0 v(xs.ed)=0 v(xs.edb)={vdd}
-+ v(xs.ma)={vdd} v(xs.mb)=0 v(xs.sa)=0 v(xs.sb)={vdd} v(err)=0
++ v(xs.ma)={vdd} v(xs.mb)=0 v(xs.sb)={vdd} v(err)=0 v(xs.arm)={vdd} v(xs.armb)=0
 
 .control
-save v(clk) v(so) v(xs.md) v(xs.mn) v(pcb) v(dout) v(err) v(vdd) i(vst)
+save v(clk) v(so) v(xs.md) v(xs.mn) v(xs.sd) v(xs.sn) v(pcb) v(dout) v(err) v(vdd) i(vst)
 tran 5p 58n 0 20p
 let half = v(vdd)[0]/2
 let vsup = v(vdd)[0]
@@ -95,6 +95,53 @@ let err_after_squashed = e6 gt half
 echo "err_late = $&err_late"
 echo "err_late_delay_ns = $&err_late_delay_ns"
 echo "err_after_squashed = $&err_after_squashed"
+
+* RESET OF THE SAMPLE LATCH
+* From the rising edge after an M_D read (read 1) and after an M_N read (read 2) until the fired
+* rail is below 10% and its latch node above 90%, the slower of the two.
+let lo10 = 0.1*vsup
+let hi90 = 0.9*vsup
+set lo10 = "$&lo10"
+set hi90 = "$&hi90"
+let tr3 = -1
+meas tran tr3 when v(clk)=$half rise=3
+let rd1 = -1
+let rd2 = -1
+let rn1 = -1
+let rn2 = -1
+meas tran rd1 when v(xs.md)=$lo10 cross=LAST from=15n to=19.5n
+meas tran rd2 when v(xs.sd)=$hi90 cross=LAST from=15n to=19.5n
+meas tran rn1 when v(xs.mn)=$lo10 cross=LAST from=25n to=29.5n
+meas tran rn2 when v(xs.sn)=$hi90 cross=LAST from=25n to=29.5n
+let tdone = rd1 - tr2
+if rd2 - tr2 gt tdone
+  let tdone = rd2 - tr2
+end
+if rn1 - tr3 gt tdone
+  let tdone = rn1 - tr3
+end
+if rn2 - tr3 gt tdone
+  let tdone = rn2 - tr3
+end
+let reset_done_ps = tdone*1e12
+echo "reset_done_ps = $&reset_done_ps"
+
+* ERR VALID AFTER THE CLOSING EDGE
+* Rising edge to ERR at 90% for the late discharge of read 4, and to ERR at 10% for read 5.
+let tr6 = -1
+let terr90 = -1
+let terr10 = -1
+meas tran tr6 when v(clk)=$half rise=6
+meas tran terr90 when v(err)=$hi90 rise=1 from=44n
+meas tran terr10 when v(err)=$lo10 fall=1 from=54n
+let ev1 = terr90 - tr5
+let ev2 = terr10 - tr6
+let evmax = ev1
+if ev2 gt ev1
+  let evmax = ev2
+end
+let err_valid_ps = evmax*1e12
+echo "err_valid_ps = $&err_valid_ps"
 
 * ENERGY OVER READS 1 AND 2
 let q = -1
