@@ -53,8 +53,10 @@ detect-late-address:
 	signoff sim $(CONFIG) detect_late_address
 
 err-skew:
-	signoff sim $(CONFIG) err_skew --corner ff_1p32V_125C
-	signoff sim $(CONFIG) err_skew --corner ss_0p90V_m40C
+	for corner in ff_1p32V_125C ss_0p90V_m40C; do \
+	  signoff sim $(CONFIG) err_skew --corner $$corner > /dev/null; \
+	  echo "$$corner: $$(grep -h 'capture_errors =' build/signoff/nowmask.sim.err_skew/spec/err_skew/$$corner/run.log)"; \
+	done
 
 # CI CHECK
 test: pytest check-decks signoff

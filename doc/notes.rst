@@ -59,6 +59,19 @@ at tt now raise ERR on the critical read at 0.6 and 0.8 of the fault-free period
 sample latch now resets later in the high half, 0.31 ns after CLK at tt against a 0.375 ns high half at
 0.6 of the fault-free period, which leaves little margin.
 
+Store: decisions unresolved at 0.6 of the fault-free period
+-----------------------------------------------------------
+
+With the window reaching past the rising edge, detect at every corner caught every fault down to 0.65
+of the fault-free period, but at 0.6 (tt and ss) some 1-reads showed neither or both rails just before
+the window closed, and at tt the caught fault's ERR was still mid-rail where the controller samples it.
+The sample latch reset only after the delayed capture, 0.31 ns into a 0.373 ns high half at tt, so the
+next decision started from a half-reset latch. The sample latch now resets at the rising edge again, a
+small arm latch set by mn holds the evaluator armed until the delayed edge, nf can rise only in the low
+half or after the capture, and the ERR flop is made of clocked inverters (three stages from the error
+node to ERR). The store is reset 0.19 ns after CLK at tt and 0.51 ns at ss (store bench), within the
+high half at 0.6 of the fault-free period at every corner.
+
 Whole port: DOUT behind the decision at the fault-free period
 -------------------------------------------------------------
 
@@ -76,3 +89,11 @@ with reltol 1e-4 and a 50 ps step limit. The benches now start with `uic` from s
 every latch, cell and the store (the first cycle has RE low, as after reset), use reltol 1e-3 with
 Gear integration and a 0.5 ns step limit, and save only the nodes they measure. The access time moved by
 less than 1 ps, and a cycle now takes about 2 s.
+
+Whole-port runs: timestep too small
+-----------------------------------
+
+In one full CI run, one detect run at sf (0.7 of the fault-free period) and three mismatch samples
+stopped with "timestep too small" at the kit buffer that drives CLK (node xbclk.net1). The same decks
+ran through with reltol 1e-4. The detection command now runs a deck that stops this way once more with
+reltol 1e-4 and keeps both logs; any other error, or a second stop, fails the bench.
