@@ -97,3 +97,15 @@ In one full CI run, one detect run at sf (0.7 of the fault-free period) and thre
 stopped with "timestep too small" at the kit buffer that drives CLK (node xbclk.net1). The same decks
 ran through with reltol 1e-4. The detection command now runs a deck that stops this way once more with
 reltol 1e-4 and keeps both logs; any other error, or a second stop, fails the bench.
+
+Sense: SO slow to fall after precharge under mismatch
+-----------------------------------------------------
+
+In the mismatch run at ss, 0.9 V, -40 C, three of 40 samples missed one read at 0.7 of their own
+fault-free period. In each, the 1-read that follows the stretched reissue of a failed 0-read had neither
+rail fired when its window closed. After the reissue's precharge, PCB rises at the start of the next high
+half and the sense inverter must pull SO down through its input nMOS and the hold nMOS, both minimum
+width. At ss that took most of the short high half, so SO was still near 0.5 VDD at the falling edge
+(0.53 V on sample 10) and the store could not resolve. The pull-down is now 0.3 um (input) and 0.8 um
+(hold). SO on sample 10 is then 0.32 V at the falling edge and the read resolves "not discharged". RWL to
+SO at ss moved from 1.473 to 1.490 ns (column bench), and the trip point stayed at 0.47 VDD.

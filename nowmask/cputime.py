@@ -9,8 +9,9 @@ COMMAND = re.compile(r"^cpu_s = ([\d.]+)", re.M)
 
 
 def bench_times(spec):
-    """(bench, runs, seconds) for every bench folder under spec/: ngspice's own time for decks (one thread),
-    the command's CPU time of its ngspice children for command benches."""
+    """(bench, runs, seconds) for every bench folder under spec/: ngspice's own elapsed time for decks (one
+    thread; the last report of a log, since each report counts from the start), the command's CPU time of
+    its ngspice children for command benches."""
     rows = []
     for bench in sorted(path for path in Path(spec).iterdir() if path.is_dir()):
         runs, seconds = 0, 0.0
@@ -24,7 +25,7 @@ def bench_times(spec):
             runs += 1
             if not found:
                 raise ValueError(f"{folder}: no time found in its log")
-            seconds += sum(float(value) for value in found)
+            seconds += float(found[-1])
         rows.append((bench.name, runs, seconds))
     return rows
 

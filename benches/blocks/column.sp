@@ -160,4 +160,5 @@ echo hold_rbl_frac = $&hold_rbl_frac
 echo write_ok = $&write_ok
 echo read_flip_ok = $&read_flip_ok
 echo cell_leak_na = $&cell_leak_na
+rusage all
 .endc

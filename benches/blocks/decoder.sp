@@ -258,4 +258,5 @@ echo a_after_fall_ns = $&a_after_fall_ns
 echo a_setup_ns = $&a_setup_ns
 echo re_low_ok = $&re_low_ok
 echo energy_pj = $&energy_pj
+rusage all
 .endc

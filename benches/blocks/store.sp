@@ -239,4 +239,5 @@ repeat 11
   end
 end
 echo "err_window_ps = $lo"
+rusage all
 .endc
