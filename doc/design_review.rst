@@ -46,9 +46,9 @@ specification; nothing had been simulated for them.
      - ERR valid only until the next falling edge races the controller's flop through its own clock
        tree at ff.
      - ERR is captured at the rising edge that closes the window and held static for one period.
-     - ``make err-skew``: store and a kit flop at ff and ss, the flop's clock skewed from -0.3 to
-       +0.3 ns against CLK.
-     - Not run yet.
+     - ``make err-skew``: store and seven kit flops at ff and ss, their clocks skewed from -0.3 to
+       +0.3 ns in 0.1 ns steps against CLK, at a 4 ns period, nine reads each.
+     - ``make err-skew``: no capture error at ff_1p32V_125C or ss_0p90V_m40C.
    * - R4
      - serious
      - At 0.8 of the fault-free period the critical read fails, the next read is squashed, and the
@@ -56,7 +56,8 @@ specification; nothing had been simulated for them.
      - The failed read is reissued in a stretched cycle (twice the period), then the squashed read.
      - detect applies the protocol at every period of its sweep at every corner; the rtl bench case
        belongs to the replay controller.
-     - detect: where ERR is raised the stretched reissue read correctly. The rtl bench is not built.
+     - detect at every corner: each caught fault's stretched reissue and the squashed read that
+       follows it read correctly. The rtl bench is not built.
    * - R5
      - moderate
      - The controller held one address, which the next request overwrote, so the wrong row was
@@ -72,13 +73,15 @@ specification; nothing had been simulated for them.
      - ``make powerup``: VDD ramp, four hold latches set and the store at "not discharged" by .ic,
        reads at the first and second rising edges. Every other bench also starts with one RE-low
        cycle.
-     - Not run yet.
+     - ``make powerup`` at all five corners: a 1-read at the first rising edge returns 0 with no
+       ERR (the case as found), and after one RE-low cycle the 1-read at the second edge is correct.
    * - R7
      - serious
      - A read stack sized for the 4 ns access limit fills the whole 5 ns high half at 100 MHz at ss.
      - The read stack is sized for 2.5 ns RWL to SO.
      - access at ss, 0.9 V, -40 and 125 C; pattern at ss.
-     - access: 1.45 ns at -40 C, 1.35 ns at 125 C.
+     - access: see the results table of the README (about 1.5 ns at -40 C); pattern at ss: no bit
+       error.
    * - R8
      - serious
      - A precharge pMOS that outdrives two stacks in saturation leaves RBL near 0.65 VDD at fs, and a
@@ -101,8 +104,10 @@ specification; nothing had been simulated for them.
      - States by .ic, runs of eight cycles, a bracketed bisection of five steps, only the measured
        nodes saved.
      - CI prints each bench's simulation time.
-     - See the CI log. One detect corner took 364 s (tt) and 458 s (ss) of CPU before the bisection
-       was cut to five steps.
+     - The first whole run took 150 CPU-minutes. Searching on the short sequence with one full
+       confirmation, and planning the replay below the fault-free period, brought a mismatch sample
+       from 155 to about 90 CPU-seconds and a detect corner from 7 to about 4 CPU-minutes. CI prints
+       the times of each run.
    * - S1
      - serious
      - A write to the word being read, inside its detection window, can erase a timing fault (the

@@ -13,9 +13,10 @@ from .search import fault_free_period
 from .spice import CRITICAL_ROW, ONE_ROW, Run, detection_states, simulate
 
 LONG_PERIOD_NS = 10.0  # 100 MHz, where no corner has a timing fault; the estimate run
-BRACKET = (0.9, 1.35)  # shares of the estimate, twice the slowest read time
-SEARCH_STEPS = 5
-MISMATCH_SEARCH_STEPS = 4  # forty samples must fit the run time of CI
+BRACKET = (1.0, 1.2)  # shares of the estimate, twice the slowest read time; the fault-free period
+                      # lay at 1.05 to 1.09 of it at all five corners
+SEARCH_STEPS = 4
+MISMATCH_SEARCH_STEPS = 3  # forty samples must fit the run time of CI
 PASSES = 3  # simulations of one program: open loop, then one more for each replay inserted
 SWEEP = [round(1.0 - 0.05 * step, 2) for step in range(9)]  # 1.0 down to 0.6
 MISMATCH_SHARE = 0.7
@@ -100,6 +101,8 @@ class Bench:
             waves = simulate(cycles, self.stored, self.vdd, self.run, f"{name}_pass{attempt + 1}", setup_ns=self.setup_ns)
             reads = sample(cycles, waves, self.stored, self.vdd)
             if not protocol.squashes_justified(cycles, reads):
+                if attempt == PASSES - 1:
+                    raise RuntimeError(f"{name}: a squash without ERR before it in the last pass")
                 self.log.write(f"{name}: planned replay not justified by ERR, run again in open loop\n")
                 cycles = base
                 continue
