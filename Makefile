@@ -5,7 +5,7 @@ CORNERS := tt_1p20V_27C ss_0p90V_m40C ff_1p32V_125C sf_0p90V_m40C fs_1p32V_125C
 BENCHES := pattern access detect detect_mc precharge power leakage
 GENERATED := $(addprefix benches/,pattern.sp access.sp power.sp precharge.sp powerup_re_low.sp powerup_read_first.sp)
 
-.PHONY: all decks typ corners mc sim test pytest signoff cputime check-decks tff-sweep powerup err-skew detect-late-address
+.PHONY: all decks typ corners mc sim test pytest signoff cputime check-decks tff-sweep powerup err-skew detect-late-address plot
 
 all: decks
 
@@ -74,6 +74,9 @@ signoff: decks
 	  echo "== simulation time of $$name"; $(PYTHON) -m nowmask.cputime build/signoff/$$name || failed=1; \
 	  if [ $$status -ne 0 ] || tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF \(FAIL\|ERROR\)'; then failed=1; fi; \
 	done; exit $$failed
+
+plot:
+	$(PYTHON) -m nowmask.plots build/signoff/nowmask doc/detect_sweep.png
 
 cputime:
 	$(PYTHON) -m nowmask.cputime build/signoff/nowmask

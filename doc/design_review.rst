@@ -133,6 +133,8 @@ specification; nothing had been simulated for them.
        decoded at the rising edge, and its 0-cell can discharge RBL for the new row's read.
      - The interface gives A and RE a setup time before CLK rises, 0.8 ns at ss, 0.9 V, -40 C from the
        decoder bench, and the decoder is budgeted to it.
-     - decoder bench prints a_setup_ns; detect changes A at the earliest time only.
-     - Detect at the latest arrival is not run yet. The replay controller's flow constraints are not
-       written yet.
+     - decoder bench prints a_setup_ns; ``make detect-late-address`` runs detect with A and RE
+       changing 0.8 ns before each rising edge (or at the earliest time, where that is later).
+     - ``make detect-late-address`` at ss_0p90V_m40C: fault-free period 4.007 ns (4.009 ns with the
+       earliest change), no missed detection and no false error. Not run at the other corners. The
+       replay controller's flow constraints are not written yet.

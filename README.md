@@ -59,7 +59,45 @@ squashed, the failed read is reissued in a stretched cycle of twice the period, 
 All figures are from schematic simulations (no layout is drawn yet) in ngspice 45 with the kit's
 sg13_lv models, made by `signoff run signoff/nowmask.toml` in CI unless another run is named.
 
-RESULTS_TABLE
+Rows of the specification (limits locked in signoff/nowmask.limits.toml):
+
+| row | limit | result | worst at | source |
+|---|---|---|---|---|
+| pattern at 100 MHz, typical | 0 bit errors | 0 | tt_1p20V_27C | schematic |
+| pattern at 100 MHz, every corner | 0 bit errors | 0 at all five corners | | schematic |
+| read access, RWL to SO | at most 4 ns | 1.538 ns | ss_0p90V_m40C, -40 C (1.377 ns at 125 C) | schematic |
+| missed detections, 1.0 to 0.6 of the fault-free period | 0 | 0 at all five corners | | schematic |
+| false errors at 1 and 2 times the fault-free period | 0 | 0 at all five corners | | schematic |
+| precharge with two wordlines held | at least 0.9 VDD | 0.907 VDD | fs_1p32V_125C | schematic |
+| missed detections at 0.7 of each sample's fault-free period, 40 samples | 0 | 0 | ss_0p90V_m40C | schematic |
+| read power, 100 MHz, alternating reads | at most 0.1 mW | 0.0477 mW | tt_1p20V_27C | schematic |
+| array leakage (stretch) | at most 10 uA | 2.36 uA | ff_1p32V_125C | schematic |
+| model: detection margin, agreement, false-error rate | | not built | | |
+| replay controller: bench, reset test, flow | | not built | | |
+
+Fault-free periods found by the detect bench (schematic): 1.27 ns at tt, 4.01 ns at ss, 1.05 ns at ff,
+3.12 ns at sf and 1.18 ns at fs. Over the 40 mismatch samples at ss it ranged from 3.38 to 5.30 ns.
+
+The detect sweep is plotted in doc/detect_sweep.png, which `make plot` writes from the same run's detect
+logs (`python3 -m nowmask.plots`).
+
+![detection sweep](doc/detect_sweep.png)
+
+Rows of this design, from the block benches (schematic):
+
+| row | limit | result | worst at |
+|---|---|---|---|
+| CLK to the far end of RWL | at most 0.8 ns at ss | 0.619 ns | ss_0p90V_m40C |
+| hold latch keeps the old row through the low half | pass | pass at all five corners | |
+| RE low raises no wordline and clears the latches | pass | pass at all five corners | |
+| precharge pMOS current over one read stack's at 0.1 VDD | at least 2 | 2.84 | fs_1p32V_125C |
+| keeper holds a floating RBL for 80 ns | pass | pass at all five corners | |
+| write of 1 then 0 through the write port | pass | pass at all five corners | |
+| store: late discharge raises ERR, none after the edge, no precharge on M_N | pass | pass at all five corners | |
+
+All figures above come from one run of `bash .ci/run` (`signoff run signoff/nowmask.toml`) on a clean
+clone; its last line was `SIGNOFF OPEN` because the model, the replay controller and their rows are not
+built. It took 15.7 minutes on 8 cores and 120 CPU-minutes.
 
 The model, the replay controller and the layout of colcore are not built yet; their rows stand in
 signoff/pending with every row not met, each with its reason.
@@ -88,6 +126,9 @@ Other targets:
 | make decks | writes the generated decks (pattern, access, power, precharge, power-up) |
 | make tff-sweep | 2 ps steps across the fault-free period at every corner (long) |
 | make powerup | the power-up transient with and without the RE-low cycle |
+| make err-skew | ERR captured by a kit flop whose clock is skewed by -0.3 to +0.3 ns, at ff and ss |
+| make detect-late-address | detect with A and RE at their latest arrival |
+| make plot | doc/detect_sweep.png from the last signoff run |
 
 Benches live in benches/ (plain ngspice decks) and nowmask/ (the detection command, which finds the
 fault-free period by a bracketed bisection and applies the replay protocol). doc/notes.rst keeps the
