@@ -28,7 +28,8 @@ specification; nothing had been simulated for them.
      - detect at every corner counts a read whose DOUT differs from the stored bit without ERR as a
        missed detection; ``make tff-sweep`` runs 2 ps steps across the fault-free period and counts
        reads whose DOUT differs from the decision.
-     - detect: see the results table of the README. ``make tff-sweep`` has not been run yet.
+     - detect: no missed detection at any corner. ``make tff-sweep``: no read whose DOUT differs
+       from the decision at any corner.
    * - R2
      - serious
      - With SO mid-rail at the falling edge the store takes long to resolve. Precharge and the
@@ -38,9 +39,11 @@ specification; nothing had been simulated for them.
        ERR is also raised for a read with neither rail fired at the rising edge.
      - ``make tff-sweep`` at ss and ff counts ERR on reads without a fault and precharge pulses on
        reads that end as a fault; the store bench sweeps the SO edge in 2 ps steps.
-     - Store bench sweep at ss and ff: no precharge pulse on an M_N read and no ERR on an M_D read;
-       one step at ss left both rails inactive at the rising edge and raised ERR.
-       ``make tff-sweep`` has not been run yet.
+     - ``make tff-sweep`` (31 steps of 2 ps around the fault-free period): no ERR without a fault and
+       no precharge pulse on a faulting read at any corner. At sf_0p90V_m40C it found 10 missed
+       detections between 22 and 10 ps below the fault-free period (3.134 ns): the critical read's
+       decision had not resolved when the window closed, ERR stayed low, and the next 1-read read 0.
+       The late-resolving store at sf is open (listed). At ss no read was missed.
    * - R3
      - serious
      - ERR valid only until the next falling edge races the controller's flop through its own clock

@@ -109,3 +109,14 @@ width. At ss that took most of the short high half, so SO was still near 0.5 VDD
 (0.53 V on sample 10) and the store could not resolve. The pull-down is now 0.3 um (input) and 0.8 um
 (hold). SO on sample 10 is then 0.32 V at the falling edge and the read resolves "not discharged". RWL to
 SO at ss moved from 1.473 to 1.490 ns (column bench), and the trip point stayed at 0.47 VDD.
+
+Store: unresolved decision without ERR at sf (open)
+---------------------------------------------------
+
+The 2 ps sweep across the fault-free period (make tff-sweep) at sf, 0.9 V, -40 C found 10 missed
+detections between 22 and 10 ps below the fault-free period of 3.134 ns. The critical 0-read's SO crossed
+the store's threshold at the falling edge, the latch regenerated too slowly to bring either rail to a
+clean level before the window closed, and the unresolved-read detector (nf) did not raise ERR from the
+half-risen rail. DOUT kept the previous 1 and the next 1-read, with RBL not restored, read 0. The
+regeneration at sf and ss is the cause (the latch's time constant is near 1 ns where VDD is close to the
+sum of the thresholds). It is not fixed yet; the detect row's 0.05 steps do not land in this window.
