@@ -120,3 +120,22 @@ clean level before the window closed, and the unresolved-read detector (nf) did 
 half-risen rail. DOUT kept the previous 1 and the next 1-read, with RBL not restored, read 0. The
 regeneration at sf and ss is the cause (the latch's time constant is near 1 ns where VDD is close to the
 sum of the thresholds). It is not fixed yet; the detect row's 0.05 steps do not land in this window.
+
+Mismatch row: ERR mid-rail at the window edge (open)
+----------------------------------------------------
+
+The mismatch row (40 samples at ss, 0.9 V, -40 C, each at 0.7 of its own fault-free period) was run
+with each store and sense revision, and these attempts are recorded for it:
+
+1. Store with the evaluator armed past the rising edge: one to three missed reads in a few samples, and
+   three samples stopped with "timestep too small".
+2. Store with the sample latch reset at the rising edge: three samples missed one read each, the 1-read
+   after a stretched reissue left unresolved (SO slow to fall after precharge).
+3. Stronger sense pull-down: no missed read in 40 samples, with the fault-free period found in four
+   steps from a bracket of 0.9 to 1.35 times the estimate.
+
+With the bracket narrowed to 1.0 to 1.2 and three steps, which finds each sample's fault-free period
+more closely, sample 1 (3.414 ns) misses one read at 0.7 of it: the last late 0-read's ERR is still
+mid-rail at the falling edge where it is sampled. The late discharge lands near the delayed capture edge,
+and the ERR capture latch then regenerates slowly at ss, as the sample latch does. The row stays pending
+with this figure.

@@ -9,8 +9,9 @@ The read bitline (RBL) evaluates in the high half of CLK and is sampled at the f
 dual-rail store. The low half is both the precharge phase and the detection window. Precharge starts
 only when the store decided "discharged" (M_D). When it decided "not discharged" (M_N), precharge stays
 off, a half-cycle hold latch ORed into the wordline driver keeps the read's wordline on, and a late
-discharge reaches the sense output inside the window, where the error evaluator raises ERR. ERR is
-captured at the rising edge that closes the window and held for one period. DOUT is driven from the same
+discharge reaches the sense output inside the window, where the error evaluator raises ERR. The
+evaluator stays armed for a short inverter-chain delay past the rising edge that closes the window, which
+is over before the next read can move the sense output, and ERR is captured there and held for one period. DOUT is driven from the same
 decision, so data, precharge and ERR cannot disagree.
 
 ## Block diagram
@@ -49,7 +50,7 @@ the periphery belong to the drawn column core.
 | RE, A[3:0] | in | change at the earliest 0.1 ns after the falling edge of the previous read; latest 0.8 ns before the rising edge at ss, 0.9 V, -40 C (decoder bench) |
 | WWL[15:0], WBL, WBLB | in | write port, driven by the bench |
 | DOUT | out | the main-sample decision; sampled with ERR at the falling edge after the window |
-| ERR | out | static from at most T/4 after the window-closing rising edge until the next rising edge |
+| ERR | out | static until the next rising edge, from 0.13 ns (ff) to 0.52 ns (ss) after the window-closing rising edge (store bench); at 0.6 of the fault-free period at tt a late fault's ERR reaches 90% later than T/4, but is past VDD/2 where the controller samples it |
 
 After reset, one cycle with RE low must come before the first read. After ERR the next read is
 squashed, the failed read is reissued in a stretched cycle of twice the period, then the squashed read.
@@ -69,14 +70,14 @@ Rows of the specification (limits locked in signoff/nowmask.limits.toml):
 | missed detections, 1.0 to 0.6 of the fault-free period | 0 | 0 at all five corners | | schematic |
 | false errors at 1 and 2 times the fault-free period | 0 | 0 at all five corners | | schematic |
 | precharge with two wordlines held | at least 0.9 VDD | 0.907 VDD | fs_1p32V_125C | schematic |
-| missed detections at 0.7 of each sample's fault-free period, 40 samples | 0 | 0 | ss_0p90V_m40C | schematic |
+| missed detections at 0.7 of each sample's fault-free period, 40 samples | 0 | 1 (sample 1), not met | ss_0p90V_m40C | schematic |
 | read power, 100 MHz, alternating reads | at most 0.1 mW | 0.0477 mW | tt_1p20V_27C | schematic |
 | array leakage (stretch) | at most 10 uA | 2.36 uA | ff_1p32V_125C | schematic |
 | model: detection margin, agreement, false-error rate | | not built | | |
 | replay controller: bench, reset test, flow | | not built | | |
 
-Fault-free periods found by the detect bench (schematic): 1.27 ns at tt, 4.01 ns at ss, 1.05 ns at ff,
-3.12 ns at sf and 1.18 ns at fs. Over the 40 mismatch samples at ss it ranged from 3.38 to 5.30 ns.
+Fault-free periods found by the detect bench (schematic): 1.27 ns at tt, 4.03 ns at ss, 1.05 ns at ff,
+3.13 ns at sf and 1.18 ns at fs. Over the 40 mismatch samples at ss it ranged from 3.41 to 5.30 ns.
 
 The detect sweep is plotted in doc/detect_sweep.png, which `make plot` writes from the same run's detect
 logs (`python3 -m nowmask.plots`).
@@ -96,8 +97,9 @@ Rows of this design, from the block benches (schematic):
 | store: late discharge raises ERR, none after the edge, no precharge on M_N | pass | pass at all five corners | |
 
 All figures above come from one run of `bash .ci/run` (`signoff run signoff/nowmask.toml`) on a clean
-clone; its last line was `SIGNOFF OPEN` because the model, the replay controller and their rows are not
-built. It took 15.7 minutes on 8 cores and 120 CPU-minutes.
+clone. Its last line is `SIGNOFF OPEN`: the mismatch row is missed by one read and stands on the pending
+list, and the model, the replay controller and their rows are not built. It took 14.7 minutes on 8 cores
+and 111 CPU-minutes; the mismatch bench spanned 9.9 minutes of it.
 
 The model, the replay controller and the layout of colcore are not built yet; their rows stand in
 signoff/pending with every row not met, each with its reason.
