@@ -109,8 +109,10 @@ specification; nothing had been simulated for them.
      - CI prints each bench's simulation time.
      - The first whole run took 150 CPU-minutes. Searching on the short sequence with one full
        confirmation, and planning the replay below the fault-free period, brought a mismatch sample
-       from 155 to about 90 CPU-seconds and a detect corner from 7 to about 4 CPU-minutes. CI prints
-       the times of each run.
+       from 155 to about 90 CPU-seconds and a detect corner from 7 to about 5 CPU-minutes. The last two
+       clean-clone CI runs took 14.7 and 14.6 minutes on 8 cores and 111 CPU-minutes each; detect_mc
+       spanned 9.9 and 10.6 minutes of them while sharing the cores, so its 10-minute aim is not
+       always met (listed). CI prints the times of each bench.
    * - S1
      - serious
      - A write to the word being read, inside its detection window, can erase a timing fault (the

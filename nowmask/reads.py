@@ -7,7 +7,7 @@ import numpy as np
 from .program import edges
 
 LOW, HIGH = 0.3, 0.7  # share of VDD that a clean logic level must be under or over
-DECISION_LEAD_NS = 0.05  # rails and DOUT are read this long before the rising edge that closes the window
+DECISION_LEAD_NS = 0.05  # the rails are read this long before the rising edge that closes the window
 
 
 @dataclass(frozen=True)

@@ -98,8 +98,8 @@ Rows of this design, from the block benches (schematic):
 
 All figures above come from one run of `bash .ci/run` (`signoff run signoff/nowmask.toml`) on a clean
 clone. Its last line is `SIGNOFF OPEN`: the mismatch row is missed by one read and stands on the pending
-list, and the model, the replay controller and their rows are not built. It took 14.7 minutes on 8 cores
-and 111 CPU-minutes; the mismatch bench spanned 9.9 minutes of it.
+list, and the model, the replay controller and their rows are not built. It took 14.6 minutes on 8 cores
+and 111 CPU-minutes; the mismatch bench spanned 10.6 minutes of it, over its aim of 10 minutes (listed).
 
 The model, the replay controller and the layout of colcore are not built yet; their rows stand in
 signoff/pending with every row not met, each with its reason.
