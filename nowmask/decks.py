@@ -17,7 +17,8 @@ def _title(name):
     return f"nowmask {name} bench (written by python3 -m nowmask.decks; edit the generator, not this file)"
 
 
-def _body(cycles, stored, writes=False, supply="vdd", supply_source="Vdd vdd 0 {vdd}"):
+def _body(cycles, stored, writes=False, supply="vdd", supply_source="Vdd vdd 0 {vdd}", state=None):
+    """Includes, sources, drivers, the port and its start state (by default the detection state)."""
     sources, timing = stimulus(cycles, VDD)
     parts = [
         ".include ../spice/array.sp",
@@ -31,7 +32,7 @@ def _body(cycles, stored, writes=False, supply="vdd", supply_source="Vdd vdd 0 {
         "",
         "* PORT",
         top_instance(writes, supply),
-        initial_conditions(stored, "vdd"),
+        state or initial_conditions(stored, "vdd"),
         "",
         f".tran 10p {timing.end_ns:.4f}n 0 500p uic",
     ]
@@ -162,11 +163,10 @@ def powerup(re_low_first):
     first = idle(PERIOD_NS) if re_low_first else read(PERIOD_NS, ONE_ROW)
     cycles = [first, read(PERIOD_NS, ONE_ROW)]
     name = "powerup_re_low" if re_low_first else "powerup_read_first"
+    state = initial_conditions(detection_states(), "vdd", held=POWERUP_HELD, store=STORE_NOT_DISCHARGED)
     body, timing = _body(cycles, detection_states(), supply="vdd_port",
-                         supply_source=f"Vdd vdd 0 {{vdd}}\nVport vdd_port 0 PWL(0 0 {RAMP_NS}n {{vdd}})")
-    body = body.replace(initial_conditions(detection_states(), "vdd"),
-                        initial_conditions(detection_states(), "vdd", held=POWERUP_HELD, store=STORE_NOT_DISCHARGED)
-                        + "\n.ic v(xdut.rbl)=0")
+                         supply_source=f"Vdd vdd 0 {{vdd}}\nVport vdd_port 0 PWL(0 0 {RAMP_NS}n {{vdd}})",
+                         state=state + "\n.ic v(xdut.rbl)=0")
     control = [".control", "save v(dout) v(err) v(vdd)", "run", "rusage all", "let half = v(vdd)[0]/2"]
     checks = []
     for index, cycle in enumerate(cycles):
