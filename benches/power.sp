@@ -61,9 +61,7 @@ Xdut clk re a0 a1 a2 a3 wwl_off wwl_off wwl_off wwl_off wwl_off wwl_off wwl_off 
 .ic v(xdut.xarr.xcell15.q)=0 v(xdut.xarr.xcell15.qb)={vdd}
 .ic v(xdut.xdec.xrow15.hold)=0 v(xdut.xdec.xrow15.holdb)={vdd}
 .ic v(xdut.xcol.xstore.sd)=0 v(xdut.xcol.xstore.sn)={vdd} v(xdut.xcol.xstore.md)={vdd} v(xdut.xcol.xstore.mn)=0
-.ic v(xdut.xcol.xstore.dq)=0 v(xdut.xcol.xstore.dqb)={vdd} v(xdut.xcol.xstore.ed)=0 v(xdut.xcol.xstore.edb)={vdd}
-.ic v(xdut.xcol.xstore.nf)=0 v(xdut.xcol.xstore.ma)={vdd} v(xdut.xcol.xstore.mb)=0 v(xdut.xcol.xstore.sb)={vdd}
-.ic v(xdut.xcol.xstore.arm)=0 v(xdut.xcol.xstore.armb)={vdd} v(xdut.xcol.pcb)=0 v(dout)=0
+.ic v(xdut.xcol.xstore.f)={vdd} v(xdut.xcol.pcb)=0 v(dout)=0
 .ic v(err)=0
 
 .tran 10p 96.3000n 0 500p uic

@@ -61,9 +61,7 @@ Xdut clk re a0 a1 a2 a3 wwl_off wwl_off wwl_off wwl_off wwl_off wwl_off wwl_off 
 .ic v(xdut.xarr.xcell15.q)=0 v(xdut.xarr.xcell15.qb)={vdd}
 .ic v(xdut.xdec.xrow15.hold)={vdd} v(xdut.xdec.xrow15.holdb)=0
 .ic v(xdut.xcol.xstore.sd)={vdd} v(xdut.xcol.xstore.sn)=0 v(xdut.xcol.xstore.md)=0 v(xdut.xcol.xstore.mn)={vdd}
-.ic v(xdut.xcol.xstore.dq)={vdd} v(xdut.xcol.xstore.dqb)=0 v(xdut.xcol.xstore.ed)=0 v(xdut.xcol.xstore.edb)={vdd}
-.ic v(xdut.xcol.xstore.nf)=0 v(xdut.xcol.xstore.ma)={vdd} v(xdut.xcol.xstore.mb)=0 v(xdut.xcol.xstore.sb)={vdd}
-.ic v(xdut.xcol.xstore.arm)=0 v(xdut.xcol.xstore.armb)={vdd} v(xdut.xcol.pcb)={vdd} v(dout)={vdd}
+.ic v(xdut.xcol.xstore.f)=0 v(xdut.xcol.pcb)={vdd} v(dout)={vdd}
 .ic v(err)=0
 .ic v(xdut.rbl)=0
 

@@ -47,10 +47,9 @@ def _volts(share, vdd):
     return f"{share * vdd:.6g}"
 
 
-# store decided in a low half, no error pending: "discharged" has PCB low and DOUT 0
-STORE_DISCHARGED = {"sd": 0, "sn": 1, "md": 1, "mn": 0, "dq": 0, "dqb": 1, "ed": 0, "edb": 1, "nf": 0,
-                    "ma": 1, "mb": 0, "sb": 1, "arm": 0, "armb": 1, "pcb": 0, "dout": 0}
-STORE_NOT_DISCHARGED = {**STORE_DISCHARGED, "sd": 1, "sn": 0, "md": 0, "mn": 1, "dq": 1, "dqb": 0, "pcb": 1, "dout": 1}
+# store decided in a low half: "discharged" has M_D fired and PCB low, and the output flops hold DOUT 0, ERR 0
+STORE_DISCHARGED = {"sd": 0, "sn": 1, "md": 1, "mn": 0, "f": 1, "pcb": 0, "dout": 0}
+STORE_NOT_DISCHARGED = {**STORE_DISCHARGED, "sd": 1, "sn": 0, "md": 0, "mn": 1, "f": 0, "pcb": 1, "dout": 1}
 
 
 def initial_conditions(stored, vdd, held=(), store=STORE_DISCHARGED):
