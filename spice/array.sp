@@ -19,37 +19,37 @@ xcell15 WWL15 WBL WBLB RWL15 RBL VDD VSS cell8t
 * WORDLINE LOADS
 * The other 15 columns' read-access gates are modelled with source and drain on VSS,
 * which gives the full inverted-channel gate capacitance once RWL is high.
-xload0 VSS RWL0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=15 ; 15 read-access gates
+xload0 VSS RWL0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15 ; 15 read-access gates
 cwire0 RWL0 VSS 11f
-xload1 VSS RWL1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=15 ; 15 read-access gates
+xload1 VSS RWL1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15 ; 15 read-access gates
 cwire1 RWL1 VSS 11f
-xload2 VSS RWL2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=15 ; 15 read-access gates
+xload2 VSS RWL2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15 ; 15 read-access gates
 cwire2 RWL2 VSS 11f
-xload3 VSS RWL3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=15 ; 15 read-access gates
+xload3 VSS RWL3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15 ; 15 read-access gates
 cwire3 RWL3 VSS 11f
-xload4 VSS RWL4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=15 ; 15 read-access gates
+xload4 VSS RWL4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15 ; 15 read-access gates
 cwire4 RWL4 VSS 11f
-xload5 VSS RWL5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=15 ; 15 read-access gates
+xload5 VSS RWL5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15 ; 15 read-access gates
 cwire5 RWL5 VSS 11f
-xload6 VSS RWL6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=15 ; 15 read-access gates
+xload6 VSS RWL6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15 ; 15 read-access gates
 cwire6 RWL6 VSS 11f
-xload7 VSS RWL7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=15 ; 15 read-access gates
+xload7 VSS RWL7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15 ; 15 read-access gates
 cwire7 RWL7 VSS 11f
-xload8 VSS RWL8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=15 ; 15 read-access gates
+xload8 VSS RWL8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15 ; 15 read-access gates
 cwire8 RWL8 VSS 11f
-xload9 VSS RWL9 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=15 ; 15 read-access gates
+xload9 VSS RWL9 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15 ; 15 read-access gates
 cwire9 RWL9 VSS 11f
-xload10 VSS RWL10 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=15 ; 15 read-access gates
+xload10 VSS RWL10 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15 ; 15 read-access gates
 cwire10 RWL10 VSS 11f
-xload11 VSS RWL11 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=15 ; 15 read-access gates
+xload11 VSS RWL11 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15 ; 15 read-access gates
 cwire11 RWL11 VSS 11f
-xload12 VSS RWL12 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=15 ; 15 read-access gates
+xload12 VSS RWL12 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15 ; 15 read-access gates
 cwire12 RWL12 VSS 11f
-xload13 VSS RWL13 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=15 ; 15 read-access gates
+xload13 VSS RWL13 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15 ; 15 read-access gates
 cwire13 RWL13 VSS 11f
-xload14 VSS RWL14 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=15 ; 15 read-access gates
+xload14 VSS RWL14 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15 ; 15 read-access gates
 cwire14 RWL14 VSS 11f
-xload15 VSS RWL15 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=15 ; 15 read-access gates
+xload15 VSS RWL15 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15 ; 15 read-access gates
 cwire15 RWL15 VSS 11f
 
 * BITLINE WIRE

@@ -42,13 +42,14 @@ xmnl mnl mn VDD VSS sg13g2_inv_1
 xpcb PCB clkd md VDD VSS sg13g2_nand2_2
 
 * TIMING RECORD
-* F takes md once, a fixed delay after M starts to evaluate. Short delay cells track the corners as
-* M does, where one long cell does not. The flop's own setup time, about 0.3 ns at ss, is part of
-* the delay, so md must be firm by about 0.8 ns at ss and 0.2 ns at ff.
+* F follows md until a fixed delay after M starts to evaluate, then holds through the closing edge.
+* It is cleared in the high half after the capture, so a window shorter than the delay can never
+* reuse the previous read's F. Short delay cells track the corners as M does, where one long cell
+* does not. With the latch's setup, md must be firm by about 0.9 ns at ss and 0.2 ns at ff.
 xdelay1 fclk1 clkl VDD VSS sg13g2_dlygate4sd1_1
 xdelay2 fclk2 fclk1 VDD VSS sg13g2_dlygate4sd1_1
 xdelay3 fclk fclk2 VDD VSS sg13g2_dlygate4sd1_1
-xf f fclk md VDD VDD VSS sg13g2_dfrbpq_1
+xf f md fclk clkd VDD VSS sg13g2_dllrq_1
 
 * OUTPUT FLOPS
 xerrd errd f SO VDD VSS sg13g2_nor2b_1

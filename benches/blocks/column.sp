@@ -7,14 +7,14 @@ column bench: read, keeper hold, precharge, write and leakage of the RBL column
 vdd vdd 0 {vdd}
 
 * STIMULUS
-* Read row 15 at 3 ns, float 80 ns from 9 ns, discharge with rows 14 and 15 from 89 ns and
-* precharge from 94 ns, then write 1 and 0 into row 15 from 98 ns.
-vpcb   pcb_in   0 pwl(0 0 2n 0 2.05n {vdd} 7n {vdd} 7.05n 0 9n 0 9.05n {vdd} 94n {vdd} 94.05n 0 97n 0 97.05n {vdd})
-vrwl15 rwl15_in 0 pwl(0 0 3n 0 3.05n {vdd} 6.5n {vdd} 6.55n 0 89n 0 89.05n {vdd} 97n {vdd} 97.05n 0)
-vrwl14 rwl14_in 0 pwl(0 0 89n 0 89.05n {vdd} 97n {vdd} 97.05n 0)
-vwwl15 wwl15_in 0 pwl(0 0 99n 0 99.05n {vdd} 102n {vdd} 102.05n 0 104n 0 104.05n {vdd} 107n {vdd} 107.05n 0)
-vwbl   wbl_in   0 pwl(0 {vdd} 103n {vdd} 103.05n 0)
-vwblb  wblb_in  0 pwl(0 {vdd} 98n {vdd} 98.05n 0 103n 0 103.05n {vdd})
+* Read row 15 at 3 ns, float 1 us from 9 ns, discharge with rows 14 and 15 from 1009 ns and
+* precharge from 1014 ns, then write 1 and 0 into row 15 from 1018 ns.
+vpcb   pcb_in   0 pwl(0 0 2n 0 2.05n {vdd} 7n {vdd} 7.05n 0 9n 0 9.05n {vdd} 1014n {vdd} 1014.05n 0 1017n 0 1017.05n {vdd})
+vrwl15 rwl15_in 0 pwl(0 0 3n 0 3.05n {vdd} 6.5n {vdd} 6.55n 0 1009n 0 1009.05n {vdd} 1017n {vdd} 1017.05n 0)
+vrwl14 rwl14_in 0 pwl(0 0 1009n 0 1009.05n {vdd} 1017n {vdd} 1017.05n 0)
+vwwl15 wwl15_in 0 pwl(0 0 1019n 0 1019.05n {vdd} 1022n {vdd} 1022.05n 0 1024n 0 1024.05n {vdd} 1027n {vdd} 1027.05n 0)
+vwbl   wbl_in   0 pwl(0 {vdd} 1023n {vdd} 1023.05n 0)
+vwblb  wblb_in  0 pwl(0 {vdd} 1018n {vdd} 1018.05n 0 1023n 0 1023.05n {vdd})
 vlow   low_in   0 0
 vhigh  high_in  0 {vdd}
 
@@ -78,7 +78,7 @@ xleak wwl_off wbl_l wblb_l rwl_off rbl_l vdd_l 0 cell8t
 
 .control
 save v(vdd) v(rbl_t) v(so_t) v(rwl15) v(so) v(rbl) v(pcb) v(xarr.xcell15.q) i(vfixp) i(vfixs) i(vfixf) i(vlkdd) i(vlkbl) i(vlkblb) i(vlkrbl)
-tran 10p 109n 0 100p
+tran 10p 1029n 0 100p
 let vdd = v(vdd)[0]
 let half = vdd/2
 
@@ -108,14 +108,14 @@ let rwl_to_so_ns = t_read*1e9
 let trip_frac = v_trip/vdd
 
 * KEEPER HOLD
-meas tran rbl_min min v(rbl) from=10n to=88n
-meas tran so_max max v(so) from=10n to=88n
+meas tran rbl_min min v(rbl) from=10n to=1008n
+meas tran so_max max v(so) from=10n to=1008n
 let keeper_hold_ok = (rbl_min gt v_trip) and (so_max lt half)
 let hold_rbl_frac = rbl_min/vdd
 
 * PRECHARGE WITH TWO ROWS HELD
-meas tran rbl_start find v(rbl) at=93.9n
-meas tran t_pcb when v(pcb)=$&half fall=1 td=90n
+meas tran rbl_start find v(rbl) at=1013.9n
+meas tran t_pcb when v(pcb)=$&half fall=1 td=1010n
 let t_end = t_pcb + 2.1n
 if vdd gt 1.0
   let t_end = t_pcb + 0.9n
@@ -135,8 +135,8 @@ meas tran i_fight avg i(vfixf) from=1n to=2n
 let fight_ua = -i_fight*1e6
 
 * WRITE
-meas tran q_one find v(xarr.xcell15.q) at=103n
-meas tran q_zero find v(xarr.xcell15.q) at=108.5n
+meas tran q_one find v(xarr.xcell15.q) at=1023n
+meas tran q_zero find v(xarr.xcell15.q) at=1028.5n
 meas tran q_read find v(xarr.xcell15.q) at=6.5n
 let read_flip_ok = q_read lt 0.1*vdd
 let write_ok = (q_one gt 0.9*vdd) and (q_zero lt 0.1*vdd)

@@ -1,4 +1,4 @@
-store bench: decision, precharge gate, data latch and error evaluator
+store bench: main sample, precharge gate, timing record and output flops
 .include ../../spice/store.sp
 
 .param tso=7n
@@ -11,18 +11,18 @@ vst vdds 0 {vdd}
 * CLOCK
 vclk clkin 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 xclk clk clkin vdd 0 sg13g2_buf_2
-xclkb clkb clk vdd 0 sg13g2_inv_2
 
 * SENSE OUTPUT
-* Reads: 0-read, 1-read, 0-read whose SO rises 0.3 ns after the edge, late discharge, squashed read.
+* Reads: 0-read, 1-read, 0-read whose SO rises 0.3 ns after its rising edge, late discharge,
+* squashed read.
 vso soin 0 pwl(0 0 {tso} 0 {tso+30p} {vdd} {tsf} {vdd} {tsf+30p} 0 25.3n 0 25.33n {vdd} 35.1n {vdd} 35.13n 0
 + 41.5n 0 41.53n {vdd} 55.1n {vdd} 55.13n 0)
 xso so soin vdd 0 sg13g2_buf_1
 
 * STORE AND LOADS
-xs clk clkb so pcb dout err vdds 0 store
-xpre pcbload pcb vdd vdd sg13_lv_pmos w=2u l=0.13u
-cpcb pcb 0 2f
+xs clk so pcb dout err vdds 0 store
+xpre pcbload pcb vdd vdd sg13_lv_pmos w=3u l=0.13u
+xhold holdload pcb 0 0 sg13_lv_nmos w=0.8u l=0.13u
 xdl doutl dout vdd 0 sg13g2_inv_1
 xel errl err vdd 0 sg13g2_inv_1
 
@@ -30,16 +30,18 @@ xel errl err vdd 0 sg13g2_inv_1
 erails rails 0 vol='v(xs.md)+v(xs.mn)'
 
 * Not discharged, no error, in the low half before the first read.
-.ic v(xs.sd)={vdd} v(xs.sn)=0 v(xs.md)=0 v(xs.mn)={vdd} v(pcb)={vdd}
-+ v(xs.dq)={vdd} v(xs.dqb)=0 v(xs.ed)=0 v(xs.edb)={vdd}
-+ v(xs.ma)={vdd} v(xs.mb)=0 v(xs.sb)={vdd} v(err)=0 v(xs.arm)={vdd} v(xs.armb)=0
+.ic v(xs.sd)={vdd} v(xs.sn)=0 v(xs.md)=0 v(xs.mn)={vdd} v(pcb)={vdd} v(xs.f)=0 v(err)=0
 
 .control
-save v(clk) v(so) v(xs.md) v(xs.mn) v(xs.sd) v(xs.sn) v(pcb) v(dout) v(err) v(vdd) i(vst)
+save v(clk) v(so) v(xs.md) v(xs.mn) v(xs.f) v(xs.clkl) v(xs.fclk) v(pcb) v(dout) v(err) v(vdd) i(vst)
 tran 5p 58n 0 20p
 let half = v(vdd)[0]/2
 let vsup = v(vdd)[0]
 set half = "$&half"
+let lo10 = 0.1*vsup
+let hi90 = 0.9*vsup
+set lo10 = "$&lo10"
+set hi90 = "$&hi90"
 
 * READ 1, SO HIGH BEFORE THE FALLING EDGE
 let tf1 = -1
@@ -47,25 +49,34 @@ let tso1 = -1
 meas tran tf1 when v(clk)=$half fall=1
 meas tran tso1 when v(so)=$half rise=1
 let mdmax = -1
-meas tran mdmax max v(xs.md) from=10n to=15n
-let pcbf = -1
-let pcbr = -1
-meas tran pcbf when v(pcb)=$half fall=1 from=10n
-meas tran pcbr when v(pcb)=$half rise=1 from=10n
-let md_fires = mdmax gt half
-let pcb_low_ns = (pcbr - pcbf)*1e9
+let f1 = -1
 let d1 = -1
-meas tran d1 find v(dout) at=14.5n
-let dout_read1 = d1 gt half
-echo "md_fires = $&md_fires"
-echo "pcb_low_ns = $&pcb_low_ns"
-echo "dout_read1 = $&dout_read1"
+let e1 = -1
+meas tran mdmax max v(xs.md) from=10n to=15n
+meas tran f1 find v(xs.f) at=14.9n
+meas tran d1 find v(dout) at=19.9n
+meas tran e1 find v(err) at=19.9n
+let read1_ok = (mdmax gt half) and (f1 gt half) and (d1 lt half) and (e1 lt half)
+echo "read1_ok = $&read1_ok"
+
+* TIMING RECORD DELAY
+* Falling edge to the record flop's clock, and to a firm md (0.8 VDD) for a clean SO.
+let tfclk = -1
+let tmd = -1
+let hi80 = 0.8*vsup
+set hi80 = "$&hi80"
+meas tran tfclk when v(xs.fclk)=$half rise=1 from=9n
+meas tran tmd when v(xs.md)=$hi80 rise=1 from=9n
+let delta_ns = (tfclk - tf1)*1e9
+let md_firm_ns = (tmd - tf1)*1e9
+echo "delta_ns = $&delta_ns"
+echo "md_firm_ns = $&md_firm_ns"
 
 * READ 2, SO LOW THROUGH THE LOW HALF
 let pcbmin2 = -1
-meas tran pcbmin2 min v(pcb) from=20n to=25n
 let d2 = -1
-meas tran d2 find v(dout) at=24.5n
+meas tran pcbmin2 min v(pcb) from=20n to=25n
+meas tran d2 find v(dout) at=29.9n
 let pcb_pulse_read2 = pcbmin2 lt half
 let dout_read2 = d2 gt half
 echo "dout_read2 = $&dout_read2"
@@ -80,14 +91,18 @@ echo "err_false = $&err_false"
 * READ 4, LATE DISCHARGE
 let tr5 = -1
 let tr2 = -1
+let tr6 = -1
 meas tran tr2 when v(clk)=$half rise=2
 set tr2 = "$&tr2"
 let terr = -1
 let errmin = -1
+let d4 = -1
 meas tran tr5 when v(clk)=$half rise=5
+meas tran tr6 when v(clk)=$half rise=6
 meas tran terr when v(err)=$half rise=1 from=44n
 meas tran errmin min v(err) from=47.5n to=55n
-let err_late = (errmin gt half) and (terr - tr5 lt 2.5n)
+meas tran d4 find v(dout) at=49.9n
+let err_late = (errmin gt half) and (terr - tr5 lt 2.5n) and (d4 lt half)
 let err_late_delay_ns = (terr - tr5)*1e9
 let e6 = -1
 meas tran e6 find v(err) at=57.9n
@@ -96,42 +111,10 @@ echo "err_late = $&err_late"
 echo "err_late_delay_ns = $&err_late_delay_ns"
 echo "err_after_squashed = $&err_after_squashed"
 
-* RESET OF THE SAMPLE LATCH
-* From the rising edge after an M_D read (read 1) and after an M_N read (read 2) until the fired
-* rail is below 10% and its latch node above 90%, the slower of the two.
-let lo10 = 0.1*vsup
-let hi90 = 0.9*vsup
-set lo10 = "$&lo10"
-set hi90 = "$&hi90"
-let tr3 = -1
-meas tran tr3 when v(clk)=$half rise=3
-let rd1 = -1
-let rd2 = -1
-let rn1 = -1
-let rn2 = -1
-meas tran rd1 when v(xs.md)=$lo10 cross=LAST from=15n to=19.5n
-meas tran rd2 when v(xs.sd)=$hi90 cross=LAST from=15n to=19.5n
-meas tran rn1 when v(xs.mn)=$lo10 cross=LAST from=25n to=29.5n
-meas tran rn2 when v(xs.sn)=$hi90 cross=LAST from=25n to=29.5n
-let tdone = rd1 - tr2
-if rd2 - tr2 gt tdone
-  let tdone = rd2 - tr2
-end
-if rn1 - tr3 gt tdone
-  let tdone = rn1 - tr3
-end
-if rn2 - tr3 gt tdone
-  let tdone = rn2 - tr3
-end
-let reset_done_ps = tdone*1e12
-echo "reset_done_ps = $&reset_done_ps"
-
 * ERR VALID AFTER THE CLOSING EDGE
 * Rising edge to ERR at 90% for the late discharge of read 4, and to ERR at 10% for read 5.
-let tr6 = -1
 let terr90 = -1
 let terr10 = -1
-meas tran tr6 when v(clk)=$half rise=6
 meas tran terr90 when v(err)=$hi90 rise=1 from=44n
 meas tran terr10 when v(err)=$lo10 fall=1 from=54n
 let ev1 = terr90 - tr5
