@@ -71,8 +71,7 @@ run
 rusage all
 let half = v(vdd)[0]/2
 meas tran clk_rise when v(clk)=$&half rise=1
-meas tran pcb_rise when v(xdut.xcol.pcb)=$&half rise=1
-meas tran bl_end find v(xdut.rbl) at=pcb_rise
+meas tran bl_end find v(xdut.rbl) at=clk_rise
 meas tran rwl14_min min v(xdut.rwl14) from=0 to=clk_rise
 meas tran rwl15_min min v(xdut.rwl15) from=0 to=clk_rise
 let bl_end_frac = bl_end/v(vdd)[0]

@@ -1,10 +1,13 @@
 .subckt store CLK SO PCB DOUT ERR VDD VSS
 
-* LOCAL CLOCK
-* The sample latch and the precharge gate run on clkl, one stage behind CLK, so M resets and
-* PCB releases only after the DOUT and ERR flops have closed on the rising edge.
+* LOCAL CLOCKS
+* M evaluates on clkl, one stage behind CLK. The output flops close on clkc, two stages behind CLK,
+* so a read that completes just before the rising edge still meets their setup. M's reset and the
+* precharge release wait for clkr, a short delay cell later again, so they come after the capture.
 xclkl clkl CLK VDD VSS sg13g2_inv_2
-xclkd clkd clkl VDD VSS sg13g2_buf_1
+xclkc clkc CLK VDD VSS sg13g2_buf_1
+xclkdd clkdd CLK VDD VSS sg13g2_dlygate4sd1_1
+xclkr clkr CLK clkdd VDD VSS sg13g2_nand2_2
 
 * INPUT SPLIT
 * sob trips high, so M fires M_D only on an SO that the output flops also read as high.
@@ -21,10 +24,10 @@ xxpd sd sn VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.6
 xxpn sn sd VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; cross-coupled pair
 
 * LATCH RESET
-xrsd sd clkl VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; within the shortest high half
-xrsn sn clkl VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; within the shortest high half
-xrxd xd clkl VDD VDD sg13_lv_pmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u ; clears input memory
-xrxn xn clkl VDD VDD sg13_lv_pmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u ; clears input memory
+xrsd sd clkr VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; within the shortest high half
+xrsn sn clkr VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; within the shortest high half
+xrxd xd clkr VDD VDD sg13_lv_pmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u ; clears input memory
+xrxn xn clkr VDD VDD sg13_lv_pmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u ; clears input memory
 
 * Once SO has moved, the input device of either side can be off, and a side cut off half way stays
 * there. These devices keep both sides on the tail, so the latch stays static whatever SO does.
@@ -39,7 +42,7 @@ xmnn mn sn VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1
 xmnl mnl mn VDD VSS sg13g2_inv_1
 
 * PRECHARGE GATE
-xpcb PCB clkd md VDD VSS sg13g2_nand2_2
+xpcb PCB clkr md VDD VSS sg13g2_nand2_2
 
 * TIMING RECORD
 * F follows md until a fixed delay after M starts to evaluate, then holds through the closing edge.
@@ -49,11 +52,11 @@ xpcb PCB clkd md VDD VSS sg13g2_nand2_2
 xdelay1 fclk1 clkl VDD VSS sg13g2_dlygate4sd1_1
 xdelay2 fclk2 fclk1 VDD VSS sg13g2_dlygate4sd1_1
 xdelay3 fclk fclk2 VDD VSS sg13g2_dlygate4sd1_1
-xf f md fclk clkd VDD VSS sg13g2_dllrq_1
+xf f md fclk clkr VDD VSS sg13g2_dllrq_1
 
 * OUTPUT FLOPS
 xerrd errd f SO VDD VSS sg13g2_nor2b_1
-xdout sol DOUT CLK SO VDD VDD VSS sg13g2_dfrbp_1
-xerr ERR CLK errd VDD VDD VSS sg13g2_dfrbpq_1
+xdout sol DOUT clkc SO VDD VDD VSS sg13g2_dfrbp_1
+xerr ERR clkc errd VDD VDD VSS sg13g2_dfrbpq_1
 
 .ends store

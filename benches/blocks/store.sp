@@ -2,7 +2,7 @@ store bench: main sample, precharge gate, timing record and output flops
 .include ../../spice/store.sp
 
 .param tso=7n
-.param tsf=15.1n
+.param tsf=15.8n
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -14,9 +14,10 @@ xclk clk clkin vdd 0 sg13g2_buf_2
 
 * SENSE OUTPUT
 * Reads: 0-read, 1-read, 0-read whose SO rises 0.3 ns after its rising edge, late discharge,
-* squashed read.
-vso soin 0 pwl(0 0 {tso} 0 {tso+30p} {vdd} {tsf} {vdd} {tsf+30p} 0 25.3n 0 25.33n {vdd} 35.1n {vdd} 35.13n 0
-+ 41.5n 0 41.53n {vdd} 55.1n {vdd} 55.13n 0)
+* squashed read. SO falls 0.8 ns after a rising edge, about where the released precharge pulls it
+* down at ss.
+vso soin 0 pwl(0 0 {tso} 0 {tso+30p} {vdd} {tsf} {vdd} {tsf+30p} 0 25.3n 0 25.33n {vdd} 35.8n {vdd} 35.83n 0
++ 41.5n 0 41.53n {vdd} 55.8n {vdd} 55.83n 0)
 xso so soin vdd 0 sg13g2_buf_1
 
 * STORE AND LOADS
