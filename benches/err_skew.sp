@@ -16,9 +16,9 @@ Vso so_src 0 PULSE(0 {vdd} {t0+per/2+late} 50p 50p {1.5*per-late-0.2n} {3*per})
 Xbso so so_src vdd 0 sg13g2_buf_1
 
 * STORE UNDER TEST
-Xstore clk_buf clkb_buf so pcb dout err vdd 0 store
-Xpch vdd pcb vdd vdd sg13_lv_pmos w=2u l=0.13u
-Cpcb pcb 0 2f
+Xstore clk_buf clkb_buf so pcb hold dout err vdd 0 store
+Xpch vdd pcb vdd vdd sg13_lv_pmos w=3u l=0.13u
+Xhold 0 hold 0 0 sg13_lv_nmos w=0.8u l=0.13u
 Xldout dout_load dout vdd 0 sg13g2_inv_1
 
 * CONTROLLER FLOPS

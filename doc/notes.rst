@@ -110,8 +110,8 @@ width. At ss that took most of the short high half, so SO was still near 0.5 VDD
 (hold). SO on sample 10 is then 0.32 V at the falling edge and the read resolves "not discharged". RWL to
 SO at ss moved from 1.473 to 1.490 ns (column bench), and the trip point stayed at 0.47 VDD.
 
-Store: unresolved decision without ERR at sf (open)
----------------------------------------------------
+Store: unresolved decision without ERR at sf
+--------------------------------------------
 
 The 2 ps sweep across the fault-free period (make tff-sweep) at sf, 0.9 V, -40 C found 10 missed
 detections between 22 and 10 ps below the fault-free period of 3.134 ns. The critical 0-read's SO crossed
@@ -119,10 +119,11 @@ the store's threshold at the falling edge, the latch regenerated too slowly to b
 clean level before the window closed, and the unresolved-read detector (nf) did not raise ERR from the
 half-risen rail. DOUT kept the previous 1 and the next 1-read, with RBL not restored, read 0. The
 regeneration at sf and ss is the cause (the latch's time constant is near 1 ns where VDD is close to the
-sum of the thresholds). It is not fixed yet; the detect row's 0.05 steps do not land in this window.
+sum of the thresholds). The detect row's 0.05 steps did not land in this window. The store was rebuilt so
+that no output waits on the decision (see the notes on the fail-safe store below).
 
-Mismatch row: ERR mid-rail at the window edge (open)
-----------------------------------------------------
+Mismatch row: ERR mid-rail at the window edge
+---------------------------------------------
 
 The mismatch row (40 samples at ss, 0.9 V, -40 C, each at 0.7 of its own fault-free period) was run
 with each store and sense revision, and these attempts are recorded for it:
@@ -137,5 +138,78 @@ with each store and sense revision, and these attempts are recorded for it:
 With the bracket narrowed to 1.0 to 1.2 and three steps, which finds each sample's fault-free period
 more closely, sample 1 (3.414 ns) misses one read at 0.7 of it: the last late 0-read's ERR is still
 mid-rail at the falling edge where it is sampled. The late discharge lands near the delayed capture edge,
-and the ERR capture latch then regenerates slowly at ss, as the sample latch does. The row stays pending
-with this figure.
+and the ERR capture latch then regenerates slowly at ss, as the sample latch does. This store was then
+replaced by the fail-safe store below, and the row now runs every sample at 0.7 of the corner's fault-free
+period.
+
+Fail-safe store: the timing record missed clean reads
+-----------------------------------------------------
+
+The rebuilt store takes DOUT and ERR from SO at the window's close and keeps a timing record F of a firm
+M_D a fixed delay after the falling edge. With F as a kit flop clocked by one or two delay cells, F stayed
+low on a read whose SO had settled 3 ns before the falling edge at ss, ff and sf (store alone, 10 ns
+period), so every such 0-read raised ERR. md was firm 0.62 ns after the falling edge at ss and the flop
+clocked 0.85 ns after it, but the kit flop needs about 0.3 ns of setup at ss, 0.9 V, -40 C. Short delay
+cells (sg13g2_dlygate4sd1_1) track M across the corners, where one long cell does not (0.68 ns at ss against
+0.31 ns at ff). F now closes three short delay cells after M starts (0.93 ns at ss, 0.31 ns at tt after the
+falling edge, store bench).
+
+Fail-safe store: a short window reused the previous read's F
+------------------------------------------------------------
+
+The balance bench, run at 0.6 of a fault-free period estimated from colcore alone, found F's clock after
+the edge that closes the window at every corner (0.40 ns against a low half of 0.34 ns at tt). The ERR flop
+then took the previous read's F, so a late 0-read after an in-time 0-read would raise no ERR. F is now a
+kit latch (sg13g2_dllrq_1) that follows md until its delay and is cleared in the high half after the
+output flops have closed, so no read can see another read's F.
+
+Fail-safe store: late reads beyond the window and slow outputs
+---------------------------------------------------------------
+
+The detect bench at tt with the first fail-safe store missed 14 reads between 0.70 and 0.60 of the
+fault-free period. The critical read's SO crossed about 0.1 ns before the closing edge, and the output
+flops, with their setup, took it as low. Closing the flops a delay cell later (0.11 ns at tt) caught the
+read but left ERR at 0.57 V and DOUT at 0.61 V at the controller's falling edge at 0.75 of the fault-free
+period, because the clock buffer and the kit flop's clock-to-output delay already use most of a low half
+of 0.5 ns. Three changes followed:
+
+- The flops close on CLK itself. F and SO are kept until a delay cell after CLK, F by clearing it only
+  then and SO by a sense hold (HOLD) that stays open until then, so the precharge can end early while
+  what the flops take stays put.
+- DOUT is taken as NOR(SO, F). A firm F means a 0-read that was complete in time, so DOUT does not depend
+  on SO then.
+- M runs on CLKB, which leads CLK, so a read must end a little earlier to count as in time, and the
+  window behind it is wider by the same amount.
+
+Fail-safe store: DOUT and ERR disagreed on a late SO
+----------------------------------------------------
+
+At ff, 0.65 of the fault-free period, the critical read gave DOUT 0 and ERR 0 (detect bench). Its SO rose
+just before the close. The DOUT flop's input (one NOR gate) saw it, but the ERR flop's input (a nor2b, with
+its inverter) did not. The read was accepted, the next 1-read started from a discharged RBL and returned
+0. ERR's input is now NOR(not SO, F) and DOUT's is NOR(ERR's input, F), one gate later, so a late SO that
+the DOUT flop takes as high reaches the ERR flop first.
+
+Sense: port name shorted the hold device
+-----------------------------------------
+
+When the sense inverter's hold gate became its own port (HOLD), the inner node between the input nMOS
+and the hold nMOS was still called hold. SPICE names are not case-sensitive, so the port and the node were
+one net, the hold nMOS shorted HOLD to ground and SO stayed near 0.8 V on a 1-read at tt (detect bench
+estimate run). The inner node is now foot.
+
+Precharge bench: RBL read after the wordlines dropped
+-----------------------------------------------------
+
+The precharge bench read RBL where PCB crossed VDD/2 on its way up. With the new store PCB releases 0.2 ns
+after CLK at fs, after the held wordlines have dropped, and the release couples RBL up to 1.36 V, above
+VDD. The bench now reads RBL at the rising edge that ends the low half, where both wordlines are still
+held. The precharge pMOS went from 2 to 3 um, which gives 0.954 VDD at fs (precharge bench, schematic).
+
+Layout: wiring on the sample latch slowed F
+-------------------------------------------
+
+The first drawn core routed the latch through wide channels and left about 11 fF on sd and sn and 10 fF on
+md. At tt, F then missed md on a clean 0-read and ERR was raised. On the schematic 3 fF on each of sd, sn,
+md and mn passed and 6 fF failed. The latch is now drawn as compact inverter columns (about 2.5 fF on sd
+and sn, 6.4 fF on md, extracted).

@@ -10,7 +10,7 @@ vst vdds 0 {vdd}
 
 * CLOCK
 vclk clkin 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
-xclk clk clkin vdd 0 sg13g2_buf_2
+xclk clkin clk clkb vdd 0 clkbuf
 
 * SENSE OUTPUT
 * Reads: 0-read, 1-read, 0-read whose SO rises 0.3 ns after its rising edge, late discharge,
@@ -21,9 +21,9 @@ vso soin 0 pwl(0 0 {tso} 0 {tso+30p} {vdd} {tsf} {vdd} {tsf+30p} 0 25.3n 0 25.33
 xso so soin vdd 0 sg13g2_buf_1
 
 * STORE AND LOADS
-xs clk so pcb dout err vdds 0 store
+xs clk clkb so pcb hold dout err vdds 0 store
 xpre pcbload pcb vdd vdd sg13_lv_pmos w=3u l=0.13u
-xhold holdload pcb 0 0 sg13_lv_nmos w=0.8u l=0.13u
+xhold holdload hold 0 0 sg13_lv_nmos w=0.8u l=0.13u
 xdl doutl dout vdd 0 sg13g2_inv_1
 xel errl err vdd 0 sg13g2_inv_1
 
