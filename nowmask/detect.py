@@ -7,60 +7,67 @@ from pathlib import Path
 import numpy as np
 
 from . import protocol
-from .program import edges, idle, read, with_period
-from .reads import count, disagreements, first_unhandled_error, precharge_on_faults, sample
+from .program import edges, idle, read
+from .reads import count, crossing, log_line, precharge_on_faults, sample
 from .search import fault_free_period
-from .spice import CRITICAL_ROW, ONE_ROW, Run, detection_states, simulate
+from .spice import CRITICAL_ROW, ONE_ROW, Run, detection_states, simulate, without_mismatch
 
 LONG_PERIOD_NS = 10.0  # 100 MHz, where no corner has a timing fault; the estimate run
-BRACKET = (1.0, 1.2)  # shares of the estimate, twice the slowest read time; the fault-free period
-                      # lay at 1.05 to 1.09 of it at all five corners
+BRACKET = (0.9, 1.2)  # shares of the estimate, twice the slowest read time; the fault-free period
+                      # lay at 0.99 of it at tt
 SEARCH_STEPS = 4
-MISMATCH_SEARCH_STEPS = 3  # forty samples must fit the run time of CI
-PASSES = 3  # simulations of one program: open loop, then one more for each replay inserted
+
+# The mismatch bench repeats the corner's search in every sample, so it gets a narrower bracket, fewer
+# steps, and a confirmation by the float run alone: the bisection has already run the alternate run's
+# reads up to its critical read at the period that it returns.
+MISMATCH_BRACKET = (0.95, 1.1)  # 1.01 at ss
+MISMATCH_SEARCH_STEPS = 3
+MISMATCH_CONFIRM = ("float",)
+MAX_PASSES = 4  # planned replay, open loop, then one more for each replay that ERR asks for
 SWEEP = [round(1.0 - 0.05 * step, 2) for step in range(9)]  # 1.0 down to 0.6
 MISMATCH_SHARE = 0.7
+CONFIRMS = 2  # steps up from the bisection's result at most, when the full sequence still faults
+RESULT_KEYS = ("reads", "timing_faults", "detected", "missed_detections", "false_errors", "accepted", "replays",
+               "precharge_on_faults")
 
 
-def detection_sequence(period_ns):
-    """RE low, then reads that alternate cell A and the critical cell B, with a run of four 1-reads."""
+def detection_sequences(period_ns):
+    """The detection sequence, split into runs that hold one critical 0-read each, so that a run carries at
+    most one fault and its replay. The two reads after it are the ones that its ERR squashes."""
     a, b = ONE_ROW, CRITICAL_ROW
-    return [idle(period_ns)] + [read(period_ns, row) for row in (a, b, a, a, a, a, b)]
+    return {
+        "alternate": [idle(period_ns)] + [read(period_ns, row) for row in (a, b, a, a)],
+        "float": [idle(period_ns)] + [read(period_ns, row) for row in (a, a, a, a, b, a, a)],
+    }
 
 
 def short_sequence(period_ns):
-    """The start of the detection sequence: RE low, a 1-read of cell A, then the critical 0-read of cell B.
-    Its read time sets the bracket, and the bisection runs on it; a full sequence then confirms the result."""
+    """RE low, a 1-read of cell A, then the critical 0-read of cell B. Its read time sets the bracket and the
+    bisection runs on it; the detection sequence then confirms the result."""
     return [idle(period_ns), read(period_ns, ONE_ROW), read(period_ns, CRITICAL_ROW)]
 
 
-FIRST_CRITICAL = 2  # cycle of the first read of cell B in the detection sequence
-CONFIRMS = 2  # steps up from the bisection's result at most, when the full sequence still faults
+def critical_cycle(cycles):
+    found = [index for index, cycle in enumerate(cycles) if cycle.row == CRITICAL_ROW]
+    if len(found) != 1:
+        raise ValueError(f"a run must hold exactly one critical read, this one holds {len(found)}")
+    return found[0]
 
 
-def crossing(time, values, threshold, start, stop):
-    """First rising crossing of threshold between start and stop, or None."""
-    window = (time >= start) & (time <= stop)
-    t, v = time[window], values[window]
-    above = np.nonzero((v[1:] >= threshold) & (v[:-1] < threshold))[0]
-    if len(above) == 0:
+def read_time(cycles, waves, vdd, index):
+    """CLK at the port's buffer to SO at 50% for the read of one cycle, or None if SO does not rise in its
+    own high half."""
+    timing = edges(cycles)
+    clock = crossing(waves.time, waves.signals["clk"], vdd / 2, timing.rise[index] - 0.2, timing.fall[index])
+    sense = crossing(waves.time, waves.signals["so"], vdd / 2, timing.rise[index], timing.fall[index])
+    if clock is None or sense is None:
         return None
-    k = above[0]
-    return float(t[k] + (threshold - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+    return sense - clock
 
 
 def read_times(cycles, waves, vdd):
-    """CLK at the port's buffer to SO at 50%, for every read whose SO rises in its own high half."""
-    timing = edges(cycles)
-    times = []
-    for index, cycle in enumerate(cycles):
-        if cycle.row is None:
-            continue
-        clock = crossing(waves.time, waves.signals["clk"], vdd / 2, timing.rise[index] - 0.2, timing.fall[index])
-        sense = crossing(waves.time, waves.signals["so"], vdd / 2, timing.rise[index], timing.fall[index])
-        if clock is not None and sense is not None:
-            times.append(sense - clock)
-    return times
+    times = (read_time(cycles, waves, vdd, index) for index, cycle in enumerate(cycles) if cycle.row is not None)
+    return [time for time in times if time is not None]
 
 
 def estimate_period(times):
@@ -71,77 +78,111 @@ def estimate_period(times):
 
 
 class Bench:
-    def __init__(self, folder, vdd, log, setup_ns=None):
-        self.run = Run(folder=Path(folder))
+    def __init__(self, run, vdd, log, setup_ns=None, header=None):
+        self.run = run
         self.vdd = vdd
         self.setup_ns = setup_ns
+        self.header = header
         self.stored = detection_states()
         self.log = log
 
-    def open_loop(self, period_ns, name, sequence=detection_sequence):
-        cycles = sequence(period_ns)
-        waves = simulate(cycles, self.stored, self.vdd, self.run, name, setup_ns=self.setup_ns)
-        reads = sample(cycles, waves, self.stored, self.vdd)
-        faults = sum(r.timing_fault for r in reads)
-        self.log.write(f"{name} period {period_ns:.4f} ns: {faults} timing faults in open loop\n")
-        self.log.flush()
-        return cycles, waves, reads
+    def simulate(self, cycles, name):
+        waves = simulate(cycles, self.stored, self.vdd, self.run, name, setup_ns=self.setup_ns, header=self.header)
+        return waves, sample(cycles, waves, self.stored, self.vdd)
 
-    def passes(self, period_ns, sequence=short_sequence):
-        name = f"search_{self.run.count:02d}"
-        return not any(r.timing_fault for r in self.open_loop(period_ns, name, sequence)[2])
+    def open_loop(self, cycles, name):
+        waves, reads = self.simulate(cycles, name)
+        faults = sum(r.timing_fault for r in reads)
+        self.log.write(f"{name} period {cycles[0].period_ns:.4f} ns: {faults} timing faults in open loop\n")
+        for r in reads:
+            if r.timing_fault:
+                self.log.write(f"    {log_line(r)}\n")
+        self.log.flush()
+        return waves, reads
+
+    def passes(self, period_ns):
+        reads = self.open_loop(short_sequence(period_ns), f"search_{self.run.count:02d}")[1]
+        return not any(r.timing_fault for r in reads)
+
+    def clean(self, period_ns, labels=None):
+        for label, cycles in detection_sequences(period_ns).items():
+            if labels is not None and label not in labels:
+                continue
+            reads = self.open_loop(cycles, f"confirm_{self.run.count:02d}_{label}")[1]
+            if any(r.timing_fault for r in reads):
+                return False
+        return True
+
+    def long_run(self, name):
+        """The short sequence at the long period, which must have no timing fault."""
+        cycles = short_sequence(LONG_PERIOD_NS)
+        waves, reads = self.open_loop(cycles, name)
+        if any(r.timing_fault for r in reads):
+            raise RuntimeError(f"timing faults at {LONG_PERIOD_NS} ns in {name}")
+        return cycles, waves
+
+    def protocol(self, base, name, expect_fault):
+        """The program as the controller runs it, built pass by pass. Below the fault-free period the first
+        pass already carries the replay of the critical read. Later replays follow the ERR that each pass
+        shows."""
+        critical = critical_cycle(base)
+        planned = expect_fault
+        cycles = protocol.insert_replay(base, critical) if planned else base
+        for attempt in range(MAX_PASSES):
+            last = attempt == MAX_PASSES - 1
+            waves, reads = self.simulate(cycles, f"{name}_pass{attempt + 1}")
+            wrong = protocol.unjustified_squashes(cycles, reads)
+            if wrong:
+                if not planned or last:
+                    raise RuntimeError(f"{name}: cycles {wrong} squashed or reissued without ERR before them")
+                # The planned program differs from the open loop only after ERR of the read behind the
+                # critical one is registered, so an ERR up to there stands for the open loop too.
+                early = [r.index for r in reads if r.index <= critical + 1 and r.err_high]
+                cycles, planned = (protocol.insert_replay(base, early[0]) if early else base), False
+                self.log.write(f"{name}: planned replay not justified by ERR, "
+                               + (f"replay of cycle {early[0]} instead\n" if early else "run again in open loop\n"))
+                continue
+            planned = False
+            failed = protocol.first_unhandled_error(cycles, reads)
+            if failed is None:
+                return cycles, waves, reads
+            if last:
+                break
+            cycles = protocol.insert_replay(cycles, failed)
+        raise RuntimeError(f"{name}: ERR of cycle {failed} is still not replayed after {MAX_PASSES} passes")
 
     def with_replay(self, period_ns, name, expect_fault=False):
-        """Counts for the detection sequence at a period, with the replay protocol applied pass by pass.
-        Below the fault-free period the first pass already carries the replay of the first critical read;
-        if no ERR justifies it, the plan starts again from the open-loop sequence."""
-        base = detection_sequence(period_ns)
-        cycles = protocol.insert_replay(base, FIRST_CRITICAL) if expect_fault else base
-        for attempt in range(PASSES):
-            waves = simulate(cycles, self.stored, self.vdd, self.run, f"{name}_pass{attempt + 1}", setup_ns=self.setup_ns)
-            reads = sample(cycles, waves, self.stored, self.vdd)
-            if not protocol.squashes_justified(cycles, reads):
-                if attempt == PASSES - 1:
-                    raise RuntimeError(f"{name}: a squash without ERR before it in the last pass")
-                self.log.write(f"{name}: planned replay not justified by ERR, run again in open loop\n")
-                cycles = base
-                continue
-            failed = first_unhandled_error(cycles, reads)
-            if failed is None:
-                break
-            if attempt == PASSES - 1:
-                cycles = protocol.squash_tail(cycles, failed)
-                reads = sample(cycles, waves, self.stored, self.vdd)
-                self.log.write(f"{name}: passes ran out, reads after cycle {failed} counted as squashed\n")
-            else:
-                cycles = protocol.insert_replay(cycles, failed)
-        result = count(reads)
-        result["replays"] = sum(c.replay_of is not None for c in cycles) // 2
-        result["dout_disagreements"] = disagreements(reads)
-        result["precharge_on_faults"] = precharge_on_faults(cycles, waves, reads, self.vdd)
-        self.log.write(f"{name} period {period_ns:.4f} ns: " + ", ".join(f"{k} {v}" for k, v in result.items()) + "\n")
-        for r in reads:
-            self.log.write(f"    cycle {r.index} row {r.row} stored {r.stored} decision {r.decision} dout {r.dout} "
-                           f"err {r.err} squashed {int(r.squashed)}\n")
-        return result
+        """Counts over the detection sequence at a period, with the replay protocol."""
+        total = dict.fromkeys(RESULT_KEYS, 0)
+        for label, base in detection_sequences(period_ns).items():
+            cycles, waves, reads = self.protocol(base, f"{name}_{label}", expect_fault)
+            result = count(reads)
+            result["replays"] = sum(cycle.stretched for cycle in cycles)
+            result["precharge_on_faults"] = precharge_on_faults(cycles, waves, reads, self.vdd)
+            self.log.write(f"  {label}: " + ", ".join(f"{key} {result[key]}" for key in RESULT_KEYS) + "\n")
+            for r in reads:
+                self.log.write(f"    {log_line(r)}\n")
+            for key in RESULT_KEYS:
+                total[key] += result[key]
+        self.log.write(f"{name} period {period_ns:.4f} ns: " + ", ".join(f"{k} {v}" for k, v in total.items()) + "\n")
+        self.log.flush()
+        return total
 
-    def fault_free(self, steps=SEARCH_STEPS):
-        cycles, waves, reads = self.open_loop(LONG_PERIOD_NS, "estimate", short_sequence)
-        if any(r.timing_fault for r in reads):
-            raise RuntimeError(f"timing faults at {LONG_PERIOD_NS} ns, so no bracket can be estimated")
+    def fault_free(self, steps=SEARCH_STEPS, bracket=BRACKET, confirm=None):
+        cycles, waves = self.long_run("estimate")
         times = read_times(cycles, waves, self.vdd)
         estimate = estimate_period(times)
         self.log.write(f"read times {', '.join(f'{t:.4f}' for t in times)} ns, estimate {estimate:.4f} ns\n")
-        search = fault_free_period(self.passes, estimate, steps=steps, low_share=BRACKET[0], high_share=BRACKET[1])
+        search = fault_free_period(self.passes, estimate, steps=steps, low_share=bracket[0], high_share=bracket[1])
         period = search.period_ns
         step = search.high_ns - search.low_ns
         for _ in range(CONFIRMS + 1):
-            if self.passes(period, detection_sequence):
+            if self.clean(period, confirm):
                 self.log.write(f"fault-free period {period:.4f} ns after {len(search.trials)} trials and its confirmation\n")
                 self.log.flush()
                 return period
             period += step
-        raise RuntimeError(f"the full detection sequence still faults at {period - step:.4f} ns")
+        raise RuntimeError(f"the detection sequence still faults at {period - step:.4f} ns")
 
 
 def environment():
@@ -151,41 +192,58 @@ def environment():
         raise SystemExit(f"{missing} is not set: run this bench under signoff")
 
 
+def report(run, **figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"runs = {run.count}")
+    print(f"cycles = {run.cycles}")
+    print(f"cpu_s = {run.cpu_s:.1f}")
+
+
 A_SETUP_NS = 0.8  # latest arrival of A and RE before the rising edge, from the decoder bench at ss
 
 
 def full(setup_ns=None):
     folder, vdd = environment()
+    run = Run(folder=folder)
     with open(folder / "detect.log", "w") as log:
-        bench = Bench(folder, vdd, log, setup_ns)
+        bench = Bench(run, vdd, log, setup_ns)
         tff = bench.fault_free()
-        missed = false = 0
+        missed = false = faults = 0
         for share in SWEEP:
             result = bench.with_replay(tff * share, f"sweep_{share:.2f}", expect_fault=share < 1.0)
             missed += result["missed_detections"]
+            faults += result["timing_faults"]
             if share == 1.0:
                 false += result["false_errors"]
         double = bench.with_replay(2 * tff, "double")
         missed += double["missed_detections"]
         false += double["false_errors"]
-    print(f"tff_ns = {tff:.4f}")
-    print(f"missed_detections = {missed}")
-    print(f"false_errors = {false}")
-    print(f"runs = {bench.run.count}")
-    print(f"cpu_s = {bench.run.cpu_s:.1f}")
+    report(run, tff_ns=tff, missed_detections=missed, false_errors=false, timing_faults=faults)
 
 
 def mismatch():
+    """The corner's fault-free period, found on its models without mismatch, then this sample at a share of it."""
     folder, vdd = environment()
+    if not os.environ.get("SIGNOFF_SEED"):
+        raise SystemExit("detect_mc needs a mismatch sample: run it with a seed (--samples)")
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    nominal = folder / "header_nominal.spice"
+    nominal.write_text(without_mismatch(header.read_text()))
+    run = Run(folder=folder)
     with open(folder / "detect_mc.log", "w") as log:
-        bench = Bench(folder, vdd, log)
-        tff = bench.fault_free(MISMATCH_SEARCH_STEPS)
-        result = bench.with_replay(tff * MISMATCH_SHARE, f"share_{MISMATCH_SHARE:.2f}", expect_fault=True)
-    print(f"tff_ns = {tff:.4f}")
-    print(f"missed_detections = {result['missed_detections']}")
-    print(f"timing_faults = {result['timing_faults']}")
-    print(f"runs = {bench.run.count}")
-    print(f"cpu_s = {bench.run.cpu_s:.1f}")
+        corner = Bench(run, vdd, log, header=nominal)
+        tff = corner.fault_free(MISMATCH_SEARCH_STEPS, MISMATCH_BRACKET, MISMATCH_CONFIRM)
+
+        own = Bench(run, vdd, log)
+        cycles, waves = own.long_run("sample_long")
+        time = read_time(cycles, waves, vdd, critical_cycle(cycles))
+        if time is None:
+            raise RuntimeError("the critical read's SO does not rise in its high half at the long period")
+        log.write(f"critical read time of this sample {time:.4f} ns\n")
+        result = own.with_replay(tff * MISMATCH_SHARE, f"share_{MISMATCH_SHARE:.2f}", expect_fault=True)
+    report(run, tff_ns=tff, read_time_ns=time, missed_detections=result["missed_detections"],
+           timing_faults=result["timing_faults"], false_errors=result["false_errors"])
 
 
 FINE_STEP_NS = 0.002
@@ -193,22 +251,19 @@ FINE_STEPS = 15  # each side of the fault-free period
 
 
 def fine():
-    """2 ps steps across the fault-free period: DOUT against the decision, ERR without a fault, and precharge
-    on a read that ends as a fault."""
+    """2 ps steps across the fault-free period: missed detections, ERR without a fault, and precharge on a read
+    that ends as a fault."""
     folder, vdd = environment()
-    totals = dict.fromkeys(("missed_detections", "false_errors", "dout_disagreements", "precharge_on_faults", "timing_faults"), 0)
+    run = Run(folder=folder)
+    totals = dict.fromkeys(("missed_detections", "false_errors", "precharge_on_faults", "timing_faults"), 0)
     with open(folder / "tff_sweep.log", "w") as log:
-        bench = Bench(folder, vdd, log)
+        bench = Bench(run, vdd, log)
         tff = bench.fault_free()
         for step in range(-FINE_STEPS, FINE_STEPS + 1):
             result = bench.with_replay(tff + step * FINE_STEP_NS, f"fine_{step:+03d}", expect_fault=step < 0)
             for name in totals:
                 totals[name] += result[name]
-    print(f"tff_ns = {tff:.4f}")
-    for name, value in totals.items():
-        print(f"{name} = {value}")
-    print(f"runs = {bench.run.count}")
-    print(f"cpu_s = {bench.run.cpu_s:.1f}")
+    report(run, tff_ns=tff, **totals)
 
 
 if __name__ == "__main__":

@@ -16,6 +16,7 @@ class Cycle:
     row: int | None  # None is a cycle with RE low
     squashed: bool = False
     replay_of: int | None = None  # index of the cycle whose read this one reissues
+    stretched: bool = False  # a reissue in a cycle of STRETCH times the period
     write: tuple | None = None  # (row, bit) written in this cycle's high half by the bench
 
 

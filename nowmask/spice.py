@@ -22,6 +22,7 @@ PROBES = {
     "so": "v(xdut.so)",
     "md": "v(xdut.xcol.xstore.md)",
     "mn": "v(xdut.xcol.xstore.mn)",
+    "f": "v(xdut.xcol.xstore.f)",
     "dout": "v(dout)",
     "err": "v(err)",
     "rbl": "v(xdut.rbl)",
@@ -73,6 +74,7 @@ class Run:
     folder: Path
     cpu_s: float = 0.0
     count: int = 0
+    cycles: int = 0  # simulated, the trailing cycle and reruns included
 
 
 def top_instance(writes=False, supply="vdd"):
@@ -147,6 +149,19 @@ def read_wrdata(path):
     return Waves(time=data[:, 0] * 1e9, signals=signals)
 
 
+MISMATCH_SECTION = re.compile(r"^([ \t]*\.lib[ \t]+\S+[ \t]+\S+?)_mismatch[ \t]*$", re.I | re.M)
+
+
+def without_mismatch(text):
+    """A header with every mismatch section of the kit's libraries replaced by its plain section."""
+    if not MISMATCH_SECTION.search(text):
+        raise ValueError("the header loads no _mismatch section, so it draws no mismatch sample")
+    plain = MISMATCH_SECTION.sub(r"\1", text)
+    if plain == text or re.search(r"(?im)^[ \t]*\.lib\b.*_mismatch", plain):
+        raise ValueError("the header still loads a _mismatch section after the rewrite")
+    return plain
+
+
 RETRY_OPTIONS = ".option reltol=1e-4"  # tighter steps get the kit's devices past most 'timestep too small' stops
 
 
@@ -165,10 +180,11 @@ def _run_ngspice(folder, source, log, run):
     return first
 
 
-def simulate(cycles, stored, vdd, run, name, extra="", setup_ns=None):
+def simulate(cycles, stored, vdd, run, name, extra="", setup_ns=None, header=None):
     """Run one program and return its waves. A run stopped by 'timestep too small' is run once more with
-    tighter tolerances; any other ngspice error, or a second failure, raises."""
-    header = os.environ.get("SIGNOFF_HEADER")
+    tighter tolerances; any other ngspice error, or a second failure, raises. The header defaults to
+    signoff's."""
+    header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise RuntimeError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run under signoff)")
@@ -180,11 +196,13 @@ def simulate(cycles, stored, vdd, run, name, extra="", setup_ns=None):
     output.unlink(missing_ok=True)
     source.write_text(deck(cycles, stored, vdd, header, netlist, output.name, extra, setup_ns))
     problem = _run_ngspice(folder, source, log, run)
+    run.cycles += len(cycles) + 1
     if problem and "timestep too small" in problem.lower():
         source.rename(folder / f"{name}.first.sp")
         log.rename(folder / f"{name}.first.log")
         source.write_text(deck(cycles, stored, vdd, header, netlist, output.name, f"{extra}\n{RETRY_OPTIONS}", setup_ns))
         problem = _run_ngspice(folder, source, log, run)
+        run.cycles += len(cycles) + 1
     if problem:
         raise RuntimeError(f"ngspice failed in {source}: {problem}")
     waves = read_wrdata(output)

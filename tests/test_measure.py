@@ -3,32 +3,27 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nowmask.detect import crossing, estimate_period
+from nowmask.detect import estimate_period
 from nowmask.spice import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 
 
 def test_wrdata_reads_time_in_ns_and_names_signals():
-    waves = read_wrdata(CASES / "wrdata_ok.txt")
+    waves = read_wrdata(CASES / "wrdata_store.txt")
     assert np.allclose(waves.time, [0.0, 1.0, 2.0])
     assert waves.at("so", 1.5) == pytest.approx(0.6)
     assert waves.at("rbl", 2.0) == pytest.approx(0.2)
     assert waves.at("md", 0.0) == pytest.approx(1.2)
+    assert waves.at("f", 1.5) == pytest.approx(0.6)
+    assert waves.at("f", 1.0) == pytest.approx(0.0)
 
 
-@pytest.mark.parametrize("name", ["wrdata_unknown_column.txt", "wrdata_garbled.txt", "missing.txt"])
+# wrdata_ok.txt predates the F probe, so it now stands for a run without one
+@pytest.mark.parametrize("name", ["wrdata_unknown_column.txt", "wrdata_garbled.txt", "missing.txt", "wrdata_ok.txt"])
 def test_bad_wrdata_fails(name):
     with pytest.raises((ValueError, FileNotFoundError)):
         read_wrdata(CASES / name)
-
-
-def test_crossing_is_rising_only():
-    time = np.linspace(0, 4, 401)
-    values = np.interp(time, [0, 1, 2, 3, 4], [1.0, 0.0, 0.0, 1.0, 1.0])
-    # the falling crossing at 0.5 is not taken, the rising one at 2.5 is
-    assert crossing(time, values, 0.5, 0.0, 4.0) == pytest.approx(2.5)
-    assert crossing(time, values, 0.5, 0.0, 2.0) is None
 
 
 @pytest.mark.parametrize("times", [[0.8, 1.9], [1.9, 0.8]])

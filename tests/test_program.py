@@ -2,7 +2,6 @@ import re
 
 import pytest
 
-from nowmask import protocol
 from nowmask.program import ADDRESS_DELAY_NS, START_NS, edges, idle, read, stimulus, with_period
 
 
@@ -58,22 +57,6 @@ def test_write_pulses_sit_in_the_high_half():
     assert len(corners(wwl4)) == 1
 
 
-def test_replay_inserts_squash_stretch_and_reissue():
-    cycles = [idle(5.0), read(5.0, 0), read(5.0, 15), read(5.0, 0), read(5.0, 0)]
-    replayed = protocol.insert_replay(cycles, 2)
-    assert [(c.row, c.period_ns, c.squashed, c.replay_of) for c in replayed] == [
-        (None, 5.0, False, None), (0, 5.0, False, None), (15, 5.0, False, None),
-        (0, 5.0, True, None), (15, 10.0, False, 2), (0, 5.0, False, 3), (0, 5.0, False, None)]
-
-
-def test_replay_needs_a_following_read():
-    cycles = [idle(5.0), read(5.0, 15)]
-    with pytest.raises(ValueError):
-        protocol.insert_replay(cycles, 1)
-    with pytest.raises(ValueError):
-        protocol.insert_replay(cycles + [read(5.0, 0)], 0)
-
-
 def test_latest_address_change_before_the_rising_edge():
     cycles = [idle(10.0), read(10.0, 15), read(2.0, 0)]
     sources, timing = stimulus(cycles, 1.2, setup_ns=0.8)
@@ -82,17 +65,3 @@ def test_latest_address_change_before_the_rising_edge():
     # row 15 settles 0.8 ns before rising edge 1; row 0 cannot change before falling edge 1 + 0.1 ns
     assert points[1][0] == pytest.approx(timing.rise[1] - 0.8)
     assert points[3][0] == pytest.approx(max(timing.fall[1] + ADDRESS_DELAY_NS, timing.rise[2] - 0.8))
-
-
-def test_squash_must_follow_an_error():
-    from nowmask.reads import Read
-
-    cycles = protocol.insert_replay([idle(5.0), read(5.0, 0), read(5.0, 15), read(5.0, 0), read(5.0, 0)], 2)
-
-    def reads(err_on_critical):
-        return [Read(index=2, row=15, stored=0, decision=1, dout=1, err=err_on_critical, squashed=False),
-                Read(index=3, row=0, stored=1, decision=0, dout=0, err=0, squashed=True)]
-
-    assert protocol.squashes_justified(cycles, reads(1))
-    assert protocol.squashes_justified(cycles, reads(None))
-    assert not protocol.squashes_justified(cycles, reads(0))

@@ -1,0 +1,203 @@
+import io
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nowmask import detect
+from nowmask.detect import Bench, critical_cycle, detection_sequences, read_time, short_sequence
+from nowmask.program import edges
+from nowmask.reads import Read, Waves, accepted
+from nowmask.spice import CRITICAL_ROW, Run, without_mismatch
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_header_rewrite_loads_the_plain_sections():
+    plain = without_mismatch((CASES / "header_sample.spice").read_text())
+    assert plain == (CASES / "header_sample_plain.spice").read_text()
+
+
+@pytest.mark.parametrize("name", ["header_corner.spice", "header_garbled.spice"])
+def test_header_without_a_clean_mismatch_section_fails(name):
+    with pytest.raises(ValueError):
+        without_mismatch((CASES / name).read_text())
+
+
+def test_header_rewrite_of_nothing_fails():
+    with pytest.raises(ValueError):
+        without_mismatch("")
+
+
+def test_each_run_holds_one_critical_read_and_the_two_reads_it_squashes():
+    sequences = detection_sequences(3.0)
+    assert set(sequences) == {"alternate", "float"}
+    for cycles in sequences.values():
+        critical = critical_cycle(cycles)
+        assert cycles[0].row is None
+        assert len(cycles) - critical - 1 == 2 and all(c.row is not None for c in cycles[critical + 1:])
+        assert all(c.period_ns == 3.0 for c in cycles)
+    # four 1-reads float RBL ahead of the critical read
+    float_run = sequences["float"]
+    assert [c.row for c in float_run[critical_cycle(float_run) - 4:critical_cycle(float_run)]] == [0] * 4
+
+
+def test_critical_cycle_needs_exactly_one():
+    with pytest.raises(ValueError):
+        critical_cycle(short_sequence(3.0)[:2])
+    with pytest.raises(ValueError):
+        critical_cycle(short_sequence(3.0) + short_sequence(3.0)[1:])
+
+
+def ramp_waves(cycles, clock_delay, sense_delay, vdd=1.2):
+    """CLK at the buffer rising clock_delay after each source edge, SO rising sense_delay after the critical
+    read's source edge; both with 20 ps linear edges."""
+    timing = edges(cycles)
+    time = np.arange(0.0, timing.end_ns, 0.001)
+    clk = np.zeros_like(time)
+    for rise, fall in zip(timing.rise, timing.fall):
+        clk = np.maximum(clk, np.clip((time - rise - clock_delay) / 0.02, 0, 1) * (time < fall))
+    start = timing.rise[critical_cycle(cycles)] + sense_delay
+    so = np.clip((time - start) / 0.02, 0, 1)
+    return Waves(time=time, signals={"clk": clk * vdd, "so": so * vdd})
+
+
+@pytest.mark.parametrize("clock, sense", [(0.1, 0.7), (0.3, 0.4)])
+def test_read_time_is_buffered_clock_to_so(clock, sense):
+    cycles = short_sequence(4.0)
+    waves = ramp_waves(cycles, clock, sense)
+    assert read_time(cycles, waves, 1.2, critical_cycle(cycles)) == pytest.approx(sense - clock, abs=2e-3)
+
+
+def test_read_time_of_a_read_without_so_rise_is_none():
+    cycles = short_sequence(4.0)
+    waves = ramp_waves(cycles, 0.1, 2.5)  # SO rises in the low half
+    assert read_time(cycles, waves, 1.2, critical_cycle(cycles)) is None
+
+
+class FakeBench(Bench):
+    """The pass logic against a port whose critical read raises ERR at `err` (share of VDD) unless it runs in
+    a stretched cycle, or always with `again`."""
+
+    def __init__(self, err, again=False):
+        super().__init__(Run(folder=Path(".")), 1.0, io.StringIO())
+        self.err, self.again, self.runs = err, again, []
+
+    def simulate(self, cycles, name):
+        self.runs.append(cycles)
+        reads = []
+        for index, cycle in enumerate(cycles):
+            if cycle.row is None:
+                continue
+            late = cycle.row == CRITICAL_ROW and (self.again or not cycle.stretched)
+            reads.append(Read(index=index, row=cycle.row, stored=int(cycle.row != CRITICAL_ROW), vdd=1.0,
+                              f=0.0 if late else 1.0, md=0.0 if late else float(cycle.row == CRITICAL_ROW),
+                              mn=1.0 if late else float(cycle.row != CRITICAL_ROW), dout=float(cycle.row != CRITICAL_ROW),
+                              err=self.err if late else 0.0, squashed=cycle.squashed))
+        return None, accepted(reads)
+
+
+def test_planned_replay_that_err_justifies_runs_once():
+    bench = FakeBench(err=1.0)
+    base = detection_sequences(2.0)["float"]
+    cycles, _, reads = bench.protocol(base, "t", expect_fault=True)
+    assert len(bench.runs) == 1
+    assert sum(c.stretched for c in cycles) == 1 and sum(c.squashed for c in cycles) == 2
+
+
+def test_planned_replay_without_err_falls_back_to_open_loop():
+    bench = FakeBench(err=0.5)
+    base = detection_sequences(2.0)["float"]
+    cycles, _, reads = bench.protocol(base, "t", expect_fault=True)
+    assert len(bench.runs) == 2 and cycles == base
+    assert "not justified" in bench.log.getvalue()
+
+
+def test_open_loop_error_gets_its_replay():
+    bench = FakeBench(err=1.0)
+    base = detection_sequences(2.0)["alternate"]
+    cycles, _, reads = bench.protocol(base, "t", expect_fault=False)
+    assert len(bench.runs) == 2 and bench.runs[0] == base
+    assert sum(c.stretched for c in cycles) == 1
+
+
+def test_replay_that_fails_forever_stops_the_bench():
+    bench = FakeBench(err=1.0, again=True)
+    with pytest.raises(RuntimeError):
+        bench.protocol(detection_sequences(2.0)["alternate"], "t", expect_fault=True)
+    assert len(bench.runs) == detect.MAX_PASSES
+
+
+def test_counts_add_over_both_runs():
+    bench = FakeBench(err=1.0)
+    bench.vdd = 1.0
+
+    def protocol(base, name, expect_fault):
+        cycles = base
+        return cycles, Waves(time=np.array([0.0, 100.0]), signals={"pcb": np.ones(2)}), bench.simulate(cycles, name)[1]
+
+    bench.protocol = protocol
+    result = bench.with_replay(2.0, "sweep_0.60")
+    assert result["reads"] == 4 + 7 and result["timing_faults"] == 2 and result["detected"] == 2
+    assert "sweep_0.60 period 2.0000 ns: reads 11, timing_faults 2" in bench.log.getvalue()
+
+
+def test_mismatch_bench_needs_a_seed(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.9")
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "header_sample.spice"))
+    with pytest.raises(SystemExit):
+        detect.mismatch()
+
+
+def test_mismatch_bench_stops_on_a_header_without_mismatch(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.9")
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "header_corner.spice"))
+    with pytest.raises(ValueError):
+        detect.mismatch()
+    assert not list(tmp_path.glob("*.sp"))
+
+
+def test_report_prints_cycles_beside_cpu(capsys):
+    run = Run(folder=Path("."), cpu_s=12.34, count=3, cycles=40)
+    detect.report(run, tff_ns=1.5, missed_detections=0)
+    assert capsys.readouterr().out.split("\n") == [
+        "tff_ns = 1.5000", "missed_detections = 0", "runs = 3", "cycles = 40", "cpu_s = 12.3", ""]
+
+
+def test_confirmation_runs_the_named_runs_only():
+    bench = FakeBench(err=1.0)
+    names = []
+    bench.open_loop = lambda cycles, name: (names.append(name), (None, []))[1]
+    assert bench.clean(2.0, ("float",)) and names == ["confirm_00_float"]
+    names.clear()
+    assert bench.clean(2.0) and [name.split("_")[-1] for name in names] == ["alternate", "float"]
+
+
+class LateNeighbourBench(FakeBench):
+    """A port whose late critical read leaves ERR low and raises it on the read behind it instead."""
+
+    def simulate(self, cycles, name):
+        waves, reads = super().simulate(cycles, name)
+        moved = []
+        for r in reads:
+            before = cycles[r.index - 1]
+            behind = before.row == CRITICAL_ROW and not before.stretched and not cycles[r.index].stretched
+            moved.append(replace(r, err=1.0 if behind else 0.0))
+        return waves, accepted(moved)
+
+
+def test_planned_replay_moves_to_the_read_that_raised_err():
+    bench = LateNeighbourBench(err=1.0)
+    base = detection_sequences(2.0)["alternate"]
+    cycles, _, reads = bench.protocol(base, "t", expect_fault=True)
+    critical = critical_cycle(base)
+    assert len(bench.runs) == 2
+    assert [c.replay_of for c in cycles if c.stretched] == [critical + 1]
+    assert "replay of cycle 3 instead" in bench.log.getvalue()
+    # the late critical read is accepted, with its right DOUT
+    assert next(r for r in reads if r.index == critical).accepted
