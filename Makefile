@@ -20,6 +20,15 @@ check-decks:
 	  cmp -s benches/$$deck build/decks-check/$$deck || { echo "benches/$$deck differs from its generator: run make decks"; exit 1; }; \
 	done
 
+# LAYOUT
+# klayout.db and the kit's PCells come from KLayout's own Python.
+.PHONY: layout layout-picture
+layout:
+	$(PYTHON_EXE) layout/colcore.py
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py
+
 # DESIGN RUNS
 typ: decks
 	signoff sim $(CONFIG) pattern --corner tt_1p20V_27C

@@ -1,0 +1,590 @@
+import math
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+KLAYOUT_PYTHON = os.path.join(KIT, "libs.tech/klayout/python")
+sys.path += [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+STDCELLS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+OUTPUT = os.path.join(ROOT, "build/layout/colcore.gds")
+
+# LAYERS
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NWELL = (31, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_PIN = (50, 2)
+METAL4_TEXT = (50, 25)
+
+VIA = 0.19
+PAD = (0.30, 0.32)           # Metal1 landing for Via1, meets the 0.09 um2 minimum area
+TRACK_PITCH = 0.5
+DEVICE_GAP = 1.4             # active to active, leaves 0.5 um between Metal2 stubs
+TAP_GAP = 1.0
+
+
+# DEVICE SIZES FROM THE SCHEMATIC
+def read_sizes():
+    sizes = {}
+    for block in ["cell8t", "precharge", "sense", "store"]:
+        with open(os.path.join(ROOT, "spice", block + ".sp")) as deck:
+            for line in deck:
+                fields = line.split(";")[0].split()
+                if not fields or not fields[0].lower().startswith("x"):
+                    continue
+                if not any(f.startswith("sg13_lv_") for f in fields):
+                    continue
+                params = dict(re.findall(r"(\w+)=([\d.]+)u", " ".join(fields)))
+                sizes[block + "." + fields[0]] = (float(params["w"]), float(params["l"]))
+    return sizes
+
+
+SIZES = read_sizes()
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.read(STDCELLS)
+top = layout.create_cell("colcore")
+target = [top]                # a scratch cell while a row is measured
+
+
+def rect(layer, x0, y0, x1, y1):
+    target[0].shapes(layout.layer(*layer)).insert(pya.DBox(x0, y0, x1, y1))
+
+
+def square(layer, x, y, size):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via1(x, y):
+    square(VIA1, x, y, VIA)
+
+
+def via2(x, y):
+    square(VIA2, x, y, VIA)
+
+
+def via3(x, y):
+    square(VIA3, x, y, VIA)
+
+
+def pad(x, y):
+    rect(METAL1, x - PAD[0] / 2, y - PAD[1] / 2, x + PAD[0] / 2, y + PAD[1] / 2)
+
+
+def layer_box(cell, layer):
+    return pya.Region(cell.begin_shapes_rec(layout.layer(*layer))).bbox().to_dtype(layout.dbu)
+
+
+# PLACED ITEMS
+# Every item returns its pins as (net, x, y): a Via1 on Metal1 at (x, y), from where a Metal2
+# stub rises to the net's track in the channel above the row.
+
+def mos(kind, name, left, gate, right, x, y):
+    w, l = SIZES[name]
+    pcell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": 1})
+    target[0].insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x, y)))
+    active = layer_box(pcell, ACTIV)
+    poly = layer_box(pcell, GATPOLY)
+    strips = sorted(pya.Region(pcell.begin_shapes_rec(layout.layer(*METAL1))).merged().each(),
+                    key=lambda p: p.bbox().left)
+    left_strip = strips[0].bbox().to_dtype(layout.dbu)
+    right_strip = strips[-1].bbox().to_dtype(layout.dbu)
+
+    # source and drain pads beside the active, jogged in on Metal1
+    xl = x + active.left - 0.40
+    xr = x + active.right + 0.40
+    yp = y + 0.15
+    rect(METAL1, xl - PAD[0] / 2, yp - PAD[1] / 2, x + left_strip.right, yp + PAD[1] / 2)
+    rect(METAL1, x + right_strip.left, yp - PAD[1] / 2, xr + PAD[0] / 2, yp + PAD[1] / 2)
+
+    # gate contact above the active
+    xg = x + poly.center().x
+    yg = y + active.top + 0.48
+    half = max(0.15, l / 2)
+    rect(GATPOLY, x + poly.left, y + poly.top - 0.01, x + poly.right, yg)
+    rect(GATPOLY, xg - half, yg - 0.15, xg + half, yg + 0.15)
+    square(CONT, xg, yg, 0.16)
+    pad(xg, yg)
+
+    return [(left, xl, yp), (gate, xg, yg), (right, xr, yp)], x + active.right, y + active.top
+
+
+def tap(kind, net, x, y):
+    if kind == "ptap":
+        pcell = layout.create_cell("ptap1", "SG13_dev", {})
+        target[0].insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x, y)))
+    else:
+        # n+ tie drawn by hand, because the kit's ntap1 adds a buried layer
+        rect(ACTIV, x, y, x + 0.78, y + 0.78)
+        for cx in (0.22, 0.56):
+            for cy in (0.22, 0.56):
+                square(CONT, x + cx, y + cy, 0.16)
+        rect(METAL1, x + 0.14, y + 0.09, x + 0.64, y + 0.69)
+    return [(net, x + 0.39, y + 0.39)], x + 0.78, y + 0.78
+
+
+class Row:
+    """One row of devices with its routing channel of Metal3 tracks above."""
+
+    def __init__(self, name, y, x, items, anchor=None):
+        self.name = name
+        self.pins = []
+        self.jogged = set()
+        self.nwell = []
+        right = x
+        height = 0.0
+        gap = 0.0
+        run = None
+        for item in items:
+            kind = item[0]
+            x = right + gap
+            if kind in ("ptap", "ntap"):
+                pins, right, item_top = tap(kind, item[1], x, y)
+                gap = TAP_GAP
+            else:
+                pins, right, item_top = mos(*item, x, y)
+                gap = DEVICE_GAP
+            if kind in ("pmos", "ntap"):
+                if run is None:
+                    run = [x, right, item_top]
+                    self.nwell.append(run)
+                run[1], run[2] = right, max(run[2], item_top)
+            else:
+                run = None
+            if anchor is not None and item[1] == anchor[0]:
+                self.anchor = [p for p in pins if p[0] == anchor[1]][-1]
+            self.pins += pins
+            height = max(height, item_top - y + 0.64)
+        for x0, x1, y1 in self.nwell:
+            rect(NWELL, x0 - 0.31, y - 0.31, x1 + 0.31, y1 + 0.31)
+        self.channel = y + height + 0.6
+
+    def route(self, tracks, skip=()):
+        """Draws a stub from every pin to its net's track, except for the nets in skip."""
+        self.tracks = {}
+        self.spans = {}
+        for index, net in enumerate(tracks):
+            yt = self.channel + index * TRACK_PITCH
+            xs = []
+            for pin_net, x, y in self.pins:
+                if pin_net != net:
+                    continue
+                if (x, y) not in self.jogged:
+                    via1(x, y)
+                rect(METAL2, x - 0.1, min(y, yt) - 0.15, x + 0.1, max(y, yt) + 0.15)
+                via2(x, yt)
+                xs.append(x)
+            self.tracks[net] = yt
+            self.spans[net] = [min(xs), max(xs)]
+        stubs = sorted((x, min(y, self.tracks.get(net, y)), max(y, self.tracks.get(net, y)), net)
+                       for net, x, y in self.pins if net not in skip)
+        for a, b in zip(stubs, stubs[1:]):
+            if b[0] - a[0] < 0.42 and a[1] < b[2] + 0.5 and b[1] < a[2] + 0.5 and a[0] != b[0]:
+                raise SystemExit(f"row {self.name}: stubs of {a[3]} and {b[3]} collide at x = {a[0]:.2f}")
+        missing = {p[0] for p in self.pins} - set(tracks) - set(skip)
+        if missing:
+            raise SystemExit(f"row {self.name}: no track for {sorted(missing)}")
+        self.top = self.channel + len(tracks) * TRACK_PITCH
+
+    def finish(self):
+        for net, yt in self.tracks.items():
+            x0, x1 = self.spans[net]
+            grow = max(0.15, math.ceil((0.8 - (x1 - x0)) / 0.01) * 0.005)    # 0.144 um2 minimum area
+            rect(METAL3, x0 - grow, yt - 0.1, x1 + grow, yt + 0.1)
+
+
+class StdRow(Row):
+    """A row of kit standard cells, abutted, with the same channel scheme."""
+
+    def __init__(self, name, y, x, cells):
+        self.name = name
+        self.pins = []
+        self.jogs = []
+        self.jogged = set()
+        self.y = y
+        for instance, cell_name, nets in cells:
+            cell = layout.cell(cell_name)
+            target[0].insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+            for pin, net in nets.items():
+                net, jog = net if isinstance(net, tuple) else (net, 0.0)
+                xv, yv = self.via_spot(cell, pin, x, y, jog)
+                self.pins.append((net, xv + jog, yv))
+                if jog:
+                    self.jogs.append((xv, yv, jog))
+                    self.jogged.add((xv + jog, yv))
+            x += layer_box(cell, (189, 4)).width()
+
+        # rails run on past the last cell, where their stubs clear every pin
+        rect(METAL1, x - 0.1, y + 3.56, x + 0.75, y + 4.0)
+        rect(METAL1, x - 0.1, y - 0.22, x + 1.35, y + 0.22)
+        self.pins += [("VDD", x + 0.45, y + 3.78), ("VSS", x + 1.05, y)]
+        self.channel = y + 4.0 + 0.6
+
+    def via_spot(self, cell, pin, x, y, jog):
+        metal = pya.Region(cell.begin_shapes_rec(layout.layer(*METAL1))).merged()
+        label = [s.text_pos for s in cell.shapes(layout.layer(8, 25)).each() if s.is_text() and s.text_string == pin][0]
+        shape = [p for p in metal.each() if p.inside(label)][0]
+        region = pya.Region(shape)
+        box = shape.bbox()
+        step = 10
+        used = [p[1] for p in self.pins]
+        for dy in range(0, box.height(), step):
+            for sign in (1, -1):
+                cy = label.y + sign * dy
+                for cx in range(box.left, box.right + 1, step):
+                    fits = [(pya.Region(pya.Box(cx - ex, cy - ey, cx + ex, cy + ey)) - region).is_empty()
+                            for ex, ey in ((145, 105), (105, 145))]
+                    xu = x + cx * layout.dbu
+                    if any(fits) and all(abs(xu + jog - u) >= 0.42 for u in used):
+                        return xu, y + cy * layout.dbu
+        raise SystemExit(f"{cell.name}: no via spot for {pin}")
+
+    def route(self, tracks, skip=()):
+        # a jogged pin has its Via1 under a short Metal2 piece that carries it to its stub
+        for xv, yv, jog in self.jogs:
+            via1(xv, yv)
+            rect(METAL2, min(xv, xv + jog) - 0.15, yv - 0.1, max(xv, xv + jog) + 0.15, yv + 0.1)
+        super().route(tracks, skip)
+
+
+class Latch(Row):
+    """The sample latch M and its rail drivers as inverter columns, which keeps sd and sn short.
+
+    Gates are contacted in the gap between the nMOS and the pMOS, where sd, sn and clkr cross on
+    Metal2, each at its own height.
+    """
+
+    PITCH = 1.6
+
+    def __init__(self, name, y, x, columns):
+        self.name = name
+        self.pins = []
+        self.down = []                # pins that drop to the input row's channel
+        self.jogged = set()
+        wn = max(SIZES[c[1] if isinstance(c[1], str) else c[1][1]][0] for c in columns)
+        wp = max(SIZES[c[0]][0] for c in columns)
+        levels = {}
+        for net in dict.fromkeys(c[2] for c in columns):
+            levels[net] = y + wn + 0.45 + 0.55 * len(levels)
+        yp = max(levels.values()) + 0.45
+        vdd_rail = yp + wp + 0.45
+        vss_rail = y - 1.2
+        buses = {net: [] for net in levels}
+        drains = {c[3] for c in columns}
+
+        def device(kind, name, x0, y0):
+            w, l = SIZES[name]
+            if w < 0.3:
+                raise SystemExit(f"{name}: the latch columns need w >= 0.3 um")
+            pcell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": 1})
+            target[0].insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x0, y0)))
+            strips = sorted(pya.Region(pcell.begin_shapes_rec(layout.layer(*METAL1))).merged().each(),
+                            key=lambda p: p.bbox().left)
+            moved = lambda box: box.moved(x0, y0)
+            return (moved(layer_box(pcell, GATPOLY)), moved(strips[0].bbox().to_dtype(layout.dbu)),
+                    moved(strips[-1].bbox().to_dtype(layout.dbu)), w)
+
+        def gate_pad(poly, level):
+            xc = poly.left - 0.19
+            rect(GATPOLY, poly.left - 0.34, level - 0.15, poly.right, level + 0.15)
+            square(CONT, xc, level, 0.16)
+            pad(xc, level)
+            return xc
+
+        for index, (p_name, n_name, gate, drain, n_source) in enumerate(columns):
+            cx = x + index * self.PITCH
+            joined = isinstance(n_name, str)
+            p_poly, p_source_strip, p_drain_strip, p_w = device("pmos", p_name, cx, yp)
+            n_poly, n_source_strip, n_drain_strip, n_w = device("nmos", n_name if joined else n_name[1], cx, y)
+            xd = (p_drain_strip.left + p_drain_strip.right) / 2
+
+            # gates
+            if joined:
+                if abs(n_poly.left - p_poly.left) > 1e-6 or abs(n_poly.right - p_poly.right) > 1e-6:
+                    raise SystemExit(f"{p_name} and {n_name} gates do not line up")
+                rect(GATPOLY, n_poly.left, n_poly.top - 0.01, n_poly.right, p_poly.bottom + 0.01)
+            else:
+                # dummy nMOS: gate, source and drain all on VSS under one Metal1 piece
+                gc = n_poly.center().x
+                rect(GATPOLY, n_poly.left, y - 0.50, n_poly.right, n_poly.bottom + 0.01)
+                rect(GATPOLY, gc - 0.15, y - 0.50, gc + 0.15, y - 0.20)
+                square(CONT, gc, y - 0.35, 0.16)
+                rect(METAL1, n_source_strip.left, vss_rail, n_drain_strip.right, y + 0.02)
+                rect(GATPOLY, p_poly.left, levels[gate], p_poly.right, p_poly.bottom + 0.01)
+            xc = gate_pad(p_poly, levels[gate])
+            buses[gate].append(xc)
+
+            # drains
+            if joined:
+                rect(METAL1, xd - 0.15, y + n_w - 0.05, xd + 0.15, yp + 0.05)
+            else:
+                rect(METAL1, xd - 0.15, levels[drain] - 0.2, xd + 0.15, yp + 0.05)
+            if drain in levels:
+                buses[drain].append(xd)
+            else:
+                pad(xd, yp + p_w - 0.16)
+                self.pins.append((drain, xd, yp + p_w - 0.16))
+
+            # sources
+            rect(METAL1, p_source_strip.left, yp + p_w - 0.02, p_source_strip.right, vdd_rail)
+            if n_source == "VSS":
+                rect(METAL1, n_source_strip.left, vss_rail, n_source_strip.right, y + 0.02)
+            elif n_source:
+                xs = (n_source_strip.left + n_source_strip.right) / 2
+                rect(METAL1, n_source_strip.left, y - 0.35, n_source_strip.right, y + 0.02)
+                pad(xs, y - 0.35)
+                self.down.append((n_source, xs, y - 0.35))
+        right = x + (len(columns) - 1) * self.PITCH + 0.81
+
+        # buses across the gap
+        for net, xs in buses.items():
+            level = levels[net]
+            for xb in xs:
+                via1(xb, level)
+            end = max(xs)
+            if net not in drains:
+                end = right + 0.6
+                self.down.append((net, end, level))
+                self.jogged.add((end, level))
+            rect(METAL2, min(xs) - 0.15, level - 0.1, end + 0.15, level + 0.1)
+
+        # rails, n-tie and well
+        rect(METAL1, x - 2.2, vdd_rail, right + 1.2, vdd_rail + 0.4)
+        rect(METAL1, x - 1.4, vss_rail - 0.4, right + 0.2, vss_rail)
+        tap("ntap", "VDD", x - 2.0, yp)
+        rect(METAL1, x - 1.86, yp + 0.6, x - 1.36, vdd_rail + 0.1)
+        rect(NWELL, x - 2.31, yp - 0.31, right + 0.31, max(yp + wp, yp + 0.78) + 0.31)
+        self.pins.append(("VDD", right + 0.9, vdd_rail + 0.2))
+        self.down.append(("VSS", x - 1.1, vss_rail - 0.2))
+
+        self.channel = vdd_rail + 0.4 + 0.6
+
+
+# BITCELL ROWS
+def bitcell(prefix, wwl, rwl):
+    return [
+        ("ptap", "VSS"),
+        ("nmos", "cell8t.xwa_q", "WBL", wwl, prefix + "q"),
+        ("nmos", "cell8t.xpd_q", prefix + "q", prefix + "qb", "VSS"),
+        ("nmos", "cell8t.xrd", "VSS", prefix + "qb", prefix + "rs"),
+        ("nmos", "cell8t.xra", prefix + "rs", rwl, "RBL"),
+        ("nmos", "cell8t.xpd_qb", "VSS", prefix + "q", prefix + "qb"),
+        ("nmos", "cell8t.xwa_qb", prefix + "qb", wwl, "WBLB"),
+        ("ntap", "VDD"),
+        ("pmos", "cell8t.xpu_q", "VDD", prefix + "qb", prefix + "q"),
+        ("pmos", "cell8t.xpu_qb", prefix + "qb", prefix + "q", "VDD"),
+    ]
+
+
+def bitcell_tracks(prefix, wwl, rwl):
+    return ["VSS", "WBL", wwl, prefix + "q", prefix + "qb", prefix + "rs", rwl, "WBLB", "VDD"]
+
+
+PERIPHERY = [
+    ("ptap", "VSS"),
+    ("nmos", "sense.xhold", "VSS", "pcb", "hold"),
+    ("nmos", "sense.xdown", "hold", "RBL", "SO"),
+    ("ntap", "VDD"),
+    ("pmos", "sense.xup", "VDD", "RBL", "SO"),
+    ("pmos", "precharge.xkeep", "VDD", "SO", "RBL"),
+    ("pmos", "precharge.xpch", "VDD", "pcb", "RBL"),
+]
+PERIPHERY_TRACKS = ["VSS", "hold", "pcb", "SO", "VDD", "RBL"]
+
+
+# STORE, CUSTOM DEVICES
+# The input pair sits between dummies of its own size, in one orientation, so that both devices
+# see the same neighbours. netgen drops the shorted dummies.
+def dummy(kind, like):
+    rail = "VSS" if kind == "nmos" else "VDD"
+    return (kind, like, rail, rail, rail)
+
+
+STORE_INPUT = [
+    ("ntap", "VDD"),
+    ("pmos", "store.xsobp", "VDD", "SO", "sob"),
+    ("pmos", "store.xrxd", "VDD", "clkr", "xd"),
+    ("pmos", "store.xrxn", "VDD", "clkr", "xn"),
+    ("ptap", "VSS"),
+    ("nmos", "store.xsobn", "VSS", "SO", "sob"),
+    dummy("nmos", "store.xind"),
+    ("nmos", "store.xind", "st", "SO", "xd"),
+    ("nmos", "store.xinn", "st", "sob", "xn"),
+    dummy("nmos", "store.xinn"),
+    ("nmos", "store.xtail", "VSS", "clkl", "st"),
+    ("nmos", "store.xkpd", "st", "clkl", "xd"),
+    ("nmos", "store.xkpn", "st", "clkl", "xn"),
+]
+STORE_INPUT_TRACKS = ["VSS", "VDD", "SO", "sob", "st", "xd", "xn", "clkl", "clkr"]
+
+# Columns of pMOS, nMOS, gate, drain and nMOS source. Both cross-coupled pairs sit between the
+# reset pMOS and a dummy nMOS of the pair's size, so each device sees the same neighbours.
+LATCH = [
+    ("store.xmdp", "store.xmdn", "sd", "md", "VSS"),
+    ("store.xrsd", ("dummy", "store.xxnd"), "clkr", "sd", None),
+    ("store.xxpd", "store.xxnd", "sn", "sd", "xd"),
+    ("store.xxpn", "store.xxnn", "sd", "sn", "xn"),
+    ("store.xrsn", ("dummy", "store.xxnn"), "clkr", "sn", None),
+    ("store.xmnp", "store.xmnn", "sn", "mn", "VSS"),
+]
+LATCH_TRACKS = ["VDD", "md", "mn"]
+
+# STORE, KIT CELLS
+OUTPUT_CELLS = [
+    ("xerrd", "sg13g2_nor2b_1", {"A": ("f", -0.8), "B_N": "SO", "Y": "errd"}),  # A sits under Y
+    ("xdout", "sg13g2_dfrbp_1", {"D": "SO", "CLK": "clkc", "Q_N": "DOUT", "RESET_B": "VDD"}),
+    ("xmnl", "sg13g2_inv_1", {"A": "mn"}),
+    ("xerr", "sg13g2_dfrbpq_1", {"D": "errd", "CLK": "clkc", "Q": "ERR", "RESET_B": "VDD"}),
+]
+OUTPUT_TRACKS = ["VSS", "VDD", "SO", "clkc", "DOUT", "errd", "ERR", "f", "mn"]
+
+TIMING_CELLS = [
+    ("xclkl", "sg13g2_inv_2", {"A": "CLK", "Y": "clkl"}),
+    ("xclkc", "sg13g2_buf_1", {"A": "CLK", "X": "clkc"}),
+    ("xpcb", "sg13g2_nand2_2", {"A": "clkr", "B": "md", "Y": "pcb"}),
+    ("xf", "sg13g2_dllrq_1", {"D": "md", "GATE_N": "fclk", "Q": "f", "RESET_B": "clkr"}),
+    ("xclkr", "sg13g2_nand2_2", {"A": "CLK", "B": "clkdd", "Y": "clkr"}),
+    ("xclkdd", "sg13g2_dlygate4sd1_1", {"A": "CLK", "X": "clkdd"}),
+    ("xdelay1", "sg13g2_dlygate4sd1_1", {"A": "clkl", "X": "fclk1"}),
+    ("xdelay2", "sg13g2_dlygate4sd1_1", {"A": "fclk1", "X": "fclk2"}),
+    ("xdelay3", "sg13g2_dlygate4sd1_1", {"A": "fclk2", "X": "fclk"}),
+]
+TIMING_TRACKS = ["VSS", "VDD", "clkc", "clkl", "CLK", "pcb", "md", "fclk1", "fclk2", "fclk", "f", "clkdd",
+                 "clkr"]
+
+# JUMPERS
+# Nets shared by rows, and every port, run on vertical Metal4 lines at these x (um), which pass
+# over the rows and drop a Via3 onto the net's track in each row.
+JUMPERS = {
+    "VSS": [1.5, 32.0], "SO": 3.7, "pcb": 4.8, "md": 5.6, "clkc": 6.2, "CLK": 7.0, "WBL": 7.3, "WWL0": 8.0,
+    "WWL1": 9.2, "clkl": 10.0, "DOUT": 14.4, "mn": 12.9, "RWL1": 13.5, "RWL0": 14.0,
+    "WBLB": 20.2, "VDD": 22.0, "ERR": 30.6, "f": 11.8, "clkr": 14.6,
+}
+PORTS = ["RBL", "RWL0", "RWL1", "WWL0", "WWL1", "WBL", "WBLB", "CLK", "SO", "DOUT", "ERR", "VDD", "VSS"]
+
+
+def anchor_x(items, device):
+    """Where the RBL pin of a device lands when its row starts at x = 0."""
+    scratch = layout.create_cell("scratch")
+    target[0] = scratch
+    row = Row("scratch", 0.0, 0.0, items, anchor=(device, "RBL"))
+    layout.delete_cell(scratch.cell_index())
+    target[0] = top
+    return row.anchor[1]
+
+
+# PLACEMENT, BOTTOM UP
+output_row = StdRow("output", 0.0, 0.0, OUTPUT_CELLS)
+output_row.route(OUTPUT_TRACKS)
+
+store_input = Row("input", output_row.top + 1.0, 0.5, STORE_INPUT)
+latch = Latch("latch", store_input.channel + len(STORE_INPUT_TRACKS) * TRACK_PITCH + 1.8, 4.0, LATCH)
+store_input.route(STORE_INPUT_TRACKS)
+latch.route(LATCH_TRACKS)
+
+# The latch's xd, xn, clkr and VSS drop on Metal4 straight onto the tracks of the input row,
+# because Metal2 there would cross the input row's stubs.
+for net, x, y in latch.down:
+    yt = store_input.tracks[net]
+    if (x, y) not in latch.jogged:
+        via1(x, y)
+    rect(METAL2, x - 0.1, y - 0.375, x + 0.1, y + 0.375)
+    via2(x, y)
+    rect(METAL3, x - 0.1, y - 0.375, x + 0.1, y + 0.375)
+    via3(x, y)
+    rect(METAL4, x - 0.1, yt - 0.15, x + 0.1, y + 0.15)
+    via3(x, yt)
+    span = store_input.spans[net]
+    store_input.spans[net] = [min(span[0], x), max(span[1], x)]
+
+timing_row = StdRow("timing", latch.top + 1.0, 0.0, TIMING_CELLS)
+timing_row.route(TIMING_TRACKS)
+
+# RBL runs as one straight Metal2 line at X_RBL from the upper cell's read access device down to
+# the precharge drain; the periphery and cell rows are shifted to put those pins on it.
+cell_anchor = anchor_x(bitcell("", "WWL0", "RWL0"), "cell8t.xra")
+periphery_anchor = anchor_x(PERIPHERY, "precharge.xpch")
+X_RBL = max(cell_anchor, periphery_anchor) + 0.5
+
+periphery = Row("periphery", timing_row.top + 1.2, X_RBL - periphery_anchor, PERIPHERY)
+periphery.route(PERIPHERY_TRACKS)
+
+cell0 = Row("cell0", periphery.top + 1.2, X_RBL - cell_anchor, bitcell("c0_", "WWL0", "RWL0"))
+cell0.route(bitcell_tracks("c0_", "WWL0", "RWL0"), skip=("RBL",))
+
+cell1 = Row("cell1", cell0.top + 1.2, X_RBL - cell_anchor, bitcell("c1_", "WWL1", "RWL1"))
+cell1.route(bitcell_tracks("c1_", "WWL1", "RWL1"), skip=("RBL",))
+
+rows = [output_row, store_input, latch, timing_row, periphery, cell0, cell1]
+
+rbl_bottom = periphery.tracks["RBL"] - 0.15
+rbl_top = max(y for net, x, y in cell1.pins if net == "RBL") + 0.15
+rect(METAL2, X_RBL - 0.1, rbl_bottom, X_RBL + 0.1, rbl_top)
+for row in (cell0, cell1):
+    for net, x, y in row.pins:
+        if net == "RBL":
+            via1(x, y)
+
+# JUMPERS AND TRACKS
+rows_of = {}
+for row in rows:
+    for net in row.tracks:
+        rows_of.setdefault(net, []).append(row)
+for net, shared in rows_of.items():
+    if (len(shared) > 1 or net in PORTS) and net not in JUMPERS and net != "RBL":
+        raise SystemExit(f"net {net} needs a jumper")
+
+ends = {}
+for net, places in JUMPERS.items():
+    for x in places if isinstance(places, list) else [places]:
+        ys = []
+        for row in rows_of.get(net, []):
+            yt = row.tracks[net]
+            row.spans[net] = [min(row.spans[net][0], x), max(row.spans[net][1], x)]
+            via3(x, yt)
+            ys.append(yt)
+        if not ys:
+            raise SystemExit(f"jumper {net} joins nothing")
+        y0, y1 = min(ys) - 0.25, max(ys) + 0.25
+        y1 = max(y1, y0 + 2.0)
+        rect(METAL4, x - 0.1, y0, x + 0.1, y1)
+        ends[net] = (x, y0, y1)
+for row in rows:
+    row.finish()
+
+# PORT LABELS
+for net in PORTS:
+    if net == "RBL":
+        x, (y0, y1), pin, text = X_RBL, (rbl_bottom, rbl_top), METAL2_PIN, METAL2_TEXT
+    else:
+        (x, y0, y1), pin, text = ends[net], METAL4_PIN, METAL4_TEXT
+    rect(pin, x - 0.1, y0, x + 0.1, y1)
+    top.shapes(layout.layer(*text)).insert(pya.DText(net, pya.DTrans(x, (y0 + y1) / 2)))
+
+# OUTPUT
+# Library cells that colcore does not place are dropped with the unused PCell variants.
+for cell in [c for c in layout.top_cells() if c.name != "colcore"]:
+    layout.delete_cell_rec(cell.cell_index())
+layout.cleanup()
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+options = pya.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write(OUTPUT, options)
+box = top.dbbox()
+print(f"colcore {box.width():.2f} x {box.height():.2f} um, RBL at x = {X_RBL:.2f} um")
