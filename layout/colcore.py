@@ -266,7 +266,7 @@ class StdRow(Row):
 class Latch(Row):
     """The sample latch M and its rail drivers as inverter columns, which keeps sd and sn short.
 
-    Gates are contacted in the gap between the nMOS and the pMOS, where sd, sn and clkr cross on
+    Gates are contacted in the gap between the nMOS and the pMOS, where sd, sn and CLKB cross on
     Metal2, each at its own height.
     """
 
@@ -398,14 +398,14 @@ def bitcell_tracks(prefix, wwl, rwl):
 
 PERIPHERY = [
     ("ptap", "VSS"),
-    ("nmos", "sense.xhold", "VSS", "pcb", "hold"),
-    ("nmos", "sense.xdown", "hold", "RBL", "SO"),
+    ("nmos", "sense.xhold", "VSS", "hold", "foot"),
+    ("nmos", "sense.xdown", "foot", "RBL", "SO"),
     ("ntap", "VDD"),
     ("pmos", "sense.xup", "VDD", "RBL", "SO"),
     ("pmos", "precharge.xkeep", "VDD", "SO", "RBL"),
     ("pmos", "precharge.xpch", "VDD", "pcb", "RBL"),
 ]
-PERIPHERY_TRACKS = ["VSS", "hold", "pcb", "SO", "VDD", "RBL"]
+PERIPHERY_TRACKS = ["VSS", "foot", "hold", "pcb", "SO", "VDD", "RBL"]
 
 
 # STORE, CUSTOM DEVICES
@@ -419,64 +419,68 @@ def dummy(kind, like):
 STORE_INPUT = [
     ("ntap", "VDD"),
     ("pmos", "store.xsobp", "VDD", "SO", "sob"),
-    ("pmos", "store.xrxd", "VDD", "clkr", "xd"),
-    ("pmos", "store.xrxn", "VDD", "clkr", "xn"),
+    ("pmos", "store.xrxd", "VDD", "CLKB", "xd"),
+    ("pmos", "store.xrxn", "VDD", "CLKB", "xn"),
     ("ptap", "VSS"),
     ("nmos", "store.xsobn", "VSS", "SO", "sob"),
     dummy("nmos", "store.xind"),
     ("nmos", "store.xind", "st", "SO", "xd"),
     ("nmos", "store.xinn", "st", "sob", "xn"),
     dummy("nmos", "store.xinn"),
-    ("nmos", "store.xtail", "VSS", "clkl", "st"),
-    ("nmos", "store.xkpd", "st", "clkl", "xd"),
-    ("nmos", "store.xkpn", "st", "clkl", "xn"),
+    ("nmos", "store.xtail", "VSS", "CLKB", "st"),
+    ("nmos", "store.xkpd", "st", "CLKB", "xd"),
+    ("nmos", "store.xkpn", "st", "CLKB", "xn"),
 ]
-STORE_INPUT_TRACKS = ["VSS", "VDD", "SO", "sob", "st", "xd", "xn", "clkl", "clkr"]
+STORE_INPUT_TRACKS = ["VSS", "VDD", "SO", "sob", "st", "xd", "xn", "CLKB"]
 
 # Columns of pMOS, nMOS, gate, drain and nMOS source. Both cross-coupled pairs sit between the
 # reset pMOS and a dummy nMOS of the pair's size, so each device sees the same neighbours.
 LATCH = [
     ("store.xmdp", "store.xmdn", "sd", "md", "VSS"),
-    ("store.xrsd", ("dummy", "store.xxnd"), "clkr", "sd", None),
+    ("store.xrsd", ("dummy", "store.xxnd"), "CLKB", "sd", None),
     ("store.xxpd", "store.xxnd", "sn", "sd", "xd"),
     ("store.xxpn", "store.xxnn", "sd", "sn", "xn"),
-    ("store.xrsn", ("dummy", "store.xxnn"), "clkr", "sn", None),
+    ("store.xrsn", ("dummy", "store.xxnn"), "CLKB", "sn", None),
     ("store.xmnp", "store.xmnn", "sn", "mn", "VSS"),
 ]
 LATCH_TRACKS = ["VDD", "md", "mn"]
 
 # STORE, KIT CELLS
 OUTPUT_CELLS = [
-    ("xerrd", "sg13g2_nor2b_1", {"A": ("f", -0.8), "B_N": "SO", "Y": "errd"}),  # A sits under Y
-    ("xdout", "sg13g2_dfrbp_1", {"D": "SO", "CLK": "clkc", "Q_N": "DOUT", "RESET_B": "VDD"}),
-    ("xmnl", "sg13g2_inv_1", {"A": "mn"}),
-    ("xerr", "sg13g2_dfrbpq_1", {"D": "errd", "CLK": "clkc", "Q": "ERR", "RESET_B": "VDD"}),
+    ("xsobar", "sg13g2_inv_1", {"A": "SO", "Y": "sobar"}),
+    ("xerrd", "sg13g2_nor2_1", {"A": "sobar", "B": ("f", -0.43), "Y": "errd"}),    # B's stub rises between A and Y
+    ("xdoutd", "sg13g2_nor2_1", {"A": "errd", "B": ("f", -0.43), "Y": "doutd"}),
+    ("xdout", "sg13g2_dfrbpq_1", {"D": "doutd", "CLK": "CLK", "Q": "DOUT", "RESET_B": "VDD"}),
+    ("xerr", "sg13g2_dfrbpq_1", {"D": "errd", "CLK": "CLK", "Q": "ERR", "RESET_B": "VDD"}),
 ]
-OUTPUT_TRACKS = ["VSS", "VDD", "SO", "clkc", "DOUT", "errd", "ERR", "f", "mn"]
+OUTPUT_TRACKS = ["VSS", "VDD", "SO", "sobar", "f", "errd", "doutd", "CLK", "DOUT", "ERR"]
 
+# The mn load inverter sits in this row, next to md's loads, so that md and mn both run from the
+# latch straight up.
 TIMING_CELLS = [
-    ("xclkl", "sg13g2_inv_2", {"A": "CLK", "Y": "clkl"}),
-    ("xclkc", "sg13g2_buf_1", {"A": "CLK", "X": "clkc"}),
-    ("xpcb", "sg13g2_nand2_2", {"A": "clkr", "B": "md", "Y": "pcb"}),
+    ("xhold", "sg13g2_and2_2", {"A": "pcb", "B": "holdw", "X": "hold"}),
+    ("xholdw", "sg13g2_nand2b_1", {"A_N": "clkx", "B": "CLK", "Y": "holdw"}),
+    ("xpcb", "sg13g2_nand2_2", {"A": "CLKB", "B": "md", "Y": "pcb"}),
     ("xf", "sg13g2_dllrq_1", {"D": "md", "GATE_N": "fclk", "Q": "f", "RESET_B": "clkr"}),
-    ("xclkr", "sg13g2_nand2_2", {"A": "CLK", "B": "clkdd", "Y": "clkr"}),
-    ("xclkdd", "sg13g2_dlygate4sd1_1", {"A": "CLK", "X": "clkdd"}),
-    ("xdelay1", "sg13g2_dlygate4sd1_1", {"A": "clkl", "X": "fclk1"}),
+    ("xmnl", "sg13g2_inv_1", {"A": "mn"}),
+    ("xclkx", "sg13g2_dlygate4sd1_1", {"A": "CLK", "X": "clkx"}),
+    ("xclkr", "sg13g2_nand2_1", {"A": "CLK", "B": "clkx", "Y": "clkr"}),
+    ("xdelay1", "sg13g2_dlygate4sd1_1", {"A": "CLKB", "X": "fclk1"}),
     ("xdelay2", "sg13g2_dlygate4sd1_1", {"A": "fclk1", "X": "fclk2"}),
     ("xdelay3", "sg13g2_dlygate4sd1_1", {"A": "fclk2", "X": "fclk"}),
 ]
-TIMING_TRACKS = ["VSS", "VDD", "clkc", "clkl", "CLK", "pcb", "md", "fclk1", "fclk2", "fclk", "f", "clkdd",
-                 "clkr"]
+TIMING_TRACKS = ["md", "mn", "holdw", "CLK", "CLKB", "clkx", "f", "clkr", "fclk1", "fclk2", "fclk", "VSS", "VDD",
+                 "pcb", "hold"]
 
 # JUMPERS
 # Nets shared by rows, and every port, run on vertical Metal4 lines at these x (um), which pass
 # over the rows and drop a Via3 onto the net's track in each row.
 JUMPERS = {
-    "VSS": [1.5, 32.0], "SO": 3.7, "pcb": 4.8, "md": 5.6, "clkc": 6.2, "CLK": 7.0, "WBL": 7.3, "WWL0": 8.0,
-    "WWL1": 9.2, "clkl": 10.0, "DOUT": 14.4, "mn": 12.9, "RWL1": 13.5, "RWL0": 14.0,
-    "WBLB": 20.2, "VDD": 22.0, "ERR": 30.6, "f": 11.8, "clkr": 14.6,
+    "VSS": [1.5, 32.0], "hold": 2.4, "SO": 3.7, "md": 6.2, "pcb": 6.9, "WBL": 7.3, "WWL0": 8.0,
+    "WWL1": 9.2, "DOUT": 17.6, "mn": 12.9, "RWL1": 13.5, "RWL0": 14.0, "CLK": 16.5,
+    "WBLB": 20.2, "VDD": 22.0, "ERR": 30.6, "f": 11.8, "CLKB": 14.6,
 }
-PORTS = ["RBL", "RWL0", "RWL1", "WWL0", "WWL1", "WBL", "WBLB", "CLK", "SO", "DOUT", "ERR", "VDD", "VSS"]
+PORTS = ["RBL", "RWL0", "RWL1", "WWL0", "WWL1", "WBL", "WBLB", "CLK", "CLKB", "SO", "DOUT", "ERR", "VDD", "VSS"]
 
 
 def anchor_x(items, device):
@@ -498,7 +502,7 @@ latch = Latch("latch", store_input.channel + len(STORE_INPUT_TRACKS) * TRACK_PIT
 store_input.route(STORE_INPUT_TRACKS)
 latch.route(LATCH_TRACKS)
 
-# The latch's xd, xn, clkr and VSS drop on Metal4 straight onto the tracks of the input row,
+# The latch's xd, xn, CLKB and VSS drop on Metal4 straight onto the tracks of the input row,
 # because Metal2 there would cross the input row's stubs.
 for net, x, y in latch.down:
     yt = store_input.tracks[net]
