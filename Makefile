@@ -30,13 +30,13 @@ layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py
 
 # DESIGN RUNS
-typ: decks
+typ: decks layout
 	signoff sim $(CONFIG) pattern --corner tt_1p20V_27C
 
-corners: decks
+corners: decks layout
 	signoff run $(CONFIG) --only spec
 
-mc: decks
+mc: decks layout
 	@case "$(VDD)" in \
 	  0.9|0.90) ;; \
 	  "") echo "make mc: give VDD (the mismatch row is specified at VDD=0.9)"; exit 2;; \
@@ -44,24 +44,24 @@ mc: decks
 	esac
 	signoff sim $(CONFIG) detect_mc --corner ss_0p90V_m40C --samples 40
 
-sim: decks
+sim: decks layout
 	@echo " $(BENCHES) " | grep -q " $(BENCH) " || { echo "make sim: unknown BENCH '$(BENCH)'; one of: $(BENCHES)"; exit 2; }
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make sim: unknown CORNER '$(CORNER)'; one of: $(CORNERS)"; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # LONG RUNS
 # Results are recorded in doc/design_review.rst, failures too.
-tff-sweep: decks
+tff-sweep: decks layout
 	signoff sim $(CONFIG) tff_sweep
 
-powerup: decks
+powerup: decks layout
 	signoff sim $(CONFIG) powerup_re_low
 	signoff sim $(CONFIG) powerup_read_first
 
-detect-late-address:
+detect-late-address: layout
 	signoff sim $(CONFIG) detect_late_address
 
-err-skew:
+err-skew: layout
 	for corner in ff_1p32V_125C ss_0p90V_m40C; do \
 	  signoff sim $(CONFIG) err_skew --corner $$corner > /dev/null; \
 	  echo "$$corner: $$(grep -h 'capture_errors =' build/signoff/nowmask.sim.err_skew/spec/err_skew/$$corner/run.log)"; \
@@ -73,7 +73,7 @@ test: pytest check-decks signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: decks
+signoff: decks layout
 	@echo "== pending (signoff/pending)"; cat signoff/pending; echo
 	@mkdir -p build; failed=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \

@@ -58,9 +58,9 @@ Xlerr err_load err vdd 0 sg13g2_inv_1
 
 * PORT
 Xdut clk re a0 a1 a2 a3 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wbl wblb dout err vdd 0 nowmask
-.ic v(xdut.xcol.xcell0.q)={vdd} v(xdut.xcol.xcell0.qb)=0
+.ic v(xdut.xcol.xcell0_q)={vdd} v(xdut.xcol.xcell0_qb)=0
 .ic v(xdut.xdec.xrow0.hold)=0 v(xdut.xdec.xrow0.holdb)={vdd}
-.ic v(xdut.xcol.xcell1.q)=0 v(xdut.xcol.xcell1.qb)={vdd}
+.ic v(xdut.xcol.xcell1_q)=0 v(xdut.xcol.xcell1_qb)={vdd}
 .ic v(xdut.xdec.xrow1.hold)=0 v(xdut.xdec.xrow1.holdb)={vdd}
 .ic v(xdut.xarr.xcell2.q)={vdd} v(xdut.xarr.xcell2.qb)=0
 .ic v(xdut.xdec.xrow2.hold)=0 v(xdut.xdec.xrow2.holdb)={vdd}
@@ -90,8 +90,8 @@ Xdut clk re a0 a1 a2 a3 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 
 .ic v(xdut.xdec.xrow14.hold)=0 v(xdut.xdec.xrow14.holdb)={vdd}
 .ic v(xdut.xarr.xcell15.q)=0 v(xdut.xarr.xcell15.qb)={vdd}
 .ic v(xdut.xdec.xrow15.hold)=0 v(xdut.xdec.xrow15.holdb)={vdd}
-.ic v(xdut.xcol.xstore.sd)=0 v(xdut.xcol.xstore.sn)={vdd} v(xdut.xcol.xstore.md)={vdd} v(xdut.xcol.xstore.mn)=0
-.ic v(xdut.xcol.xstore.f)={vdd} v(xdut.xcol.pcb)=0 v(dout)=0
+.ic v(xdut.xcol.xstore_sd)=0 v(xdut.xcol.xstore_sn)={vdd} v(xdut.xcol.xstore_md)={vdd} v(xdut.xcol.xstore_mn)=0
+.ic v(xdut.xcol.xstore_f)={vdd} v(xdut.xcol.pcb)=0 v(dout)=0
 .ic v(err)=0
 
 .tran 10p 646.3000n 0 500p uic

@@ -9,11 +9,12 @@ import numpy as np
 
 from .program import EDGE_NS, edges, idle, read
 from .reads import DECISION_LEAD_NS, Waves
-from .spice import RETRY_OPTIONS, ROOT, STORE_NOT_DISCHARGED, Run, _run_ngspice
+from .spice import RETRY_OPTIONS, ROOT, STORE_NOT_DISCHARGED, Run, drawn_core, read_wrdata, run_ngspice
 
 LONG_PERIOD_NS = 10.0
-ESTIMATE_READS = 2  # T_est is twice the CLK to SO time of the 0-read, decoder included
-PERIOD_SHARE = 0.6  # of T_est, the shortest period of the detection range
+FAULT_FREE_BRACKET = (1.7, 2.8)  # shares of the CLK to SO time; the port's fault-free period lay at 2.1 to 2.2
+FAULT_FREE_STEPS = 6
+PERIOD_SHARE = 0.6  # of the fault-free period, the shortest period of the detection range
 STEPS = 12  # for each balance
 EARLY_SO_SHARE = 0.25  # early bracket end: SO of the 0-read crosses VDD/2 this share of the period after its edge
 SIDE_ROW = 15  # the side decoder raises the far row, as the port's critical read does
@@ -27,19 +28,28 @@ DOUT_LOW, DOUT_HIGH = 0.2, 0.8  # a DOUT between them is neither value
 FIRM, CLEAN = 0.8, 0.2  # a rail that fired cleanly is above FIRM with the other under CLEAN
 EDGE_SEARCH_NS = 0.3  # CLK at colcore follows its ideal source through the kit buffer within this
 
-PROBES = {
-    "clk": "v(clk)",
-    "rwl0": "v(rwl0)",
-    "rbl": "v(rbl)",
-    "so": "v(so)",
-    "md": "v(xdut.xstore.md)",
-    "mn": "v(xdut.xstore.mn)",
-    "f": "v(xdut.xstore.f)",
-    "pcb": "v(xdut.pcb)",
-    "fclk": "v(xdut.xstore.fclk)",
-    "dout": "v(dout)",
-    "err": "v(err)",
-}
+def inner(net, flat=True):
+    """A net inside colcore, instanced as xdut; the extracted core is flat (xstore/md becomes xstore_md)."""
+    return "xdut." + (net.replace(".", "_") if flat else net)
+
+
+def probes(flat=True):
+    return {
+        "clk": "v(clk)",
+        "rwl0": "v(rwl0)",
+        "rbl": "v(rbl)",
+        "so": "v(so)",
+        "md": f"v({inner('xstore.md', flat)})",
+        "mn": f"v({inner('xstore.mn', flat)})",
+        "f": f"v({inner('xstore.f', flat)})",
+        "pcb": f"v({inner('pcb', flat)})",
+        "fclk": f"v({inner('xstore.fclk', flat)})",
+        "dout": "v(dout)",
+        "err": "v(err)",
+    }
+
+
+PROBES = probes()
 
 
 # PROGRAM
@@ -74,15 +84,15 @@ def sources(period_ns, delay_ns, vdd):
     return "\n".join(lines), timing
 
 
-def initial_conditions(vdd):
+def initial_conditions(vdd, flat=True):
     """Cells, RBL high and the store decided "not discharged", in the low half before the first edge."""
     bits = {**STORED, **{row: 0 for row in ARRAY_ROWS}}
     lines = []
     for row, bit in bits.items():
-        cell = f"xdut.xcell{row}" if row < 2 else f"xarr.xcell{row}"
-        lines.append(f".ic v({cell}.q)={bit * vdd:.6g} v({cell}.qb)={(1 - bit) * vdd:.6g}")
-    ports = {"pcb": "xdut.pcb", "dout": "dout"}
-    store = [f"v({ports.get(node, 'xdut.xstore.' + node)})={level * vdd:.6g}" for node, level in STORE_NOT_DISCHARGED.items()]
+        q, qb = (inner(f"xcell{row}.{node}", flat) for node in ("q", "qb")) if row < 2 else (f"xarr.xcell{row}.q", f"xarr.xcell{row}.qb")
+        lines.append(f".ic v({q})={bit * vdd:.6g} v({qb})={(1 - bit) * vdd:.6g}")
+    ports = {"pcb": inner("pcb", flat), "dout": "dout"}
+    store = [f"v({ports.get(node, inner('xstore.' + node, flat))})={level * vdd:.6g}" for node, level in STORE_NOT_DISCHARGED.items()]
     lines.append(".ic " + " ".join(store))
     lines.append(f".ic v(rbl)={vdd:.6g} v(so)=0 v(err)=0")
     return "\n".join(lines)
@@ -103,15 +113,16 @@ Xside_arr {" ".join(["wwl_off"] * len(ARRAY_ROWS))} wbl wblb {rows} side_rbl vdd
 .ic {holds} v(side_rbl)={{vdd}}"""
 
 
-def deck(period_ns, delay_ns, vdd, header, netlist, output, extra="", side=False):
+def deck(period_ns, delay_ns, vdd, header, netlist, output, extra="", side=False, flat=True):
     stimulus, timing = sources(period_ns, delay_ns, vdd)
-    probes = " ".join({**PROBES, **(SIDE_PROBES if side else {})}.values())
+    saved = " ".join({**probes(flat), **(SIDE_PROBES if side else {})}.values())
+    core = "" if flat else f".include {ROOT / 'spice/colcore.sp'}"
     wwl_far = " ".join(["wwl_off"] * len(ARRAY_ROWS))
     rwl_far = " ".join(["rwl_off"] * len(ARRAY_ROWS))
     return f"""* nowmask balance run, RWL0 delay {delay_ns:.5f} ns
 .include {header}
 .include {netlist}
-.include {ROOT / 'spice/colcore.sp'}
+{core}
 .include {ROOT / 'spice/array.sp'}
 Vdd vdd 0 {vdd}
 {stimulus}
@@ -134,45 +145,19 @@ Xlerr err_load err vdd 0 sg13g2_inv_1
 Xdut rbl rwl0 rwl1 wwl_off wwl_off wbl wblb clk clkb so dout err vdd 0 colcore
 Xarr {wwl_far} wbl wblb rwl0 rwl1 {rwl_far} rbl vdd 0 array
 
-{initial_conditions(vdd)}
+{initial_conditions(vdd, flat)}
 {side_decoder() if side else ""}
 {extra}
 .tran 5p {timing.end_ns:.4f}n 0 50p uic
 .control
-save {probes}
+save {saved}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {output} {probes}
+wrdata {output} {saved}
 .endc
 .end
 """
-
-
-def read_waves(path, probes=PROBES):
-    """Waves from a wrdata file whose header names the time column and exactly the probes' vectors."""
-    path = Path(path)
-    if not path.exists():
-        raise FileNotFoundError(f"no waveform file {path}")
-    text = path.read_text()
-    header = text.split("\n", 1)[0].split()
-    if not header or header[0] != "time":
-        raise ValueError(f"{path}: no header starting with time")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(header) or data.shape[0] < 2:
-        raise ValueError(f"{path}: {data.shape} values for {len(header)} columns")
-    if not np.isfinite(data).all():
-        raise ValueError(f"{path}: values that are not numbers")
-    by_vector = {vector.lower(): name for name, vector in probes.items()}
-    signals = {}
-    for column, vector in enumerate(header[1:], start=1):
-        if vector.lower() not in by_vector:
-            raise ValueError(f"{path}: unknown column {vector}")
-        signals[by_vector[vector.lower()]] = data[:, column]
-    missing = set(probes) - set(signals)
-    if missing:
-        raise ValueError(f"{path}: columns missing: {sorted(missing)}")
-    return Waves(time=data[:, 0] * 1e9, signals=signals)
 
 
 # EDGES
@@ -358,20 +343,21 @@ class Bench:
         folder.mkdir(parents=True, exist_ok=True)
         source, output, log = (folder / f"{name}{suffix}" for suffix in (".sp", ".txt", ".log"))
         output.unlink(missing_ok=True)
-        source.write_text(deck(period_ns, delay_ns, self.vdd, self.header, self.netlist, output.name, side=side))
-        problem = _run_ngspice(folder, source, log, self.run)
+        flat = drawn_core(self.netlist)
+        source.write_text(deck(period_ns, delay_ns, self.vdd, self.header, self.netlist, output.name, side=side, flat=flat))
+        problem = run_ngspice(folder, source, log, self.run)
 
         # one retry with tighter tolerances, as the detection runs do
         if problem and "timestep too small" in problem.lower():
             source.rename(folder / f"{name}.first.sp")
             log.rename(folder / f"{name}.first.log")
             source.write_text(deck(period_ns, delay_ns, self.vdd, self.header, self.netlist, output.name, RETRY_OPTIONS,
-                                   side=side))
-            problem = _run_ngspice(folder, source, log, self.run)
+                                   side=side, flat=flat))
+            problem = run_ngspice(folder, source, log, self.run)
         if problem:
             raise RuntimeError(f"ngspice failed in {source}: {problem}")
 
-        waves = read_waves(output, {**PROBES, **(SIDE_PROBES if side else {})})
+        waves = read_wrdata(output, {**probes(flat), **(SIDE_PROBES if side else {})})
         timing = edges(program(period_ns))
         if waves.time[-1] < timing.end_ns - 0.01:
             raise RuntimeError(f"{source} stopped at {waves.time[-1]:.3f} ns")
@@ -392,28 +378,50 @@ class Bench:
         return result, waves, clock
 
     def estimate(self):
+        """CLK to SO of the 0-read as the port has it (decoder included), and the RWL0 delay that puts the
+        wordline a decoder delay after CLK at colcore, from one run at a long period."""
         _, waves, clock = self.step(LONG_PERIOD_NS, 0.0, "estimate", side=True)
+        timing = edges(program(LONG_PERIOD_NS))
         sense = crossing(waves.time, waves.signals["so"], self.vdd / 2, clock.rise[1], clock.fall[1])
-        if sense is None:
-            raise RuntimeError("SO of the 0-read does not rise in its high half at the long period")
+        wordline = crossing(waves.time, waves.signals["rwl0"], self.vdd / 2, timing.rise[1], clock.fall[1])
+        if sense is None or wordline is None:
+            raise RuntimeError("RWL0 and SO of the 0-read do not rise in its high half at the long period")
         side_row = crossing(waves.time, waves.signals["side_rwl"], self.vdd / 2, clock.rise[0], clock.fall[0])
         if side_row is None:
             raise RuntimeError("the side decoder raised no row in the first high half")
         t_decoder = side_row - clock.rise[0]
-        t_read = sense - clock.rise[1] + t_decoder
-        period = PERIOD_SHARE * ESTIMATE_READS * t_read
-        self.log.write(f"CLK to RWL {t_decoder:.4f} ns, CLK to SO {t_read:.4f} ns, T_est {ESTIMATE_READS * t_read:.4f} ns, "
-                       f"period {period:.4f} ns\n")
-        return period, t_read, t_decoder
+        t_read = sense - wordline + t_decoder
+        nominal = t_decoder + (clock.rise[1] - timing.rise[1]) - (wordline - timing.rise[1])
+        self.log.write(f"CLK to RWL {t_decoder:.4f} ns, CLK to SO {t_read:.4f} ns, nominal RWL0 delay {nominal:.4f} ns\n")
+        return t_read, t_decoder, nominal
+
+    def fault_free(self, t_read, nominal):
+        """Shortest period at which the nominal 0-read still sets F, by a bisection of a fixed count."""
+        def sets_f(period):
+            return self.step(period, nominal, f"tff_{len(self.steps):02d}")[0].f_early(self.vdd)
+
+        low, high = FAULT_FREE_BRACKET[0] * t_read, FAULT_FREE_BRACKET[1] * t_read
+        if not sets_f(high) or sets_f(low):
+            raise BracketError(f"F does not change between {low:.4f} and {high:.4f} ns")
+        for _ in range(FAULT_FREE_STEPS):
+            middle = (low + high) / 2
+            if sets_f(middle):
+                high = middle
+            else:
+                low = middle
+        self.log.write(f"fault-free period {high:.4f} ns\n")
+        return high
 
     def balances(self):
-        period, t_read, t_decoder = self.estimate()
+        t_read, t_decoder, nominal = self.estimate()
+        tff = self.fault_free(t_read, nominal)
+        period = PERIOD_SHARE * tff
+        self.log.write(f"period {period:.4f} ns\n")
 
-        # At 0.6 of T_est the high half is shorter than the read, so a discharge that M sees in time must
-        # start before the read's rising edge, inside the idle cycle. SO still rises after that edge, so the
-        # idle cycle's own sample and window see no read. The late end is the nominal read, whose wordline
-        # rises a decoder delay after the clock.
-        early_ns, late_ns = EARLY_SO_SHARE * period - t_read + t_decoder, t_decoder
+        # At 0.6 of the fault-free period the high half is shorter than the read, so a discharge that M sees
+        # in time must start before the read's rising edge, inside the idle cycle. SO still rises after that
+        # edge, so the idle cycle's own sample and window see no read. The late end is the nominal read.
+        early_ns, late_ns = EARLY_SO_SHARE * period - t_read + nominal, nominal
         check_m(self.step(period, early_ns, "early_end")[0], self.vdd, early=True)
         check_m(self.step(period, late_ns, "late_end")[0], self.vdd, early=False)
 
@@ -425,11 +433,11 @@ class Bench:
 
         m_balance, _, _ = bisect(m_side, early_ns, late_ns)
         self.log.write(f"M balance {m_balance:+.5f} ns\n")
-        f_early, f_late = f_bracket([s for s in self.steps if s.name != "estimate"], self.vdd)
+        f_early, f_late = f_bracket([s for s in self.steps if s.name in ("early_end", "late_end") or s.name.startswith("m_")], self.vdd)
         self.log.write(f"F bracket {f_early:+.5f} to {f_late:+.5f} ns\n")
         f_balance, _, _ = bisect(f_side, f_early, f_late)
         self.log.write(f"F balance {f_balance:+.5f} ns\n")
-        return {"t_est_ns": ESTIMATE_READS * t_read, "clk_to_rwl_ns": t_decoder, "period_ns": period,
+        return {"tff_ns": tff, "clk_to_rwl_ns": t_decoder, "period_ns": period,
                 "m_balance_ns": m_balance, "f_balance_ns": f_balance}
 
 

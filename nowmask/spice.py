@@ -16,25 +16,44 @@ LEVELS = ("spice/array.sp", "spice/colcore.sp", "spice/nowmask.sp")
 CRITICAL_ROW = 15  # cell B, far end of RBL and of its RWL
 ONE_ROW = 0  # cell A, holds 1
 
-# probes of the top, as instanced in nowmask and colcore
-PROBES = {
-    "clk": "v(xdut.clk_buf)",
-    "so": "v(xdut.so)",
-    "md": "v(xdut.xcol.xstore.md)",
-    "mn": "v(xdut.xcol.xstore.mn)",
-    "f": "v(xdut.xcol.xstore.f)",
-    "dout": "v(dout)",
-    "err": "v(err)",
-    "rbl": "v(xdut.rbl)",
-    "pcb": "v(xdut.xcol.pcb)",
-}
+
+
+def core(net, flat=True):
+    """A net inside colcore. Magic extracts the drawn core flat, writing xstore/md as xstore_md; the
+    schematic keeps the hierarchy."""
+    return "xdut.xcol." + (net.replace(".", "_") if flat else net)
+
+
+def probes(flat=True):
+    """Probes of the top, as instanced in nowmask and colcore."""
+    return {
+        "clk": "v(xdut.clk_buf)",
+        "so": "v(xdut.so)",
+        "md": f"v({core('xstore.md', flat)})",
+        "mn": f"v({core('xstore.mn', flat)})",
+        "f": f"v({core('xstore.f', flat)})",
+        "dout": "v(dout)",
+        "err": "v(err)",
+        "rbl": "v(xdut.rbl)",
+        "pcb": f"v({core('pcb', flat)})",
+    }
+
+
+PROBES = probes()
+
+
+def drawn_core(netlist):
+    """Whether the netlist brings colcore itself, as extracted from its layout."""
+    text = Path(netlist).read_text(errors="replace")
+    return re.search(r"(?im)^\.subckt\s+colcore\b", text) is not None
+
 
 _ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|"
                     r"too (few|many) parameters|could not find", re.I | re.M)
 
 
-def cell_node(row, node):
-    return f"xdut.xcol.xcell{row}.{node}" if row < 2 else f"xdut.xarr.xcell{row}.{node}"
+def cell_node(row, node, flat=True):
+    return core(f"xcell{row}.{node}", flat) if row < 2 else f"xdut.xarr.xcell{row}.{node}"
 
 
 def detection_states():
@@ -53,17 +72,17 @@ STORE_DISCHARGED = {"sd": 0, "sn": 1, "md": 1, "mn": 0, "f": 1, "pcb": 0, "dout"
 STORE_NOT_DISCHARGED = {**STORE_DISCHARGED, "sd": 1, "sn": 0, "md": 0, "mn": 1, "f": 0, "pcb": 1, "dout": 1}
 
 
-def initial_conditions(stored, vdd, held=(), store=STORE_DISCHARGED):
+def initial_conditions(stored, vdd, held=(), store=STORE_DISCHARGED, flat=True):
     """Cells, hold latches (rows in `held` on) and the store at the start of a run, which is a low half with
     the store decided "discharged", so RBL is being precharged. vdd is a number or the string "vdd"."""
     lines = []
     for row in range(ROWS):
         bit = stored[row]
         hold = int(row in held)
-        lines.append(f".ic v({cell_node(row, 'q')})={_volts(bit, vdd)} v({cell_node(row, 'qb')})={_volts(1 - bit, vdd)}")
+        lines.append(f".ic v({cell_node(row, 'q', flat)})={_volts(bit, vdd)} v({cell_node(row, 'qb', flat)})={_volts(1 - bit, vdd)}")
         lines.append(f".ic v(xdut.xdec.xrow{row}.hold)={_volts(hold, vdd)} v(xdut.xdec.xrow{row}.holdb)={_volts(1 - hold, vdd)}")
-    ports = {"pcb": "xdut.xcol.pcb", "dout": "dout"}
-    nodes = [f"v({ports.get(node, 'xdut.xcol.xstore.' + node)})={_volts(level, vdd)}" for node, level in store.items()]
+    ports = {"pcb": core("pcb", flat), "dout": "dout"}
+    nodes = [f"v({ports.get(node, core('xstore.' + node, flat))})={_volts(level, vdd)}" for node, level in store.items()]
     lines += [".ic " + " ".join(nodes[start:start + 4]) for start in range(0, len(nodes), 4)]
     lines.append(".ic v(err)=0")
     return "\n".join(lines)
@@ -96,10 +115,10 @@ def drivers(writes=False):
     return "\n".join(lines)
 
 
-def deck(cycles, stored, vdd, header, netlist, output, extra="", setup_ns=None):
+def deck(cycles, stored, vdd, header, netlist, output, extra="", setup_ns=None, flat=True):
     sources, timing = stimulus(cycles, vdd, setup_ns)
-    levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
-    probes = " ".join(PROBES.values())
+    levels = "\n".join(f".include {ROOT / level}" for level in LEVELS if not (flat and level == "spice/colcore.sp"))
+    saved = " ".join(probes(flat).values())
     return f"""* nowmask detection run
 .include {header}
 .include {netlist}
@@ -108,22 +127,22 @@ Vdd vdd 0 {vdd}
 {sources}
 {drivers()}
 {top_instance()}
-{initial_conditions(stored, vdd)}
+{initial_conditions(stored, vdd, flat=flat)}
 {extra}
 .tran 10p {timing.end_ns:.4f}n 0 500p uic
 .control
-save {probes}
+save {saved}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {output} {probes}
+wrdata {output} {saved}
 .endc
 .end
 """
 
 
-def read_wrdata(path):
-    """Waves from a wrdata file with one time column and a header of vector names."""
+def read_wrdata(path, wanted=PROBES):
+    """Waves from a wrdata file with one time column and a header of exactly the wanted vectors."""
     path = Path(path)
     if not path.exists():
         raise FileNotFoundError(f"no waveform file {path}")
@@ -136,14 +155,16 @@ def read_wrdata(path):
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[1] != len(names) or data.shape[0] < 2:
         raise ValueError(f"{path}: {data.shape} values for {len(names)} columns")
-    by_vector = {vector.lower(): name for name, vector in PROBES.items()}
+    if not np.isfinite(data).all():
+        raise ValueError(f"{path}: values that are not numbers")
+    by_vector = {vector.lower(): name for name, vector in wanted.items()}
     signals = {}
     for column, vector in enumerate(names[1:], start=1):
         name = by_vector.get(vector.lower())
         if name is None:
             raise ValueError(f"{path}: unknown column {vector}")
         signals[name] = data[:, column]
-    missing = set(PROBES) - set(signals)
+    missing = set(wanted) - set(signals)
     if missing:
         raise ValueError(f"{path}: columns missing: {sorted(missing)}")
     return Waves(time=data[:, 0] * 1e9, signals=signals)
@@ -165,7 +186,7 @@ def without_mismatch(text):
 RETRY_OPTIONS = ".option reltol=1e-4"  # tighter steps get the kit's devices past most 'timestep too small' stops
 
 
-def _run_ngspice(folder, source, log, run):
+def run_ngspice(folder, source, log, run):
     children = os.times()
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", source.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
@@ -194,18 +215,19 @@ def simulate(cycles, stored, vdd, run, name, extra="", setup_ns=None, header=Non
     output = folder / f"{name}.txt"
     log = folder / f"{name}.log"
     output.unlink(missing_ok=True)
-    source.write_text(deck(cycles, stored, vdd, header, netlist, output.name, extra, setup_ns))
-    problem = _run_ngspice(folder, source, log, run)
+    flat = drawn_core(netlist)
+    source.write_text(deck(cycles, stored, vdd, header, netlist, output.name, extra, setup_ns, flat))
+    problem = run_ngspice(folder, source, log, run)
     run.cycles += len(cycles) + 1
     if problem and "timestep too small" in problem.lower():
         source.rename(folder / f"{name}.first.sp")
         log.rename(folder / f"{name}.first.log")
-        source.write_text(deck(cycles, stored, vdd, header, netlist, output.name, f"{extra}\n{RETRY_OPTIONS}", setup_ns))
-        problem = _run_ngspice(folder, source, log, run)
+        source.write_text(deck(cycles, stored, vdd, header, netlist, output.name, f"{extra}\n{RETRY_OPTIONS}", setup_ns, flat))
+        problem = run_ngspice(folder, source, log, run)
         run.cycles += len(cycles) + 1
     if problem:
         raise RuntimeError(f"ngspice failed in {source}: {problem}")
-    waves = read_wrdata(output)
+    waves = read_wrdata(output, probes(flat))
     if waves.time[-1] < edges(cycles).end_ns - 0.01:
         raise RuntimeError(f"{source} stopped at {waves.time[-1]:.3f} ns")
     output.unlink()  # waveforms are not kept

@@ -53,5 +53,6 @@ xload15 VSS RWL15 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.
 cwire15 RWL15 VSS 11f
 
 * BITLINE WIRE
-cwire_rbl RBL VSS 8f
+* The far 14 cells' share of the column's 8 fF estimate; colcore brings its own extracted wiring.
+cwire_rbl RBL VSS 7f
 .ends array

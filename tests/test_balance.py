@@ -6,8 +6,9 @@ import pytest
 
 from nowmask.balance import (
     STEPS, BracketError, Sample, Step, bisect, check_m, clock_edges, controller_samples, crossing, f_bracket, judge,
-    program, read_waves, sources,
+    probes, program, sources,
 )
+from nowmask.spice import read_wrdata
 from nowmask.program import edges
 from nowmask.reads import Waves
 
@@ -223,7 +224,7 @@ def test_crossing_in_both_directions():
 
 
 def test_waveform_file():
-    waves = read_waves(CASES / "balance_wrdata_ok.txt")
+    waves = read_wrdata(CASES / "balance_wrdata_ok.txt", probes(flat=False))
     assert waves.time[-1] == pytest.approx(2.0)
     assert waves.at("md", 2.0) == VDD and waves.at("mn", 2.0) == 0.0
     assert waves.at("f", 2.0) == VDD and waves.at("dout", 1.0) == VDD
@@ -233,4 +234,4 @@ def test_waveform_file():
                                   "balance_wrdata_nan.txt", "balance_wrdata_garbled.txt", "balance_wrdata_none.txt"])
 def test_bad_waveform_file_fails(name):
     with pytest.raises((ValueError, FileNotFoundError)):
-        read_waves(CASES / name)
+        read_wrdata(CASES / name, probes(flat=False))

@@ -4,13 +4,14 @@ import numpy as np
 import pytest
 
 from nowmask.detect import estimate_period
-from nowmask.spice import read_wrdata
+from nowmask.spice import core, probes, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 
 
-def test_wrdata_reads_time_in_ns_and_names_signals():
-    waves = read_wrdata(CASES / "wrdata_store.txt")
+@pytest.mark.parametrize("name, flat", [("wrdata_store.txt", False), ("wrdata_store_extracted.txt", True)])
+def test_wrdata_reads_time_in_ns_and_names_signals(name, flat):
+    waves = read_wrdata(CASES / name, probes(flat))
     assert np.allclose(waves.time, [0.0, 1.0, 2.0])
     assert waves.at("so", 1.5) == pytest.approx(0.6)
     assert waves.at("rbl", 2.0) == pytest.approx(0.2)
@@ -23,7 +24,17 @@ def test_wrdata_reads_time_in_ns_and_names_signals():
 @pytest.mark.parametrize("name", ["wrdata_unknown_column.txt", "wrdata_garbled.txt", "missing.txt", "wrdata_ok.txt"])
 def test_bad_wrdata_fails(name):
     with pytest.raises((ValueError, FileNotFoundError)):
-        read_wrdata(CASES / name)
+        read_wrdata(CASES / name, probes(flat=False))
+
+
+def test_schematic_names_do_not_pass_for_the_extracted_core():
+    with pytest.raises(ValueError):
+        read_wrdata(CASES / "wrdata_store.txt", probes(flat=True))
+
+
+def test_extracted_core_nets_are_flat():
+    assert core("xstore.md") == "xdut.xcol.xstore_md"
+    assert core("xcell0.q", flat=False) == "xdut.xcol.xcell0.q"
 
 
 @pytest.mark.parametrize("times", [[0.8, 1.9], [1.9, 0.8]])
