@@ -58,5 +58,6 @@ meas tran d1 find v(dout) at=34n
 meas tran e1 find v(err) at=34n
 let read_errors = (d0 gt $half) + (e0 gt $half) + (d1 lt $half) + (e1 gt $half)
 echo "read_errors = $&read_errors"
+rusage all
 .endc
 .end
