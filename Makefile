@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/nowmask.toml
 CORNERS := tt_1p20V_27C ss_0p90V_m40C ff_1p32V_125C sf_0p90V_m40C fs_1p32V_125C
-BENCHES := pattern access detect detect_mc precharge power leakage
+BENCHES := pattern access detect detect_mc balance precharge power leakage decoder column store
 GENERATED := $(addprefix benches/,pattern.sp access.sp power.sp precharge.sp powerup_re_low.sp powerup_read_first.sp)
 
 .PHONY: all decks typ corners mc sim test pytest signoff cputime check-decks tff-sweep powerup err-skew detect-late-address plot

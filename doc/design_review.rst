@@ -143,3 +143,95 @@ specification; nothing had been simulated for them.
      - ``make detect-late-address`` at ss_0p90V_m40C: fault-free period 4.007 ns (4.009 ns with the
        earliest change), no missed detection and no false error. Not run at the other corners. The
        replay controller's flow constraints are not written yet.
+
+Second round
+------------
+
+The first-cut port was read as a designer reads it, and the plan was revised where it failed. Cases D1 to
+D5 came from the landed port, V1 to V5 from a reviewer of the revised plan. The store, the sense hold, the
+protocol and the benches changed with them. Results name the run that gave them; every figure here is
+from the extracted colcore unless it says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 20 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - result
+   * - D1
+     - serious
+     - DOUT came from the main sample. At sf the 2 ps sweep missed 10 reads just below the fault-free
+       period, and mismatch sample 1 left ERR mid-rail at the controller's edge, because a latch at
+       0.9 V and -40 C regenerates with a time constant of 0.5 to 2 ns.
+     - The fail-safe store: DOUT = not (SO or F) and ERR = SO and not F, taken by kit flops at the edge
+       that closes the window, F a firm M_D within a fixed delay, the precharge gate on md only.
+     - balance at every corner; detect; detect_mc; ``make tff-sweep``.
+     - BALANCE_RESULT
+   * - D2
+     - serious
+     - The controller's path from ERR at the falling edge to the next address was T/4, 0.19 ns at 0.6
+       of the fault-free period at tt.
+     - The controller registers DOUT and ERR at the falling edge and acts one period later, squashing two
+       reads; the history holds three addresses.
+     - detect applies the protocol (two squashed reads, stretched reissue, then the two); the rtl bench
+       and the flow belong to the replay controller.
+     - detect runs the protocol at every corner (see the missed_detections row below). The rtl bench and
+       the flow come with the replay controller, which is not built.
+   * - D3
+     - moderate
+     - Only devices on RBL and RWL carried junction areas.
+     - Every device carries ad, as, pd and ps; the extracted core replaces them in colcore.
+     - every bench.
+     - Done in every block file; colcore is simulated as extracted in every bench.
+   * - D4
+     - moderate
+     - Precharge with two held wordlines ended at 0.907 VDD at fs, before extraction.
+     - A 3 um precharge pMOS, 0.954 VDD on the schematic at fs.
+     - precharge at every corner on the extracted colcore.
+     - PRECHARGE_RESULT
+   * - D5
+     - moderate
+     - The mismatch row ran each sample at 0.7 of its own fault-free period, so read-time spread could not
+       fail it.
+     - Every sample runs at 0.7 of the corner's fault-free period, found without mismatch in the same
+       bench, and prints its own read time.
+     - detect_mc.
+     - MC_RESULT
+   * - V1
+     - serious
+     - A write released by a squashed read's clear ERR lands during the replay.
+     - Program order of reads and writes of one word in the controller.
+     - rtl bench.
+     - Comes with the replay controller, not built.
+   * - V2
+     - serious
+     - After a long idle at fs or ff, 125 C, leakage could bring the floating RBL to the sense trip.
+     - The keeper holds RBL above the trip for 1 us; the model counts such a crossing as a missed
+       detection.
+     - column bench row keeper_hold at 1 us at every corner and at the crossings; the model.
+     - keeper_hold met at every corner (column bench, schematic) and at the four crossings (``signoff sim
+       ... column --at vdd=...``, schematic, commit c51da66). The model is not built.
+   * - V3
+     - serious
+     - As D5.
+     - As D5.
+     - detect_mc.
+     - As D5.
+   * - V4
+     - moderate
+     - The protocol needs about 14 periods a sequence, and a 40-step bisection at five corners is 400 runs.
+     - Runs split into two short sequences with one critical read each, from .ic states; each bench prints
+       its cycle count and CPU time; balance stops at a fixed count of steps.
+     - CI's time lines.
+     - CPU_RESULT
+   * - V5
+     - moderate
+     - Sweeping the discharge through F's balance can leave ERR mid-rail at the controller's edge.
+     - F's latch is cleared only after the output flops close, the restore starts at md, and the
+       controller takes ERR through one register.
+     - balance at every corner.
+     - BALANCE_F_RESULT

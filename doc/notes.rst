@@ -213,3 +213,43 @@ The first drawn core routed the latch through wide channels and left about 11 fF
 md. At tt, F then missed md on a clean 0-read and ERR was raised. On the schematic 3 fF on each of sd, sn,
 md and mn passed and 6 fF failed. The latch is now drawn as compact inverter columns (about 2.5 fF on sd
 and sn, 6.4 fF on md, extracted).
+
+Sense: SO slow to fall after a precharge at ss (extracted core)
+----------------------------------------------------------------
+
+With the extracted colcore at ss (first full run on it), the 1-read behind a stretched reissue fired M_D
+and returned 0 at 0.95 down to 0.80 of the fault-free period. SO carries 16 fF of extracted wiring, the
+sense hold closes only a delay cell after CLK, and the 0.3 um input nMOS then took about 1.5 ns to bring
+SO from VDD to 0.28 V, which was still above what M reads as low at the next falling edge. The sense
+pull-down is now 0.8 um (input) and 1.6 um (hold). The trip stayed at 0.48 VDD and RWL to SO at ss moved
+from 1.585 to 1.581 ns (column bench, schematic). The misses between 0.80 and 0.95 are gone on the next
+full detect run (signoff sim signoff/nowmask.toml detect, commit 2227c02).
+
+Extracted core: a slower read and a longer fault-free period
+------------------------------------------------------------
+
+The drawn colcore is 63 um tall, so RBL and SO run the whole core and carry 7.9 fF and 16 fF of wiring,
+and CLKB 20 fF. Against the schematic the critical read from CLK to SO grew from 0.63 to 0.93 ns at tt
+(balance bench estimate runs), and the fault-free period from 1.43 to 1.84 ns at tt and from 4.36 to
+5.83 ns at ss (detect). Read access at ss stays under its limit (2.52 ns at -40 C, access bench).
+
+Whole port: the critical read finishes after the window at 0.60 to 0.70 (open)
+------------------------------------------------------------------------------
+
+The fault-free period is set by F, which needs SO across M's threshold at about the falling edge, so it
+comes out at about 2.1 times the CLK to SO time. At 0.6 of it the window closes only about 0.25 times the
+read time after the read's SO edge, and SO's slow final rise, the inverter and NOR in front of the ERR flop
+and that flop's setup use more than that at tt, ff and fs on the extracted core. The read is then taken as
+a 1 with ERR low. Three attempts are recorded above: closing the flops a delay cell late (outputs too late
+for the controller), closing them on CLK with M on clkl, and M on CLKB with a stronger sense pull-up. The
+detect row keeps 4 to 6 misses between 0.60 and 0.70 at every corner, and the mismatch row misses in the
+samples whose read is slower than about 2.9 ns at ss. The next step is a faster path from SO to the ERR
+flop (a skewed input stage instead of a kit inverter and NOR, and a flop with a shorter setup), or an earlier
+sample of M so that the fault-free period grows against the read time.
+
+Balance bench: no CLK edge found at ss
+--------------------------------------
+
+Once the balance bench drove colcore through the port's clock buffer, CLK at colcore lagged its ideal
+source by more than the 0.3 ns that the bench searched at ss and sf, and the bench stopped after its first
+run. It now searches 0.8 ns behind each source edge.

@@ -26,7 +26,8 @@ ARRAY_ROWS = range(2, 16)
 ERR_HIGH = 0.8  # ERR counts as high only above this share of VDD
 DOUT_LOW, DOUT_HIGH = 0.2, 0.8  # a DOUT between them is neither value
 FIRM, CLEAN = 0.8, 0.2  # a rail that fired cleanly is above FIRM with the other under CLEAN
-EDGE_SEARCH_NS = 0.3  # CLK at colcore follows its ideal source through the kit buffer within this
+EDGE_SEARCH_NS = 0.8  # CLK at colcore follows its ideal source through the kit buffer and clkbuf within this,
+                      # so each run goes on this long past the program's end
 
 def inner(net, flat=True):
     """A net inside colcore, instanced as xdut; the extracted core is flat (xstore/md becomes xstore_md)."""
@@ -148,7 +149,7 @@ Xarr {wwl_far} wbl wblb rwl0 rwl1 {rwl_far} rbl vdd 0 array
 {initial_conditions(vdd, flat)}
 {side_decoder() if side else ""}
 {extra}
-.tran 5p {timing.end_ns:.4f}n 0 50p uic
+.tran 5p {timing.end_ns + EDGE_SEARCH_NS:.4f}n 0 50p uic
 .control
 save {saved}
 run
@@ -359,7 +360,7 @@ class Bench:
 
         waves = read_wrdata(output, {**probes(flat), **(SIDE_PROBES if side else {})})
         timing = edges(program(period_ns))
-        if waves.time[-1] < timing.end_ns - 0.01:
+        if waves.time[-1] < timing.end_ns + EDGE_SEARCH_NS - 0.01:
             raise RuntimeError(f"{source} stopped at {waves.time[-1]:.3f} ns")
         output.unlink()
         return waves, clock_edges(waves, timing, self.vdd)

@@ -5,14 +5,14 @@ nowmask is a 16-word by 16-bit register-file read port for IHP SG13G2 (sg13_lv d
 can run it near its real delay and replay a failed read instead of guard-banding the clock. Its main
 figure is zero missed timing faults.
 
-The read bitline (RBL) evaluates in the high half of CLK and is sampled at the falling edge by a
-dual-rail store. The low half is both the precharge phase and the detection window. Precharge starts
-only when the store decided "discharged" (M_D). When it decided "not discharged" (M_N), precharge stays
-off, a half-cycle hold latch ORed into the wordline driver keeps the read's wordline on, and a late
-discharge reaches the sense output inside the window, where the error evaluator raises ERR. The
-evaluator stays armed for a short inverter-chain delay past the rising edge that closes the window, which
-is over before the next read can move the sense output, and ERR is captured there and held for one period. DOUT is driven from the same
-decision, so data, precharge and ERR cannot disagree.
+The read bitline (RBL) evaluates in the high half of CLK. At the falling edge a dual-rail main sample M
+takes the sense output (SO), and a firm M_D starts precharge. The low half is both the precharge phase
+and the detection window. When M fires M_N, or has not resolved, precharge stays off, a half-cycle hold
+latch ORed into the wordline driver keeps the read's wordline on, and a late discharge still raises SO
+inside the window. A timing record F is set only if M_D was firm within a fixed delay after the falling
+edge. At the rising edge that closes the window, kit flops take ERR = SO and not F, and DOUT = not (SO or
+F), and hold both for one period. No output waits on M's own resolution, which can take nanoseconds at
+0.9 V and -40 C, so a hovering M gives ERR with the right DOUT.
 
 ## Block diagram
 
@@ -23,7 +23,7 @@ decision, so data, precharge and ERR cannot disagree.
                   row NAND, hold latch ─► RWL = CLK·dec + hold        │
                                  │ RWL[15:0]                          │
                                  ▼                                    ▼
-   WWL[15:0], ──► array: 14 cells (rows 2..15)   colcore: 2 cells (rows 0, 1),
+   WWL[15:0], ──► array: 14 cells (rows 2..15)   colcore (drawn): 2 cells (rows 0, 1),
    WBL, WBLB      + 15-column RWL loads  ─RBL─►  precharge + keeper, sense, store ──► DOUT, ERR
 ```
 
@@ -34,9 +34,9 @@ decision, so data, precharge and ERR cannot disagree.
 | decoder | spice/decoder.sp | static NAND decoder, per-row hold latch and NAND-NAND OR driver |
 | clkbuf | spice/clkbuf.sp | local clock buffer, CLK and an early CLKB |
 | precharge | spice/precharge.sp | precharge pMOS on the gated PCB and a keeper gated by SO |
-| sense | spice/sense.sp | dynamic sense inverter with its hold nMOS |
-| store | spice/store.sp | dual-rail main-sample store, precharge gate, DOUT latch, error evaluator and ERR flop |
-| colcore | spice/colcore.sp | the column core that will be drawn: two cells, precharge, sense, store |
+| sense | spice/sense.sp | dynamic sense inverter with its hold nMOS on HOLD |
+| store | spice/store.sp | dual-rail main sample M on CLKB, precharge gate, sense hold, timing record F (kit latch after three delay cells), DOUT and ERR kit flops on CLK |
+| colcore | spice/colcore.sp | the drawn column core: two cells, precharge, sense, store (layout/colcore.py) |
 | nowmask | spice/nowmask.sp | the top: clock buffer, decoder, colcore and array |
 
 The array block holds the 14 far cells and the loads of all 16 wordlines, because the two cells next to
@@ -49,11 +49,13 @@ the periphery belong to the drawn column core.
 | CLK | in | 50% duty, through the port's own buffer |
 | RE, A[3:0] | in | change at the earliest 0.1 ns after the falling edge of the previous read; latest 0.8 ns before the rising edge at ss, 0.9 V, -40 C (decoder bench) |
 | WWL[15:0], WBL, WBLB | in | write port, driven by the bench |
-| DOUT | out | the main-sample decision; sampled with ERR at the falling edge after the window |
-| ERR | out | static until the next rising edge, from 0.13 ns (ff) to 0.52 ns (ss) after the window-closing rising edge (store bench); at 0.6 of the fault-free period at tt a late fault's ERR reaches 90% later than T/4, but is past VDD/2 where the controller samples it |
+| DOUT | out | not (SO or F), taken at the rising edge that closes the window and static for one period; the controller registers it at the next falling edge |
+| ERR | out | SO and not F, taken and held as DOUT |
 
-After reset, one cycle with RE low must come before the first read. After ERR the next read is
-squashed, the failed read is reissued in a stretched cycle of twice the period, then the squashed read.
+After reset, one cycle with RE low must come before the first read. The controller registers DOUT and
+ERR of read n at the falling edge of cycle n+1. After ERR(n) it squashes reads n+1 and n+2, reissues
+read n in a stretched cycle of twice the period, then n+1 and n+2. A read is accepted unless ERR of it or
+of one of the two reads before it is above 0.8 VDD at the controller's edge.
 
 ## Results
 
@@ -111,6 +113,8 @@ The project needs these tools on the machine:
 - `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
   means that everything that failed is on the pending list.
 - ngspice (45 or later) and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- KLayout's Python with the klayout.db module, named by `$PYTHON_EXE`, for `make layout`; signoff brings
+  Magic and netgen for the layout checks and the extraction.
 - Python 3 with numpy, scipy and pytest (`.ci/run` installs the packages), and GNU make.
 
 ## Use
@@ -131,7 +135,11 @@ Other targets:
 | make err-skew | ERR captured by a kit flop whose clock is skewed by -0.3 to +0.3 ns, at ff and ss |
 | make detect-late-address | detect with A and RE at their latest arrival |
 | make plot | doc/detect_sweep.png from the last signoff run |
+| make layout | build/layout/colcore.gds from layout/colcore.py (every signoff target runs it first) |
+| make layout-picture | doc/colcore_layout.png from the drawn core |
 
 Benches live in benches/ (plain ngspice decks) and nowmask/ (the detection command, which finds the
-fault-free period by a bracketed bisection and applies the replay protocol). doc/notes.rst keeps the
+fault-free period by a bracketed bisection and applies the replay protocol, and the balance command).
+Every bench simulates colcore as extracted from its layout, so the decks name colcore's inner nets in the
+extracted, flat form (xdut.xcol.xstore_md) and do not run with `--schematic`. doc/notes.rst keeps the
 design failures met so far, and doc/design_review.rst the review cases with the run that covers each.
