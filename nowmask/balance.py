@@ -9,7 +9,7 @@ import numpy as np
 
 from .program import EDGE_NS, edges, idle, read
 from .reads import DECISION_LEAD_NS, Waves
-from .spice import RETRY_OPTIONS, ROOT, STORE_NOT_DISCHARGED, Run, drawn_core, read_wrdata, run_ngspice
+from .spice import RETRY_OPTIONS, ROOT, STORE_NOT_DISCHARGED, Run, drawn_core, read_wrdata, run_ngspice, transient
 
 LONG_PERIOD_NS = 10.0
 FAULT_FREE_BRACKET = (1.7, 2.8)  # shares of the CLK to SO time; the port's fault-free period lay at 2.1 to 2.2
@@ -149,16 +149,7 @@ Xarr {wwl_far} wbl wblb rwl0 rwl1 {rwl_far} rbl vdd 0 array
 {initial_conditions(vdd, flat)}
 {side_decoder() if side else ""}
 {extra}
-.tran 5p {timing.end_ns + EDGE_SEARCH_NS:.4f}n 0 50p uic
-.control
-save {saved}
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {output} {saved}
-.endc
-.end
-"""
+{transient(timing.end_ns + EDGE_SEARCH_NS, "5p", "50p", saved, output)}"""
 
 
 # EDGES

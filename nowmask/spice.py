@@ -115,6 +115,20 @@ def drivers(writes=False):
     return "\n".join(lines)
 
 
+def transient(stop_ns, step, max_step, saved, output):
+    """The transient from the .ic states and the control block that writes the saved vectors."""
+    return f""".tran {step} {stop_ns:.4f}n 0 {max_step} uic
+.control
+save {saved}
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {output} {saved}
+.endc
+.end
+"""
+
+
 def deck(cycles, stored, vdd, header, netlist, output, extra="", setup_ns=None, flat=True):
     sources, timing = stimulus(cycles, vdd, setup_ns)
     levels = "\n".join(f".include {ROOT / level}" for level in LEVELS if not (flat and level == "spice/colcore.sp"))
@@ -129,16 +143,7 @@ Vdd vdd 0 {vdd}
 {top_instance()}
 {initial_conditions(stored, vdd, flat=flat)}
 {extra}
-.tran 10p {timing.end_ns:.4f}n 0 500p uic
-.control
-save {saved}
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {output} {saved}
-.endc
-.end
-"""
+{transient(timing.end_ns, "10p", "500p", saved, output)}"""
 
 
 def read_wrdata(path, wanted=PROBES):
