@@ -7,7 +7,9 @@ run or test that covers it. The result column says what was run and what it gave
 is written so. Figures are from schematic simulations.
 
 Cases R1 to R10 came with the plan. Cases S1 to S3 came from a second reading of the plan and the
-specification; nothing had been simulated for them.
+specification; nothing had been simulated for them. The results in this first table were made on the
+first-cut store, which the fail-safe store has since replaced; the second table below holds the runs on
+the present circuits.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +172,10 @@ from the extracted colcore unless it says schematic.
      - The fail-safe store: DOUT = not (SO or F) and ERR = SO and not F, taken by kit flops at the edge
        that closes the window, F a firm M_D within a fixed delay, the precharge gate on md only.
      - balance at every corner; detect; detect_mc; ``make tff-sweep``.
-     - BALANCE_RESULT
+     - balance (CI run): every step through M's balance was safe at every corner; the one unsafe step of
+       35 at each corner is the late end of the bracket, the nominal read at 0.6 of the fault-free period,
+       which ends after the window closes (listed with missed_detections). detect: 4 to 6 missed reads
+       between 0.60 and 0.70 at every corner, none from 0.75 up (listed). ``make tff-sweep``: TFF_SWEEP_RESULT
    * - D2
      - serious
      - The controller's path from ERR at the falling edge to the next address was T/4, 0.19 ns at 0.6
@@ -192,7 +197,7 @@ from the extracted colcore unless it says schematic.
      - Precharge with two held wordlines ended at 0.907 VDD at fs, before extraction.
      - A 3 um precharge pMOS, 0.954 VDD on the schematic at fs.
      - precharge at every corner on the extracted colcore.
-     - PRECHARGE_RESULT
+     - precharge (CI run, extracted colcore): 0.954 VDD at fs, 0.959 to 0.976 VDD at the other corners.
    * - D5
      - moderate
      - The mismatch row ran each sample at 0.7 of its own fault-free period, so read-time spread could not
@@ -200,7 +205,9 @@ from the extracted colcore unless it says schematic.
      - Every sample runs at 0.7 of the corner's fault-free period, found without mismatch in the same
        bench, and prints its own read time.
      - detect_mc.
-     - MC_RESULT
+     - detect_mc (CI run): the corner's fault-free period 5.867 ns, every sample at 4.107 ns; 27 of 40
+       samples miss 2 to 4 reads, every sample whose read takes 2.86 ns or more (2.42 to 3.49 ns). Not met,
+       listed, with the attempts in the design notes.
    * - V1
      - serious
      - A write released by a squashed read's clear ERR lands during the replay.
@@ -227,11 +234,15 @@ from the extracted colcore unless it says schematic.
      - Runs split into two short sequences with one critical read each, from .ic states; each bench prints
        its cycle count and CPU time; balance stops at a fixed count of steps.
      - CI's time lines.
-     - CPU_RESULT
+     - CI run on a clean clone: 37 minutes on 8 cores and 281 CPU-minutes (detect_mc 8549 CPU-s, detect
+       4667, pattern 1408, balance 992, store 728), over the 30-minute aim and the 2 CPU-hour budget
+       (listed).
    * - V5
      - moderate
      - Sweeping the discharge through F's balance can leave ERR mid-rail at the controller's edge.
      - F's latch is cleared only after the output flops close, the restore starts at md, and the
        controller takes ERR through one register.
      - balance at every corner.
-     - BALANCE_F_RESULT
+     - balance (CI run): F's balance was found at every corner (RWL0 0.182 ns at ff to 0.605 ns at ss
+       before the read's edge, at 0.6 of the core's own fault-free period), and no step near it was
+       unsafe. The one unsafe step is the nominal read (see D1).

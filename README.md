@@ -59,52 +59,65 @@ of one of the two reads before it is above 0.8 VDD at the controller's edge.
 
 ## Results
 
-All figures are from schematic simulations (no layout is drawn yet) in ngspice 45 with the kit's
-sg13_lv models, made by `signoff run signoff/nowmask.toml` in CI unless another run is named.
+colcore is drawn (layout/colcore.py, 36.15 by 63.14 um) and passes the kit's DRC and an LVS match in
+`signoff run signoff/colcore.toml`. Every bench of signoff/nowmask.toml simulates colcore as extracted by
+Magic from that layout; the decoder, clock buffer and the far cells stay schematics with estimated wire
+loads. All figures below come from one run of `bash .ci/run` on a clean clone of commit 77a38f9 in
+ngspice 45 with the kit's sg13_lv models, unless another run is named. Its last line for nowmask is
+`SIGNOFF OPEN`; colcore ends in `SIGNOFF PASS`.
+
+![drawn column core](doc/colcore_layout.png)
 
 Rows of the specification (limits locked in signoff/nowmask.limits.toml):
 
-| row | limit | result | worst at | source |
+| row | limit | result | worst at | status |
 |---|---|---|---|---|
-| pattern at 100 MHz, typical | 0 bit errors | 0 | tt_1p20V_27C | schematic |
-| pattern at 100 MHz, every corner | 0 bit errors | 0 at all five corners | | schematic |
-| read access, RWL to SO | at most 4 ns | 1.538 ns | ss_0p90V_m40C, -40 C (1.377 ns at 125 C) | schematic |
-| missed detections, 1.0 to 0.6 of the fault-free period | 0 | 0 at all five corners | | schematic |
-| false errors at 1 and 2 times the fault-free period | 0 | 0 at all five corners | | schematic |
-| precharge with two wordlines held | at least 0.9 VDD | 0.907 VDD | fs_1p32V_125C | schematic |
-| missed detections at 0.7 of each sample's fault-free period, 40 samples | 0 | 1 (sample 1), not met | ss_0p90V_m40C | schematic |
-| read power, 100 MHz, alternating reads | at most 0.1 mW | 0.0477 mW | tt_1p20V_27C | schematic |
-| array leakage (stretch) | at most 10 uA | 2.36 uA | ff_1p32V_125C | schematic |
-| model: detection margin, agreement, false-error rate | | not built | | |
-| replay controller: bench, reset test, flow | | not built | | |
+| pattern at 100 MHz, typical | 0 bit errors | 0 | tt_1p20V_27C | met |
+| pattern at 100 MHz, every corner | 0 bit errors | 0 at all five corners | | met |
+| read access, RWL to SO | at most 4 ns | 2.593 ns | ss_0p90V_m40C, -40 C (2.260 ns at 125 C) | met |
+| missed detections, 1.0 to 0.6 of the fault-free period | 0 | 6 (tt, ss, ff, sf), 4 (fs), all between 0.60 and 0.70 | | not met, pending |
+| false errors at 1 and 2 times the fault-free period | 0 | 0 at all five corners | | met |
+| precharge with two wordlines held | at least 0.9 VDD | 0.954 VDD | fs_1p32V_125C | met |
+| missed detections at 0.7 of the corner's fault-free period, 40 samples | 0 | 27 samples miss 2 to 4 reads | ss_0p90V_m40C | not met, pending |
+| read power, 100 MHz, alternating reads | at most 0.1 mW | 0.0954 mW | tt_1p20V_27C | met |
+| array leakage (stretch) | at most 10 uA | 2.36 uA | ff_1p32V_125C | met |
+| model: detection margin, agreement, false-error rate | | not built | | pending |
+| replay controller: bench, reset test, flow | | not built | | pending |
 
-Fault-free periods found by the detect bench (schematic): 1.27 ns at tt, 4.03 ns at ss, 1.05 ns at ff,
-3.13 ns at sf and 1.18 ns at fs. Over the 40 mismatch samples at ss it ranged from 3.41 to 5.30 ns.
+Fault-free periods found by the detect bench: 1.839 ns at tt, 5.833 ns at ss, 1.573 ns at ff, 4.535 ns at
+sf and 1.737 ns at fs. In the mismatch row every sample runs at 0.7 of 5.867 ns (ss, found without
+mismatch in the same bench); the samples' own read times range from 2.42 to 3.49 ns, and every sample
+whose read takes 2.86 ns or more misses, because its critical read ends after the window closes.
 
-The detect sweep is plotted in doc/detect_sweep.png, which `make plot` writes from the same run's detect
-logs (`python3 -m nowmask.plots`).
+The detect sweep is plotted in doc/detect_sweep.png, which `make plot` writes from a run's detect logs
+(`python3 -m nowmask.plots`); the plot shown comes from `signoff sim signoff/nowmask.toml detect` on
+commit 2227c02, whose circuits and figures equal the CI run's.
 
 ![detection sweep](doc/detect_sweep.png)
 
-Rows of this design, from the block benches (schematic):
+Rows of this design, from the block benches (schematic) and the balance bench (extracted colcore):
 
 | row | limit | result | worst at |
 |---|---|---|---|
 | CLK to the far end of RWL | at most 0.8 ns at ss | 0.619 ns | ss_0p90V_m40C |
 | hold latch keeps the old row through the low half | pass | pass at all five corners | |
 | RE low raises no wordline and clears the latches | pass | pass at all five corners | |
-| precharge pMOS current over one read stack's at 0.1 VDD | at least 2 | 2.84 | fs_1p32V_125C |
-| keeper holds a floating RBL for 80 ns | pass | pass at all five corners | |
+| precharge pMOS current over one read stack's at 0.1 VDD | at least 2 | 4.21 | fs_1p32V_125C |
+| keeper holds a floating RBL for 1 us | pass | pass at all five corners | |
 | write of 1 then 0 through the write port | pass | pass at all five corners | |
 | store: late discharge raises ERR, none after the edge, no precharge on M_N | pass | pass at all five corners | |
+| balance: unsafe steps through M's and F's balance | 0 | 1 of 35 at every corner (the nominal read at 0.6 of the fault-free period), not met | |
+| colcore alone: RWL to SO, and read errors | at most 4 ns, 0 | 1.766 ns at ss, 0 errors at every corner (signoff/colcore.toml, extracted) | ss_0p90V_m40C |
 
-All figures above come from one run of `bash .ci/run` (`signoff run signoff/nowmask.toml`) on a clean
-clone. Its last line is `SIGNOFF OPEN`: the mismatch row is missed by one read and stands on the pending
-list, and the model, the replay controller and their rows are not built. It took 14.6 minutes on 8 cores
-and 111 CPU-minutes; the mismatch bench spanned 10.6 minutes of it, over its aim of 10 minutes (listed).
+The block benches were also run once at the crossings that the ranges allow (ss at 1.32 V and -40 C, ff
+and fs at 0.9 V and 125 C, sf at 1.32 V and -40 C) with `signoff sim ... --at vdd=...` on the schematics
+of commit c51da66: the decoder, column and store rows all hold there. The only passives are the
+estimated wire capacitors of the array and decoder loads, so the passive-against-transistor crossing has
+no kit passive to move.
 
-The model, the replay controller and the layout of colcore are not built yet; their rows stand in
-signoff/pending with every row not met, each with its reason.
+The CI run took 37 minutes on 8 cores and 281 CPU-minutes, over the 30-minute aim and the 2 CPU-hour
+budget (listed); detect_mc took 142 CPU-minutes and detect 75. The pending list (signoff/pending) holds
+every row not met and every part not built, with its reason.
 
 ## Tools
 
