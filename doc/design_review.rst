@@ -143,8 +143,11 @@ the present circuits.
      - decoder bench prints a_setup_ns; ``make detect-late-address`` runs detect with A and RE
        changing 0.8 ns before each rising edge (or at the earliest time, where that is later).
      - ``make detect-late-address`` at ss_0p90V_m40C: fault-free period 4.007 ns (4.009 ns with the
-       earliest change), no missed detection and no false error. Not run at the other corners. The
-       replay controller's flow constraints are not written yet.
+       earliest change), no missed detection and no false error, on the first-cut store. On the fail-safe
+       store and the extracted colcore (``make detect-late-address``, commit 21bb66f) the fault-free
+       periods moved by at most 1.5 ps and the counts equal the detect row's: 6 missed reads at tt, ss, ff
+       and sf and 4 at fs, all between 0.60 and 0.70, and no false error. The replay controller's flow
+       constraints are not written yet.
 
 Second round
 ------------
@@ -175,7 +178,10 @@ from the extracted colcore unless it says schematic.
      - balance (CI run): every step through M's balance was safe at every corner; the one unsafe step of
        35 at each corner is the late end of the bracket, the nominal read at 0.6 of the fault-free period,
        which ends after the window closes (listed with missed_detections). detect: 4 to 6 missed reads
-       between 0.60 and 0.70 at every corner, none from 0.75 up (listed). ``make tff-sweep``: TFF_SWEEP_RESULT
+       between 0.60 and 0.70 at every corner, none from 0.75 up (listed). ``make tff-sweep`` (31 steps of 2 ps from 15 steps below the
+       fault-free period, extracted colcore, commit 21bb66f): no missed detection, no false error and no
+       precharge on a faulting read at any corner. At sf no step below the fault-free period had a timing
+       fault, because the search's last bracket step there is wider than the sweep.
    * - D2
      - serious
      - The controller's path from ERR at the falling edge to the next address was T/4, 0.19 ns at 0.6

@@ -115,6 +115,11 @@ of commit c51da66: the decoder, column and store rows all hold there. The only p
 estimated wire capacitors of the array and decoder loads, so the passive-against-transistor crossing has
 no kit passive to move.
 
+Outside CI, on commit 21bb66f (same circuits): `make tff-sweep` (31 steps of 2 ps across the
+fault-free period at every corner) found no missed detection, no false error and no precharge on a
+faulting read, and `make detect-late-address` (A and RE at their latest arrival) gave the detect row's
+counts at every corner. `make powerup` and `make err-skew` were not rerun on these circuits (listed).
+
 The CI run took 37 minutes on 8 cores and 281 CPU-minutes, over the 30-minute aim and the 2 CPU-hour
 budget (listed); detect_mc took 142 CPU-minutes and detect 75. The pending list (signoff/pending) holds
 every row not met and every part not built, with its reason.
