@@ -9,7 +9,7 @@ import numpy as np
 
 from .program import EDGE_NS, edges, idle, read
 from .reads import DECISION_LEAD_NS, Waves
-from .spice import RETRY_OPTIONS, ROOT, STORE_NOT_DISCHARGED, Run, drawn_core, read_wrdata, run_ngspice, transient
+from .spice import RETRY_OPTIONS, ROOT, STORE_NOT_DISCHARGED, Run, core, drawn_core, read_wrdata, run_ngspice, transient
 
 LONG_PERIOD_NS = 10.0
 FAULT_FREE_BRACKET = (1.7, 2.8)  # shares of the CLK to SO time; the port's fault-free period lay at 2.1 to 2.2
@@ -30,8 +30,8 @@ EDGE_SEARCH_NS = 0.8  # CLK at colcore follows its ideal source through the kit 
                       # so each run goes on this long past the program's end
 
 def inner(net, flat=True):
-    """A net inside colcore, instanced as xdut; the extracted core is flat (xstore/md becomes xstore_md)."""
-    return "xdut." + (net.replace(".", "_") if flat else net)
+    """A net inside colcore, instanced here as xdut."""
+    return core(net, flat, instance="xdut")
 
 
 def probes(flat=True):

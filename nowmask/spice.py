@@ -17,11 +17,10 @@ CRITICAL_ROW = 15  # cell B, far end of RBL and of its RWL
 ONE_ROW = 0  # cell A, holds 1
 
 
-
-def core(net, flat=True):
-    """A net inside colcore. Magic extracts the drawn core flat, writing xstore/md as xstore_md; the
-    schematic keeps the hierarchy."""
-    return "xdut.xcol." + (net.replace(".", "_") if flat else net)
+def core(net, flat=True, instance="xdut.xcol"):
+    """A net inside colcore, by default as instanced in the top. Magic extracts the drawn core flat,
+    writing xstore/md as xstore_md; the schematic keeps the hierarchy."""
+    return f"{instance}." + (net.replace(".", "_") if flat else net)
 
 
 def probes(flat=True):
