@@ -151,9 +151,10 @@ def port_read(sim, vdd, v_trip):
     wordline = measure.edge(time, signal["rwl"], half, pin, fall, what="RWL of the critical row")
     sense = measure.edge(time, signal["so"], half, wordline, fall, what="SO")
     trip = measure.edge(time, signal["rbl"], v_trip, wordline, fall, rising=False, what="RBL")
-    core = measure.edge(time, signal["clk_core"], half, pin, pin + EDGE_SEARCH_NS, what="colcore's CLK")
+    # colcore's clocks are searched up to the pin's next edge, so that a slow clock buffer is measured, not lost
+    core = measure.edge(time, signal["clk_core"], half, pin, fall, what="colcore's CLK")
     pin_fall = measure.edge(time, signal["clk"], half, fall, fall + EDGE_SEARCH_NS, rising=False, what="CLK at the pin")
-    core_b = measure.edge(time, signal["clkb_core"], half, pin_fall, pin_fall + EDGE_SEARCH_NS, what="colcore's CLKB")
+    core_b = measure.edge(time, signal["clkb_core"], half, pin_fall, timing.rise[3], what="colcore's CLKB")
     return PortRead(wordline - pin, sense - wordline, sense - pin, trip - wordline, sense - trip, core - pin,
                     core_b - pin_fall)
 
@@ -238,9 +239,11 @@ class Setup:
         return float(np.mean([s.edge_ns - s.sense_ns for s in ends]))
 
     def clock_edge(self, name, after, rising):
+        """The colcore clock's edge after the pin's edge at after(program), within the half period behind it."""
         def edge(waves, program):
             start = after(program)
-            return measure.edge(waves.time, waves.signals[name], self.vdd / 2, start, start + EDGE_SEARCH_NS, rising,
+            stop = start + program.period_ns / 2
+            return measure.edge(waves.time, waves.signals[name], self.vdd / 2, start, stop, rising,
                                 what=f"colcore's {name}")
         return edge
 

@@ -140,9 +140,10 @@ def test_block_run_with_a_column_missing_fails():
 
 
 # THE PORT'S READ
-def read_waves(name, stop, so_rises=True):
+def read_waves(name, stop, so_rises=True, clkb_rise=0.35):
     """The pin's CLK 0.1 ns after each source edge, colcore's CLK 0.3 ns after the pin, CLKB rising 0.25 ns after
-    the pin falls; RWL 0.7 ns after the source edge, RBL falling 0.3 V/ns from 0.8 ns, SO at 2.9 ns."""
+    the pin falls (clkb_rise less the pin's 0.1 ns); RWL 0.7 ns after the source edge, RBL falling 0.3 V/ns from
+    0.8 ns, SO at 2.9 ns."""
     timing = edges(decks.read_program())
     time = np.arange(0, stop, 0.002)
     rise = timing.rise[2]
@@ -154,7 +155,7 @@ def read_waves(name, stop, so_rises=True):
     signals = {
         "clk": clock(0.1, 0.1),
         "clk_core": clock(0.4, 0.4),
-        "clkb_core": VDD - clock(0.2, 0.35),
+        "clkb_core": VDD - clock(0.2, clkb_rise),
         "rwl": VDD * sigmoid(time - rise - 0.7),
         "rbl": VDD - np.clip(time - (rise + 0.8), 0, 3) * 0.3,
         "so": VDD * sigmoid(time - rise - 2.9) if so_rises else np.zeros_like(time),
@@ -174,6 +175,13 @@ def test_port_read_edges():
     assert result.clkb_delay_ns == pytest.approx(0.25, abs=2e-3)
 
 
+def test_port_read_times_a_slow_clkb():
+    # a weak CLKB driver: colcore's CLKB rises 1.4 ns after the pin falls, beyond the pin's own edge search
+    result = bench.port_read(FakeSim(lambda name, stop: read_waves(name, stop, clkb_rise=1.5)), VDD, 0.45)
+    assert result.clkb_delay_ns == pytest.approx(1.4, abs=2e-3)
+    assert result.clk_delay_ns == pytest.approx(0.3, abs=2e-3)
+
+
 def test_port_read_without_an_so_edge_fails():
     with pytest.raises(ValueError):
         bench.port_read(FakeSim(lambda name, stop: read_waves(name, stop, so_rises=False)), VDD, 0.45)
@@ -186,11 +194,11 @@ READ = bench.PortRead(t_clk_to_rwl_ns=0.6, access_ns=2.5, t_read_ns=3.1, t_disch
 
 
 class FakeStore:
-    """colcore as a set of edges: CLK at colcore 0.28 ns after the pin, CLKB 0.22 ns after its falling edge; F
-    is set when SO leads CLKB by `sample` ns, ERR when SO leads the closing CLK by `close` ns."""
+    """colcore as a set of edges: CLK at colcore 0.28 ns after the pin, CLKB `clkb` (0.22) ns after its falling
+    edge; F is set when SO leads CLKB by `sample` ns, ERR when SO leads the closing CLK by `close` ns."""
 
-    def __init__(self, sample, close):
-        self.sample, self.close = sample, close
+    def __init__(self, sample, close, clkb=0.22):
+        self.sample, self.close, self.clkb = sample, close, clkb
         self.programs = []
 
     def __call__(self, name, stop):
@@ -205,9 +213,9 @@ class FakeStore:
             signals["clk"] = VDD * sum(sigmoid(time - r) - sigmoid(time - r - program.period_ns / 2) for r in rises)
             signals["clk_core"] = VDD * sum(sigmoid(time - r - 0.28) - sigmoid(time - r - program.period_ns / 2 - 0.28)
                                             for r in rises)
-            signals["clkb_core"] = VDD - VDD * sum(sigmoid(time - r - 0.1) - sigmoid(time - r - program.period_ns / 2 - 0.22)
+            signals["clkb_core"] = VDD - VDD * sum(sigmoid(time - r - 0.1) - sigmoid(time - r - program.period_ns / 2 - self.clkb)
                                                    for r in rises)
-            sample_at = program.fall_ns + 0.22
+            sample_at = program.fall_ns + self.clkb
             f = VDD if so_at < sample_at - self.sample else 0.0
             err = VDD if f == 0.0 and so_at < program.close_ns + 0.28 - self.close else 0.0
         signals["f"] = np.full_like(time, f)
@@ -215,10 +223,10 @@ class FakeStore:
         return Waves(time=time, signals=signals)
 
 
-def setup_bench(store):
+def setup_bench(store, read=READ):
     sim = FakeSim(store)
     setup = bench.Setup.__new__(bench.Setup)
-    setup.sim, setup.vdd, setup.read = sim, VDD, READ
+    setup.sim, setup.vdd, setup.read = sim, VDD, read
 
     def simulate(name, program):
         store.programs.append(program)
@@ -234,6 +242,13 @@ def test_setup_of_m_is_found_against_clkb(sample):
     setup = setup_bench(FakeStore(sample=sample, close=0.9))
     assert setup.lag == pytest.approx(LAG, abs=2e-3)
     assert setup.sample() == pytest.approx(sample, abs=0.01)
+
+
+def test_setup_of_m_is_found_against_a_late_clkb():
+    # a weak CLKB driver: CLKB rises 1.3 ns after the pin falls, and the port's run has measured that delay
+    late = bench.PortRead(**{**READ.__dict__, "clkb_delay_ns": 1.3})
+    setup = setup_bench(FakeStore(sample=0.4, close=0.9, clkb=1.3), late)
+    assert setup.sample() == pytest.approx(0.4, abs=0.01)
 
 
 @pytest.mark.parametrize("close", [0.9, 0.2])
