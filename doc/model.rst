@@ -271,6 +271,16 @@ error of 6.25%, so no row fails; at the other corners the faulted stack stops th
 in signoff/nowmask.toml as a listed miss (signoff/pending), and the other slips tried are in the design
 notes. Each figure comes from one run of the model bench on a copy of the project with the patch applied.
 
+On the present store the margin is (t_read + t_setup(close)) / 2 (t_read + t_setup(M)) at the slowest
+trial, with t_read near 3.9 ns at ss. A faster read cannot lift it past 0.7, because CLK to RWL and
+t_sense alone take 1.5 ns; M's setup against the pin must drop by about 0.8 ns instead, which is what a
+late sample does. tests/faults/clkb_pullup_width.patch draws the complement clock's pull-up at w=0.5u
+instead of 2.4u, as if CLKB drove the store alone and not the sixteen hold latches as well. CLKB then
+rises late at the falling edge, M samples late, t_setup(M) goes from 0.321 to -0.802 ns and the margin
+to 0.771, so model_detection_margin fails at ss (one model-bench run at ss on a copy with the patch,
+extracted colcore). The bench finds colcore's clock edges anywhere up to the pin's next edge, so a slow
+clock buffer is timed and not lost.
+
 Not covered
 -----------
 

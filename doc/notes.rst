@@ -281,6 +281,29 @@ at w=8u (1.93%, 0.544), the wordline driver's pull-up at w=0.3u (8.01% at ss, 5.
 (8.36% at ss). The fault stays in signoff/nowmask.toml as a listed miss until a slip is found
 that moves a model figure past its limit.
 
+Model fault: a late complement clock
+------------------------------------
+
+More slips, each from one run of the model bench at ss (signoff sim, extracted colcore) on a copy with
+the slip: M's tail at l=1.3u (t_setup(M) 0.201 ns, margin 0.584), one input device of M at w=8u (0.269 ns,
+0.574), one cross-coupled nMOS of M at l=1.3u (the layout script stops, because its gate no longer lines
+up with the pMOS above it), the read access device at w=1.5u (margin 0.561 to 0.579 and access error at
+most 2.27% at ss, tt and ff), and CLKB's pull-down at l=1.3u or w=0.15u (access error at most 2.73%).
+The model takes every one of them in its stride, because each parameter is measured on the same circuit
+at the same corner. The margin moves only when M samples later against the pin while the window still
+closes on CLK, so the next slips were on CLKB's pull-up in the clock buffer:
+
+- w=0.24u and l=1.3u: the bench stopped, because it looked for colcore's CLKB within 0.8 ns of the pin's
+  edge. It now looks up to the pin's next edge. At w=0.24u CLKB then takes about 3 ns to rise at ss, M
+  resolves only near the end of the low half, and no offset of the bisection sets F before the window
+  closes, so the bench still stops.
+- w=0.4u: M resolves about 1.8 ns after the pin's falling edge and F is not firm at the close even with
+  SO 1.2 ns ahead of CLKB, so the bench stops.
+- w=0.6u: t_setup(M) -0.557 ns, margin 0.714.
+- w=0.5u: t_setup(M) -0.802 ns, margin 0.771. This one is planted (tests/faults/clkb_pullup_width.patch),
+  as a driver sized for the store's share of CLKB's load alone. The read-driver slip stays in the run as
+  a listed miss.
+
 Faults: two layout builds at once
 ---------------------------------
 

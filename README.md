@@ -139,7 +139,10 @@ layout fails LVS, and a squash count of one in the controller fails its testbenc
 caught in the run of 319b67c; in the run of 6566c8e the precharge fault's layout build stopped on the race
 above. The read stack's driver drawn at 1.5 um, which failed the model's detection margin on
 the earlier store, no longer moves a model figure past its limit (0.526 against 0.7 at ss); it stays in the
-run as a listed miss, with the other slips tried in the design notes.
+run as a listed miss, with the other slips tried in the design notes. The complement clock's pull-up drawn
+at 0.5 um makes M sample late and moves the model's detection margin at ss to 0.771 (one model-bench run at
+ss on a patched copy, extracted colcore); it is planted beside it, and the CI result of that fault is
+recorded below once it has run.
 
 Outside CI:
 
