@@ -1,6 +1,9 @@
 """Detection benches: fault-free period, the sweep below it with the replay protocol, and the mismatch run."""
 
+import fcntl
+import hashlib
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,7 +13,7 @@ from . import protocol
 from .program import edges, idle, read
 from .reads import count, crossing, log_line, output_lead, precharge_on_faults, sample, so_after_zero
 from .search import fault_free_period
-from .spice import CRITICAL_ROW, ONE_ROW, Run, detection_states, simulate, without_mismatch
+from .spice import CRITICAL_ROW, LEVELS, ONE_ROW, ROOT, Run, detection_states, simulate, without_mismatch
 
 LONG_PERIOD_NS = 10.0  # 100 MHz, where no corner has a timing fault; the estimate run
 BRACKET = (1.05, 1.35)  # shares of the estimate, twice the slowest read time; the fault-free period
@@ -235,18 +238,78 @@ def full(setup_ns=None):
            output_valid_share=shortest["output_lead"], so_after_zero_frac=shortest["so_after_zero"])
 
 
+NOMINAL_RECORD = "detect_mc_nominal.txt"  # beside the samples' folders
+
+
+def nominal_header(text):
+    """A sample's header with the kit's plain sections in place of the mismatch ones, less its comments and
+    its seed, which draw nothing without mismatch. Every sample of a corner then writes the same text."""
+    lines = []
+    for line in without_mismatch(text).split("\n"):
+        if line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().lower().startswith(".option"):
+            line = re.sub(r"(?i)\s+seed\s*=\s*\S+", "", line)
+            if line.strip().lower() == ".option":
+                continue
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def inputs_key(header_text, vdd):
+    """Digest of all that the corner's search reads: the nominal header, signoff's netlist, the design's
+    netlists, the supply and the search's own settings."""
+    digest = hashlib.sha256(header_text.encode())
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise RuntimeError("SIGNOFF_NETLIST must be set (run under signoff)")
+    for path in [Path(netlist)] + [ROOT / level for level in LEVELS]:
+        digest.update(path.read_bytes())
+    settings = (vdd, LONG_PERIOD_NS, MISMATCH_BRACKET, MISMATCH_SEARCH_STEPS, MISMATCH_CONFIRM, CONFIRMS)
+    digest.update(repr(settings).encode())
+    return digest.hexdigest()
+
+
+def shared_period(place, key, find):
+    """The corner's fault-free period is the same in every sample. The first sample to take the lock finds it
+    and records it in place with the key of its inputs; the others read it. A record of other inputs is
+    found again and replaced, and a garbled record fails. Returns the period and whether it was read."""
+    record = place / NOMINAL_RECORD
+    with open(place / (NOMINAL_RECORD + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if record.exists():
+            fields = record.read_text().split()
+            try:
+                if len(fields) != 2 or not re.fullmatch(r"[0-9a-f]{64}", fields[0]):
+                    raise ValueError
+                period = float(fields[1])
+                if not period > 0:
+                    raise ValueError
+            except ValueError:
+                raise RuntimeError(f"{record} is not a record of a fault-free period: {record.read_text()!r}")
+            if fields[0] == key:
+                return period, True
+        period = find()
+        record.write_text(f"{key} {period!r}\n")
+        return period, False
+
+
 def mismatch():
-    """The corner's fault-free period, found on its models without mismatch, then this sample at a share of it."""
+    """The corner's fault-free period, found on its models without mismatch once for all samples, then this
+    sample at a share of it."""
     folder, vdd = environment()
     if not os.environ.get("SIGNOFF_SEED"):
         raise SystemExit("detect_mc needs a mismatch sample: run it with a seed (--samples)")
     header = Path(os.environ["SIGNOFF_HEADER"])
     nominal = folder / "header_nominal.spice"
-    nominal.write_text(without_mismatch(header.read_text()))
+    nominal.write_text(nominal_header(header.read_text()))
     run = Run(folder=folder)
     with open(folder / "detect_mc.log", "w") as log:
         corner = Bench(run, vdd, log, header=nominal)
-        tff = corner.fault_free(MISMATCH_SEARCH_STEPS, MISMATCH_BRACKET, MISMATCH_CONFIRM)
+        tff, reused = shared_period(folder.parent, inputs_key(nominal.read_text(), vdd),
+                                  lambda: corner.fault_free(MISMATCH_SEARCH_STEPS, MISMATCH_BRACKET, MISMATCH_CONFIRM))
+        log.write(f"fault-free period of the corner {tff:.4f} ns, "
+                  + ("read from an earlier sample's record\n" if reused else "found by this sample\n"))
 
         own = Bench(run, vdd, log)
         cycles, waves = own.long_run("sample_long")

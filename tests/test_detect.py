@@ -203,3 +203,67 @@ def test_planned_replay_moves_to_the_read_that_raised_err():
     assert "replay of cycle 3 instead" in bench.log.getvalue()
     # the late critical read is accepted, with its right DOUT
     assert next(r for r in reads if r.index == critical).accepted
+
+
+# THE CORNER'S PERIOD, ONCE FOR ALL SAMPLES
+def test_nominal_header_is_the_same_for_every_sample():
+    first = (CASES / "header_sample.spice").read_text()
+    second = first.replace("sample 7", "sample 8").replace("seed=7", "seed=8")
+    text = detect.nominal_header(first)
+    assert text == detect.nominal_header(second)
+    assert "seed" not in text and "_mismatch" not in text and "sample" not in text
+    assert ".option reltol=1e-3 method=gear" in text.split("\n")
+    assert any(line.endswith("cornerMOSlv.lib mos_ss") for line in text.split("\n"))
+
+
+def test_nominal_header_of_a_header_without_mismatch_fails():
+    with pytest.raises(ValueError):
+        detect.nominal_header((CASES / "header_corner.spice").read_text())
+
+
+def test_inputs_key_follows_header_netlist_and_supply(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    key = detect.inputs_key("header", 0.9)
+    assert key == detect.inputs_key("header", 0.9)
+    assert key != detect.inputs_key("header ", 0.9)
+    assert key != detect.inputs_key("header", 1.2)
+    netlist.write_text("* cells, changed\n")
+    assert key != detect.inputs_key("header", 0.9)
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(RuntimeError):
+        detect.inputs_key("header", 0.9)
+
+
+def test_shared_period_is_found_once_and_read_after(tmp_path):
+    calls = []
+
+    def find(value):
+        def run():
+            calls.append(value)
+            return value
+        return run
+
+    assert detect.shared_period(tmp_path, "a" * 64, find(6.5)) == (6.5, False)
+    assert detect.shared_period(tmp_path, "a" * 64, find(9.9)) == (6.5, True)
+    # other inputs: found again and the record replaced
+    assert detect.shared_period(tmp_path, "b" * 64, find(7.25)) == (7.25, False)
+    assert detect.shared_period(tmp_path, "b" * 64, find(9.9)) == (7.25, True)
+    assert calls == [6.5, 7.25]
+
+
+@pytest.mark.parametrize("text", ["", "a" * 64, f"{'a' * 64} six", f"{'a' * 64} -1.0", "xyz 6.5", f"{'a' * 64} 6.5 7"])
+def test_garbled_period_record_fails(tmp_path, text):
+    (tmp_path / detect.NOMINAL_RECORD).write_text(text)
+    with pytest.raises(RuntimeError):
+        detect.shared_period(tmp_path, "a" * 64, lambda: 6.5)
+
+
+def test_a_failed_search_leaves_no_record(tmp_path):
+    def fail():
+        raise RuntimeError("the detection sequence still faults")
+
+    with pytest.raises(RuntimeError):
+        detect.shared_period(tmp_path, "a" * 64, fail)
+    assert not (tmp_path / detect.NOMINAL_RECORD).exists()

@@ -112,7 +112,7 @@ sf and 1.973 ns at fs. The main sample takes SO through a delay cell, which make
 than on the earlier store and puts the critical read at 0.6 of the period well inside the window (design
 notes). At 0.6 of the fault-free period DOUT and ERR settle at least 0.159 T before the controller's edge
 at every corner, and SO after an in-time 0-read is at 0 V at the next falling edge (detect). In the
-mismatch row every sample runs at 0.7 of 6.796 ns (ss, found without mismatch in the same bench); the
+mismatch row every sample runs at 0.7 of 6.796 ns (ss, found without mismatch once in the same bench); the
 samples' own read times range from 2.25 to 3.23 ns, and no sample misses.
 
 ![detection rates](doc/datasheet_rates.png)
