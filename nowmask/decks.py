@@ -17,7 +17,7 @@ def _title(name):
     return f"nowmask {name} bench (written by python3 -m nowmask.decks; edit the generator, not this file)"
 
 
-def _body(cycles, stored, writes=False, supply="vdd", supply_source="Vdd vdd 0 {vdd}", state=None):
+def _body(cycles, stored, writes=False, supply="vdd", supply_source="Vdd vdd 0 {vdd}", state=None, max_step="500p"):
     """Includes, sources, drivers, the port and its start state (by default the detection state)."""
     sources, timing = stimulus(cycles, VDD)
     parts = [
@@ -34,7 +34,7 @@ def _body(cycles, stored, writes=False, supply="vdd", supply_source="Vdd vdd 0 {
         top_instance(writes, supply),
         state or initial_conditions(stored, "vdd"),
         "",
-        f".tran 10p {timing.end_ns:.4f}n 0 500p uic",
+        f".tran 10p {timing.end_ns:.4f}n 0 {max_step} uic",
     ]
     return "\n".join(parts), timing
 
@@ -50,12 +50,10 @@ def pattern():
     expected = {index: checker[cycle.row] for index, cycle in enumerate(cycles[ROWS:2 * ROWS], start=ROWS)}
     expected.update({index: inverse[cycle.row] for index, cycle in enumerate(cycles[3 * ROWS:], start=3 * ROWS)})
 
-    # every cell starts opposite to what is written first, so each write must flip it
-    body, timing = _body(cycles, {row: inverse[row] for row in range(ROWS)}, writes=True)
-
-    # The bench's clock buffer stopped the run at tt with 'timestep too small' 532 ns in; a tighter
-    # relative tolerance gets the kit's devices past it.
-    body += "\n.option reltol=1e-4"
+    # Every cell starts opposite to what is written first, so each write must flip it. With steps of up
+    # to 500 ps the bench's clock buffer stopped the run at tt with 'timestep too small' 532 ns in; steps
+    # of at most 100 ps get past it at every corner in about half the time of a relative tolerance of 1e-4.
+    body, timing = _body(cycles, {row: inverse[row] for row in range(ROWS)}, writes=True, max_step="100p")
     control = [".control", "save v(dout) v(err) v(vdd)", "run", "rusage all", "let half = v(vdd)[0]/2"]
     wrong, flagged = [], []
     for index, bit in expected.items():
