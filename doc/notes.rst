@@ -101,7 +101,7 @@ reltol 1e-4 and keeps both logs; any other error, or a second stop, fails the be
 The pattern deck, which signoff runs as it is, stopped the same way at tt 532 ns in (CI run of 5cd6c69)
 and then ran with reltol 1e-4, at about 530 s a corner. With reltol 1e-3 and steps of at most 100 ps in
 place of 500 ps it runs through at all five corners in about 280 s each (signoff sim of the pattern
-bench, one run a corner, before commit of this change); with reltol 1e-3 and 500 ps steps it stops at tt
+bench, one run a corner, on the deck of commit cf913cd); with reltol 1e-3 and 500 ps steps it stops at tt
 again (the same run).
 
 Sense: SO slow to fall after precharge under mismatch
