@@ -65,7 +65,7 @@ Xdut clk re a0 a1 a2 a3 wwl_off wwl_off wwl_off wwl_off wwl_off wwl_off wwl_off 
 .ic v(err)=0
 .ic v(xdut.rbl)=0
 
-.tran 10p 26.3000n 0 500p uic
+.tran 10p 26.3000n 0 100p uic
 .control
 save v(dout) v(err) v(vdd)
 run

@@ -155,9 +155,11 @@ Outside CI:
   row holds. The decoder and column benches were run at the crossings on commit c51da66 and have not
   changed since. The only passives are the estimated wire capacitors, so the passive-against-transistor
   crossing has no kit passive to move.
-- `make err-skew` gave 0 capture errors at ff and ss; `make powerup` read right at the second edge after the
-  RE-low cycle at all five corners, and its read-first deck shows the wrong first read at four corners and
-  stopped at fs with 'timestep too small' (commit 7fc0b62, listed).
+- `make err-skew` gave 0 capture errors at ff and ss (commit 7fc0b62). `make powerup`, its decks with steps
+  of at most 100 ps (commit after eb6868c that changes nowmask/decks.py for them): the RE-low deck reads
+  right at the second edge at all five corners, and the read-first deck returns 0 with ERR low at the first
+  edge and reads right at the second at all five corners, the case that the RE-low cycle after reset exists
+  for. With 500 ps steps the read-first deck had stopped at fs with 'timestep too small'.
 - `make detect-late-address` stopped at its 30-minute limit at every corner while CI ran beside it; the
   steps it finished had no missed detection (listed). `make tff-sweep` was not rerun on this store.
 - `make sweep CORNER=slow VDD=0.9 PERIODS=3n:12n TRIALS=1000` is recorded in doc/sweep_slow_0p9V.txt from
