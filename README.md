@@ -156,7 +156,7 @@ Outside CI:
   changed since. The only passives are the estimated wire capacitors, so the passive-against-transistor
   crossing has no kit passive to move.
 - `make err-skew` gave 0 capture errors at ff and ss (commit 7fc0b62). `make powerup`, its decks with steps
-  of at most 100 ps (commit after eb6868c that changes nowmask/decks.py for them): the RE-low deck reads
+  of at most 100 ps (commit d86db23): the RE-low deck reads
   right at the second edge at all five corners, and the read-first deck returns 0 with ERR low at the first
   edge and reads right at the second at all five corners, the case that the RE-low cycle after reset exists
   for. With 500 ps steps the read-first deck had stopped at fs with 'timestep too small'.
