@@ -255,9 +255,11 @@ from the extracted colcore unless it says schematic.
      - Runs split into two short sequences with one critical read each, from .ic states; each bench prints
        its cycle count and CPU time; balance stops at a fixed count of steps.
      - CI's time lines.
-     - CI run on a clean clone (commit 6566c8e): 37 minutes on 8 cores and 273 CPU-minutes of simulation
-       (detect_mc 7491 CPU-s, detect 3459, pattern 2589, balance 1073, store 819), over the 30-minute aim
-       and the 2 CPU-hour budget (listed).
+     - CI run on a clean clone (commit eb6868c): 24 minutes on 8 cores and 164 CPU-minutes of simulation
+       (detect 3105 CPU-s, detect_mc 3141, pattern 1356, balance 806, store 733), inside the 30-minute aim
+       and over the 2 CPU-hour budget (listed). The run of 6566c8e had taken 37 minutes and 273 CPU-minutes;
+       since then the mismatch samples share the corner's search and the pattern deck runs at the default
+       tolerance with shorter steps.
    * - V5
      - moderate
      - Sweeping the discharge through F's balance can leave ERR mid-rail at the controller's edge.

@@ -70,12 +70,11 @@ colcore is drawn (layout/colcore.py, 38.07 by 64.14 um) and passes the kit's DRC
 `signoff run signoff/colcore.toml`. Every bench of signoff/nowmask.toml that simulates the port takes
 colcore as extracted by Magic from that layout, with the decoder, clock buffer and far cells as schematics
 with estimated wire loads; the block benches (decoder, column, store) and the leakage bench are schematics.
-All figures below come from one run of `bash .ci/run` on a clean clone of commit 6566c8e in ngspice 45 with
-the kit's sg13_lv models, unless another run is named. Its spec check passed every row (26 of 26) and
-colcore ended in `SIGNOFF PASS`, but its last line for nowmask is `SIGNOFF FAIL`: two fault builds ran
-`make layout` at once and the kit's PCell library, which writes and deletes fixed files in /tmp, stopped
-one of them. Commit 375c332 makes layout builds take turns. The run before, on commit 319b67c (the plan's
-0.1 T for DOUT and ERR, every other figure the same), ended in `SIGNOFF OPEN` with exit 0. doc/datasheet.md gives every row at every corner from the same run.
+All figures below come from one run of `bash .ci/run` on a clean clone of commit eb6868c in ngspice 45 with
+the kit's sg13_lv models, unless another run is named. It took 24 minutes on 8 cores and exit 0; its spec
+check passed every row (26 of 26), colcore ended in `SIGNOFF PASS`, and nowmask ended in `SIGNOFF OPEN`
+with exit 0: three of its four planted faults were caught, and the fourth stands in signoff/pending as a
+listed miss. Every figure in the table below equals that of the earlier run of commit 6566c8e. doc/datasheet.md gives every row at every corner from the same run.
 
 ![drawn column core](doc/colcore_layout.png)
 
@@ -134,15 +133,13 @@ Rows of this design, from the block benches (schematic) and the balance bench (e
 | DOUT and ERR settled before the controller's edge at 0.6 of the fault-free period (extracted) | at least 0.15 T | 0.159 T | ss_0p90V_m40C |
 | colcore alone: RWL to SO, and read errors | at most 4 ns, 0 | 1.692 ns at ss, 0 errors at every corner (signoff/colcore.toml, extracted) | ss_0p90V_m40C |
 
-Planted faults: the precharge pMOS drawn at 0.3 um fails the precharge row, the RBL via left out of the
-layout fails LVS, and a squash count of one in the controller fails its testbench (40 failed checks), each
-caught in the run of 319b67c; in the run of 6566c8e the precharge fault's layout build stopped on the race
-above. The read stack's driver drawn at 1.5 um, which failed the model's detection margin on
-the earlier store, no longer moves a model figure past its limit (0.526 against 0.7 at ss); it stays in the
-run as a listed miss, with the other slips tried in the design notes. The complement clock's pull-up drawn
-at 0.5 um makes M sample late and moves the model's detection margin at ss to 0.771 (one model-bench run at
-ss on a patched copy, extracted colcore); it is planted beside it, and the CI result of that fault is
-recorded below once it has run.
+Planted faults, each caught in the run of eb6868c: the precharge pMOS drawn at 0.3 um fails the precharge
+row, the RBL via left out of the layout fails LVS (signoff/colcore.toml), a squash count of one in the
+controller fails its testbench, and the complement clock's pull-up drawn at 0.5 um makes M sample late and
+moves the model's detection margin at ss to 0.771 against its limit of 0.7. The read stack's driver drawn
+at 1.5 um, which failed the model's detection margin on the earlier store, no longer moves a model figure
+past its limit (0.526 against 0.7 at ss); it stays in the run as a listed miss, with the other slips tried
+in the design notes.
 
 Outside CI:
 
