@@ -221,9 +221,11 @@ from the extracted colcore unless it says schematic.
      - The mismatch row ran each sample at 0.7 of its own fault-free period, so read-time spread could not
        fail it.
      - Every sample runs at 0.7 of the corner's fault-free period, found without mismatch in the same
-       bench, and prints its own read time.
+       bench, and prints its own read time. The first sample finds it and records it, keyed by its
+       inputs, beside the samples' folders; the others read that record.
      - detect_mc.
-     - detect_mc (CI run): the corner's fault-free period 6.796 ns, every sample at 4.757 ns; the
+     - detect_mc (CI run of eb6868c): the corner's fault-free period 6.796 ns, found by one sample and
+       read by the other 39, every sample at 4.757 ns; the
        samples' read times range from 2.25 to 3.23 ns and no sample misses a read. On the second-round
        store 27 of 40 samples missed, which led to the third round.
    * - V1
