@@ -155,10 +155,13 @@ the present circuits.
        periods moved by at most 1.5 ps and the counts equal the detect row's: 6 missed reads at tt, ss, ff
        and sf and 4 at fs, all between 0.60 and 0.70, and no false error. ``make flow`` times the
        controller's A and RE outputs against the decoder's setup, and they meet with 0.059 ns at the
-       fast corner and 0.302 ns at the slow one. On the present store ``make detect-late-address`` stopped at its
-       30-minute limit at every corner while CI ran beside it; the steps it finished (down to 0.70 of the
-       fault-free period at tt, ff and fs, 0.75 at sf, 0.80 at ss) had no missed detection and no false
-       error (listed).
+       fast corner and 0.302 ns at the slow one. On the present store (detect_late_address through signoff
+       sim at all five corners, commit 46016ba, extracted colcore) the fault-free periods are 2.169 ns at
+       tt, 6.767 ns at ss, 1.736 ns at ff, 5.221 ns at sf and 1.973 ns at fs, within the search's
+       resolution of the detect row's; from 1.0 down to 0.6 of them every corner has 16 timing faults, all
+       detected and replayed, no missed detection and no false error, and DOUT and ERR settle at least
+       0.175 T before the controller's edge at 0.6. An earlier attempt stopped at its 30-minute limit at
+       every corner while CI ran beside it.
 
 Second round
 ------------

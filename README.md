@@ -157,8 +157,10 @@ Outside CI:
   right at the second edge at all five corners, and the read-first deck returns 0 with ERR low at the first
   edge and reads right at the second at all five corners, the case that the RE-low cycle after reset exists
   for. With 500 ps steps the read-first deck had stopped at fs with 'timestep too small'.
-- `make detect-late-address` stopped at its 30-minute limit at every corner while CI ran beside it; the
-  steps it finished had no missed detection (listed). `make tff-sweep` was not rerun on this store.
+- `make detect-late-address` (commit 46016ba, all five corners, extracted colcore): from 1.0 down to 0.6 of
+  the fault-free period, 16 timing faults at every corner, all detected, no missed detection and no false
+  error; outputs settled at least 0.175 T before the controller's edge at 0.6. `make tff-sweep` was not
+  rerun on this store.
 - `make sweep CORNER=slow VDD=0.9 PERIODS=3n:12n TRIALS=1000` is recorded in doc/sweep_slow_0p9V.txt from
   the earlier store.
 
