@@ -324,6 +324,9 @@ def mismatch():
 
 FINE_STEP_NS = 0.002
 FINE_STEPS = 15  # each side of the fault-free period
+# The sweep's 30 ps on either side must hold the boundary, so the search goes on to about 3 ps at ss (1 ps at
+# tt) where the four steps of the detect row stop at about 0.1 ns at ss.
+FINE_SEARCH_STEPS = 9
 
 
 def fine():
@@ -334,7 +337,7 @@ def fine():
     totals = dict.fromkeys(("missed_detections", "false_errors", "precharge_on_faults", "timing_faults"), 0)
     with open(folder / "tff_sweep.log", "w") as log:
         bench = Bench(run, vdd, log)
-        tff = bench.fault_free()
+        tff = bench.fault_free(steps=FINE_SEARCH_STEPS)
         for step in range(-FINE_STEPS, FINE_STEPS + 1):
             result = bench.with_replay(tff + step * FINE_STEP_NS, f"fine_{step:+03d}", expect_fault=step < 0)
             for name in totals:
