@@ -161,8 +161,8 @@ Outside CI:
   the fault-free period, 16 timing faults at every corner, all detected, no missed detection and no false
   error; outputs settled at least 0.175 T before the controller's edge at 0.6. `make tff-sweep` was not
   rerun on this store.
-- `make sweep CORNER=slow VDD=0.9 PERIODS=3n:12n TRIALS=1000` is recorded in doc/sweep_slow_0p9V.txt from
-  the earlier store.
+- `make sweep CORNER=slow VDD=0.9 PERIODS=3n:12n TRIALS=1000` is recorded in doc/sweep_slow_0p9V.txt
+  (commit eea1ad0, the present store).
 
 The CI run took 37 minutes on 8 cores and 273 CPU-minutes of simulation (277 for the whole run), over the 30-minute aim and the
 2 CPU-hour budget (listed). The pending list (signoff/pending) holds every row not met and every part not
