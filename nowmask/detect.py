@@ -88,6 +88,7 @@ class Bench:
         self.header = header
         self.stored = detection_states()
         self.log = log
+        self.found = None  # (faulting, fault-free) periods of the last search
 
     def simulate(self, cycles, name):
         waves = simulate(cycles, self.stored, self.vdd, self.run, name, setup_ns=self.setup_ns, header=self.header)
@@ -179,6 +180,23 @@ class Bench:
         self.log.flush()
         return total
 
+    def refine(self, steps):
+        """Bisection of the detection sequences themselves between the last search's faulting period and its
+        fault-free period, for a sweep finer than the search's own steps."""
+        if self.found is None:
+            raise RuntimeError("no fault-free period has been searched for to refine")
+        low, high = self.found
+        for _ in range(steps):
+            middle = (low + high) / 2
+            if self.clean(middle):
+                high = middle
+            else:
+                low = middle
+        self.log.write(f"fault-free period of the detection sequences {high:.4f} ns, "
+                       f"faulting at {low:.4f} ns, after {steps} steps\n")
+        self.log.flush()
+        return high
+
     def fault_free(self, steps=SEARCH_STEPS, bracket=BRACKET, confirm=None):
         cycles, waves = self.long_run("estimate")
         times = read_times(cycles, waves, self.vdd)
@@ -191,6 +209,8 @@ class Bench:
             if self.clean(period, confirm):
                 self.log.write(f"fault-free period {period:.4f} ns after {len(search.trials)} trials and its confirmation\n")
                 self.log.flush()
+                # one step below, the short sequence or the detection sequence itself faulted
+                self.found = (period - step, period)
                 return period
             period += step
         raise RuntimeError(f"the detection sequence still faults at {period - step:.4f} ns")
@@ -324,9 +344,10 @@ def mismatch():
 
 FINE_STEP_NS = 0.002
 FINE_STEPS = 15  # each side of the fault-free period
-# The sweep's 30 ps on either side must hold the boundary, so the search goes on to about 3 ps at ss (1 ps at
-# tt) where the four steps of the detect row stop at about 0.1 ns at ss.
-FINE_SEARCH_STEPS = 9
+# The sweep's 30 ps on either side must hold the boundary, where the detect row's four steps stop at about
+# 0.1 ns at ss. The short sequence's boundary lies below the detection sequences' (the float run faults a
+# few ps higher), so the refinement bisects the detection sequences themselves, to about 2 ps at ss.
+FINE_REFINE_STEPS = 6
 
 
 def fine():
@@ -337,7 +358,8 @@ def fine():
     totals = dict.fromkeys(("missed_detections", "false_errors", "precharge_on_faults", "timing_faults"), 0)
     with open(folder / "tff_sweep.log", "w") as log:
         bench = Bench(run, vdd, log)
-        tff = bench.fault_free(steps=FINE_SEARCH_STEPS)
+        bench.fault_free()
+        tff = bench.refine(FINE_REFINE_STEPS)
         for step in range(-FINE_STEPS, FINE_STEPS + 1):
             result = bench.with_replay(tff + step * FINE_STEP_NS, f"fine_{step:+03d}", expect_fault=step < 0)
             for name in totals:

@@ -267,3 +267,33 @@ def test_a_failed_search_leaves_no_record(tmp_path):
     with pytest.raises(RuntimeError):
         detect.shared_period(tmp_path, "a" * 64, fail)
     assert not (tmp_path / detect.NOMINAL_RECORD).exists()
+
+
+# REFINING THE FAULT-FREE PERIOD
+@pytest.mark.parametrize("boundary", [2.0131, 1.9207])
+def test_refine_bisects_the_detection_sequences(boundary):
+    bench = FakeBench(err=1.0)
+    periods = []
+    bench.clean = lambda period, labels=None: (periods.append(period), period >= boundary)[1]
+    bench.found = (1.9, 2.1)
+    tff = bench.refine(6)
+    assert boundary <= tff < boundary + 0.2 / 64 + 1e-12
+    assert len(periods) == 6 and periods[0] == pytest.approx(2.0)
+
+
+def test_refine_without_a_search_fails():
+    with pytest.raises(RuntimeError):
+        FakeBench(err=1.0).refine(6)
+
+
+def test_search_records_a_faulting_period_below_its_result(monkeypatch):
+    # estimate 4.0 ns; the short sequence faults below 4.4 ns, the detection sequences below 4.45 ns
+    bench = FakeBench(err=1.0)
+    bench.long_run = lambda name: ([], None)
+    monkeypatch.setattr(detect, "read_times", lambda cycles, waves, vdd: [2.0])
+    bench.passes = lambda period: period >= 4.4
+    bench.clean = lambda period, labels=None: period >= 4.45
+    tff = bench.fault_free()
+    low, high = bench.found
+    assert high == tff and 4.45 <= tff < 4.45 + 2 * 1.2 / 16
+    assert low < 4.45 and tff - low == pytest.approx(1.2 / 16)
