@@ -317,3 +317,19 @@ In the CI run of commit 6566c8e the precharge fault's build stopped in `make lay
 library, on loading, writes and deletes fixed files in /tmp (ptap1_code_pre.py), and signoff built the
 precharge and read-driver faults side by side, so one build deleted the other's file. The run before had
 passed by chance. `make layout` now takes a lock (flock) around the layout script, so builds take turns.
+
+tff-sweep: the 2 ps sweep did not reach the boundary at ss
+-----------------------------------------------------------
+
+`make tff-sweep` on commit 46016ba (signoff sim, extracted colcore) took the fault-free period from the
+detect row's search, whose four bisection steps end about 0.1 ns apart at ss and 34 ps apart at tt. The
+sweep's 15 steps of 2 ps on either side then held timing faults at tt (26), ff (14) and sf (9) but none at
+ss: the boundary lay more than 30 ps below the period that the search returned, so the sweep never crossed
+it there (fs was stopped before it finished). No step at any corner had a missed detection, a false error
+or precharge on a faulting read.
+
+A second attempt (commit 7ccfb3c) let the search itself run nine steps. At tt and ff it stopped: the
+bisection runs the short sequence, whose boundary lies a few ps below that of the detection sequences (the
+float run still faulted at the short sequence's boundary), and the confirmation's two steps of about 1 ps
+up could not reach it. The sweep now keeps the detect row's search and then bisects the detection sequences
+themselves, six steps between the search's faulting and fault-free periods, to about 2 ps at ss.
