@@ -192,7 +192,12 @@ from the extracted colcore unless it says schematic.
      - balance (CI run, store of the third round): 0 unsafe steps of 35 at every corner. detect (CI run):
        0 missed detections and 0 false errors at every corner. ``make tff-sweep`` (31 steps of 2 ps across
        the fault-free period, commit 21bb66f, the second-round store): no missed detection, no false error
-       and no precharge on a faulting read at any corner; not rerun on the present store.
+       and no precharge on a faulting read at any corner. On the present store (commit e267386, signoff
+       sim at all five corners, extracted colcore), centred on the detection sequences' own boundary
+       bisected to about 2 ps (2.134 ns at tt, 6.774 ns at ss, 1.725 ns at ff, 5.206 ns at sf, 1.951 ns at
+       fs): 25 to 29 timing faults at each corner, every one detected, and no missed detection, no false
+       error and no precharge on a faulting read at any corner. An earlier attempt centred on the detect
+       row's coarser period never reached the boundary at ss (design notes).
    * - D2
      - serious
      - The controller's path from ERR at the falling edge to the next address was T/4, 0.19 ns at 0.6

@@ -159,8 +159,11 @@ Outside CI:
   for. With 500 ps steps the read-first deck had stopped at fs with 'timestep too small'.
 - `make detect-late-address` (commit 46016ba, all five corners, extracted colcore): from 1.0 down to 0.6 of
   the fault-free period, 16 timing faults at every corner, all detected, no missed detection and no false
-  error; outputs settled at least 0.175 T before the controller's edge at 0.6. `make tff-sweep` was not
-  rerun on this store.
+  error; outputs settled at least 0.175 T before the controller's edge at 0.6.
+- `make tff-sweep` (commit e267386, all five corners, extracted colcore): 31 steps of 2 ps centred on the
+  detection sequences' boundary, bisected to about 2 ps (2.134 ns at tt, 6.774 ns at ss, 1.725 ns at ff,
+  5.206 ns at sf, 1.951 ns at fs): 25 to 29 timing faults at each corner, all detected, and no missed
+  detection, no false error and no precharge on a faulting read.
 - `make sweep CORNER=slow VDD=0.9 PERIODS=3n:12n TRIALS=1000` is recorded in doc/sweep_slow_0p9V.txt
   (commit eea1ad0, the present store).
 
