@@ -269,7 +269,9 @@ from the extracted colcore unless it says schematic.
        (detect 3105 CPU-s, detect_mc 3141, pattern 1356, balance 806, store 733), inside the 30-minute aim
        and over the 2 CPU-hour budget (listed). The run of 6566c8e had taken 37 minutes and 273 CPU-minutes;
        since then the mismatch samples share the corner's search and the pattern deck runs at the default
-       tolerance with shorter steps.
+       tolerance with shorter steps. The run of 6fadeae, with the co-simulation rows (cosim 337 CPU-s),
+       took 31 minutes and 204 CPU-minutes: its benches, unchanged between the two commits, took from 5%
+       less (store) to 62% more (model) CPU time, detect and detect_mc about 20% more (listed).
    * - V5
      - moderate
      - Sweeping the discharge through F's balance can leave ERR mid-rail at the controller's edge.

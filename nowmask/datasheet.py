@@ -29,6 +29,8 @@ def source_of(figure):
         return "model"
     if bench in ("rtl", "flow"):
         return "logic"
+    if bench == "cosim":  # the port as the other port benches take it, driven by the controller's RTL
+        return "extracted, with the RTL"
     if bench in EXTRACTED:
         return "extracted"
     if bench in SCHEMATIC:

@@ -71,6 +71,7 @@ def test_rows_at_two_temperatures_share_a_cell():
 def test_source_of_an_unknown_bench_fails():
     from nowmask.datasheet import source_of
     assert source_of("decoder.clk_to_rwl_ns") == "schematic" and source_of("detect.missed_detections") == "extracted"
+    assert source_of("cosim.wrong_reads") == "extracted, with the RTL"
     with pytest.raises(ValueError):
         source_of("nobench.figure")
 

@@ -70,11 +70,12 @@ colcore is drawn (layout/colcore.py, 38.07 by 64.14 um) and passes the kit's DRC
 `signoff run signoff/colcore.toml`. Every bench of signoff/nowmask.toml that simulates the port takes
 colcore as extracted by Magic from that layout, with the decoder, clock buffer and far cells as schematics
 with estimated wire loads; the block benches (decoder, column, store) and the leakage bench are schematics.
-All figures below come from one run of `bash .ci/run` on a clean clone of commit eb6868c in ngspice 45 with
-the kit's sg13_lv models, unless another run is named. It took 24 minutes on 8 cores and exit 0; its spec
-check passed every row (26 of 26), colcore ended in `SIGNOFF PASS`, and nowmask ended in `SIGNOFF OPEN`
+All figures below come from one run of `bash .ci/run` on a clean clone of commit 6fadeae in ngspice 45 with
+the kit's sg13_lv models, unless another run is named. It took 31 minutes on 8 cores and exit 0; its spec
+check passed every row (28 of 28), colcore ended in `SIGNOFF PASS`, and nowmask ended in `SIGNOFF OPEN`
 with exit 0: three of its four planted faults were caught, and the fourth stands in signoff/pending as a
-listed miss. Every figure in the table below equals that of the earlier run of commit 6566c8e. doc/datasheet.md gives every row at every corner from the same run.
+listed miss. Every figure of the specification's rows equals that of the earlier runs of commits 6566c8e
+and eb6868c. doc/datasheet.md gives every row at every corner from the same run.
 
 ![drawn column core](doc/colcore_layout.png)
 
@@ -132,8 +133,10 @@ Rows of this design, from the block benches (schematic) and the balance bench (e
 | balance: unsafe steps through M's and F's balance | 0 | 0 of 35 at every corner | |
 | DOUT and ERR settled before the controller's edge at 0.6 of the fault-free period (extracted) | at least 0.15 T | 0.159 T | ss_0p90V_m40C |
 | colcore alone: RWL to SO, and read errors | at most 4 ns, 0 | 1.692 ns at ss, 0 errors at every corner (signoff/colcore.toml, extracted) | ss_0p90V_m40C |
+| the controller's RTL (Icarus, d_cosim) drives the port over the detection sequence at 0.7 of the fault-free period: wrong reads delivered | 0 | 0 of 11 reads, after 2 ERR events | ss_0p90V_m40C |
+| the same run: stretched reissues made by the controller | at least 1 | 2 | ss_0p90V_m40C |
 
-Planted faults, each caught in the run of eb6868c: the precharge pMOS drawn at 0.3 um fails the precharge
+Planted faults, each caught in the runs of eb6868c and 6fadeae: the precharge pMOS drawn at 0.3 um fails the precharge
 row, the RBL via left out of the layout fails LVS (signoff/colcore.toml), a squash count of one in the
 controller fails its testbench, and the complement clock's pull-up drawn at 0.5 um makes M sample late and
 moves the model's detection margin at ss to 0.771 against its limit of 0.7. The read stack's driver drawn
@@ -143,10 +146,6 @@ in the design notes.
 
 Outside CI:
 
-- The controller's RTL, through d_cosim in Icarus, drove the transistor port at ss, 0.9 V, -40 C at 0.7 of
-  a fault-free period of 6.865 ns over the detection sequence (`make cosim`, commit b21a7c3, whose
-  controller and port equal the CI run's): all 11 reads were delivered with the right data, after 2 ERR
-  events and 2 stretched reissues that the controller made itself.
 - The store bench at the crossings that the ranges allow (ss at 1.32 V and -40 C, ff and fs at 0.9 V and
   125 C, sf at 1.32 V and -40 C; `signoff sim ... store --at vdd=...`, schematic, commit 7fc0b62): every
   row holds. The decoder and column benches were run at the crossings on commit c51da66 and have not
