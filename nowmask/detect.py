@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import protocol
+from .balance import bisect
 from .program import edges, idle, read
 from .reads import count, crossing, log_line, output_lead, precharge_on_faults, sample, so_after_zero
 from .search import fault_free_period
@@ -185,13 +186,7 @@ class Bench:
         fault-free period, for a sweep finer than the search's own steps."""
         if self.found is None:
             raise RuntimeError("no fault-free period has been searched for to refine")
-        low, high = self.found
-        for _ in range(steps):
-            middle = (low + high) / 2
-            if self.clean(middle):
-                high = middle
-            else:
-                low = middle
+        _, low, high = bisect(lambda period: not self.clean(period), *self.found, steps)
         self.log.write(f"fault-free period of the detection sequences {high:.4f} ns, "
                        f"faulting at {low:.4f} ns, after {steps} steps\n")
         self.log.flush()
@@ -322,11 +317,12 @@ def mismatch():
         raise SystemExit("detect_mc needs a mismatch sample: run it with a seed (--samples)")
     header = Path(os.environ["SIGNOFF_HEADER"])
     nominal = folder / "header_nominal.spice"
-    nominal.write_text(nominal_header(header.read_text()))
+    nominal_text = nominal_header(header.read_text())
+    nominal.write_text(nominal_text)
     run = Run(folder=folder)
     with open(folder / "detect_mc.log", "w") as log:
         corner = Bench(run, vdd, log, header=nominal)
-        tff, reused = shared_period(folder.parent, inputs_key(nominal.read_text(), vdd),
+        tff, reused = shared_period(folder.parent, inputs_key(nominal_text, vdd),
                                   lambda: corner.fault_free(MISMATCH_SEARCH_STEPS, MISMATCH_BRACKET, MISMATCH_CONFIRM))
         log.write(f"fault-free period of the corner {tff:.4f} ns, "
                   + ("read from an earlier sample's record\n" if reused else "found by this sample\n"))

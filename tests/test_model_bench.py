@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -246,7 +247,7 @@ def test_setup_of_m_is_found_against_clkb(sample):
 
 def test_setup_of_m_is_found_against_a_late_clkb():
     # a weak CLKB driver: CLKB rises 1.3 ns after the pin falls, and the port's run has measured that delay
-    late = bench.PortRead(**{**READ.__dict__, "clkb_delay_ns": 1.3})
+    late = replace(READ, clkb_delay_ns=1.3)
     setup = setup_bench(FakeStore(sample=0.4, close=0.9, clkb=1.3), late)
     assert setup.sample() == pytest.approx(0.4, abs=0.01)
 
