@@ -101,8 +101,12 @@ reltol 1e-4 and keeps both logs; any other error, or a second stop, fails the be
 The pattern deck, which signoff runs as it is, stopped the same way at tt 532 ns in (CI run of 5cd6c69)
 and then ran with reltol 1e-4, at about 530 s a corner. With reltol 1e-3 and steps of at most 100 ps in
 place of 500 ps it runs through at all five corners in about 280 s each (signoff sim of the pattern
-bench, one run a corner, on the deck of commit cf913cd); with reltol 1e-3 and 500 ps steps it stops at tt
-again (the same run).
+bench on the extracted colcore, one run a corner, on the deck of commit cf913cd); with reltol 1e-3 and
+500 ps steps it stops at tt again (the same run).
+
+The power-up read-first deck had stopped the same way at fs, in the bench's clock buffer during the supply
+ramp (commit 7fc0b62). With the same limit of 100 ps on its steps both power-up decks run through at all
+five corners (signoff sim on the extracted colcore, commit d86db23).
 
 Sense: SO slow to fall after precharge under mismatch
 -----------------------------------------------------

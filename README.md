@@ -133,8 +133,8 @@ Rows of this design, from the block benches (schematic) and the balance bench (e
 | balance: unsafe steps through M's and F's balance | 0 | 0 of 35 at every corner | |
 | DOUT and ERR settled before the controller's edge at 0.6 of the fault-free period (extracted) | at least 0.15 T | 0.159 T | ss_0p90V_m40C |
 | colcore alone: RWL to SO, and read errors | at most 4 ns, 0 | 1.692 ns at ss, 0 errors at every corner (signoff/colcore.toml, extracted) | ss_0p90V_m40C |
-| the controller's RTL (Icarus, d_cosim) drives the port over the detection sequence at 0.7 of the fault-free period: wrong reads delivered | 0 | 0 of 11 reads, after 2 ERR events | ss_0p90V_m40C |
-| the same run: stretched reissues made by the controller | at least 1 | 2 | ss_0p90V_m40C |
+| the controller's RTL (Icarus, d_cosim) drives the port over the detection sequence at 0.7 of the fault-free period: wrong reads delivered (extracted, with the RTL) | 0 | 0 of 11 reads, after 2 ERR events | ss_0p90V_m40C |
+| the same run: stretched reissues made by the controller (extracted, with the RTL) | at least 1 | 2 | ss_0p90V_m40C |
 
 Planted faults, each caught in the runs of eb6868c and 6fadeae: the precharge pMOS drawn at 0.3 um fails the precharge
 row, the RBL via left out of the layout fails LVS (signoff/colcore.toml), a squash count of one in the
@@ -152,7 +152,7 @@ Outside CI:
   changed since. The only passives are the estimated wire capacitors, so the passive-against-transistor
   crossing has no kit passive to move.
 - `make err-skew` gave 0 capture errors at ff and ss (commit 7fc0b62). `make powerup`, its decks with steps
-  of at most 100 ps (commit d86db23): the RE-low deck reads
+  of at most 100 ps (commit d86db23, extracted colcore): the RE-low deck reads
   right at the second edge at all five corners, and the read-first deck returns 0 with ERR low at the first
   edge and reads right at the second at all five corners, the case that the RE-low cycle after reset exists
   for. With 500 ps steps the read-first deck had stopped at fs with 'timestep too small'.
@@ -164,7 +164,7 @@ Outside CI:
   5.206 ns at sf, 1.951 ns at fs): 25 to 29 timing faults at each corner, all detected, and no missed
   detection, no false error and no precharge on a faulting read.
 - `make sweep CORNER=slow VDD=0.9 PERIODS=3n:12n TRIALS=1000` is recorded in doc/sweep_slow_0p9V.txt
-  (commit eea1ad0, the present store).
+  (commit eea1ad0, the present store; model, from block runs on the extracted colcore).
 
 The CI run took 37 minutes on 8 cores and 273 CPU-minutes of simulation (277 for the whole run), over the 30-minute aim and the
 2 CPU-hour budget (listed). The pending list (signoff/pending) holds every row not met and every part not
