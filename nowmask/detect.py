@@ -11,12 +11,13 @@ import numpy as np
 
 from . import protocol
 from .balance import bisect
-from .program import edges, idle, read
+from .program import ROWS, edges, idle, read
 from .reads import count, crossing, log_line, output_lead, precharge_on_faults, sample, so_after_zero
 from .search import fault_free_period
-from .spice import CRITICAL_ROW, LEVELS, ONE_ROW, ROOT, Run, detection_states, simulate, without_mismatch
+from .spice import (CRITICAL_ROW, DETECTION, LEVELS, ONE_ROW, ROOT, SLOW_START, STORE_NOT_DISCHARGED, Run, Start,
+                    simulate, without_mismatch)
 
-LONG_PERIOD_NS = 10.0  # 100 MHz, where no corner has a timing fault; the estimate run
+LONG_PERIOD_NS = 10.0  # 100 MHz, where no corner has a timing fault; the estimate run and the write cycles
 BRACKET = (1.05, 1.35)  # shares of the estimate, twice the slowest read time; the fault-free period
                         # lay at 1.16 (ff) to 1.23 (ss) of it, because M takes SO a delay cell late
 SEARCH_STEPS = 4
@@ -45,10 +46,24 @@ def detection_sequences(period_ns):
     }
 
 
-def short_sequence(period_ns):
-    """RE low, a 1-read of cell A, then the critical 0-read of cell B. Its read time sets the bracket and the
-    bisection runs on it; the detection sequence then confirms the result."""
-    return [idle(period_ns), read(period_ns, ONE_ROW), read(period_ns, CRITICAL_ROW)]
+def slow_start(period_ns):
+    """Two cycles with RE low on a settled RBL, then the critical 0-read (run from SLOW_START). Its read time
+    sets the bracket and the bisection runs on it; the detection sequences then confirm the result."""
+    return [idle(period_ns), idle(period_ns), read(period_ns, CRITICAL_ROW)]
+
+
+# From power-up, every word is written through the write port (cell A and the fourteen others to 1 in one
+# cycle, the critical cell to 0 in the next), then cell A and the critical cell are read at the period under
+# test. Each cell starts opposite to the bit written, so every write must flip it.
+WRITTEN = {row: int(row != CRITICAL_ROW) for row in range(ROWS)}
+POWER_UP = Start(stored=tuple(1 - WRITTEN[row] for row in range(ROWS)), store=tuple(STORE_NOT_DISCHARGED.items()),
+                 bitline="empty", ramp_ns=0.8)
+
+
+def power_up_sequence(period_ns):
+    ones = tuple(row for row in range(ROWS) if WRITTEN[row])
+    return [idle(LONG_PERIOD_NS, write=(ones, 1)), idle(LONG_PERIOD_NS, write=(CRITICAL_ROW, 0)),
+            read(period_ns, ONE_ROW), read(period_ns, CRITICAL_ROW)]
 
 
 def critical_cycle(cycles):
@@ -58,12 +73,13 @@ def critical_cycle(cycles):
     return found[0]
 
 
-def read_time(cycles, waves, vdd, index):
+def read_time(cycles, waves, vdd, index, window=False):
     """CLK at the port's buffer to SO at 50% for the read of one cycle, or None if SO does not rise in its
-    own high half."""
+    own high half, or with window=True, before the edge that closes its window."""
     timing = edges(cycles)
+    stop = timing.rise[index + 1] if window else timing.fall[index]
     clock = crossing(waves.time, waves.signals["clk"], vdd / 2, timing.rise[index] - 0.2, timing.fall[index])
-    sense = crossing(waves.time, waves.signals["so"], vdd / 2, timing.rise[index], timing.fall[index])
+    sense = crossing(waves.time, waves.signals["so"], vdd / 2, timing.rise[index], stop)
     if clock is None or sense is None:
         return None
     return sense - clock
@@ -87,16 +103,24 @@ class Bench:
         self.vdd = vdd
         self.setup_ns = setup_ns
         self.header = header
-        self.stored = detection_states()
         self.log = log
         self.found = None  # (faulting, fault-free) periods of the last search
+        self.done = {}  # runs of this bench by program, so that the sweep reuses the confirmation's runs
 
-    def simulate(self, cycles, name):
-        waves = simulate(cycles, self.stored, self.vdd, self.run, name, setup_ns=self.setup_ns, header=self.header)
-        return waves, sample(cycles, waves, self.stored, self.vdd)
+    def simulate(self, cycles, name, start=DETECTION, stored=None):
+        """Waves and reads of a program, judged against the bits that the start holds unless `stored` gives
+        those that the program's writes leave."""
+        key = (tuple(cycles), start)
+        if key in self.done:
+            self.log.write(f"{name}: the same program as {self.done[key][0]}, not run again\n")
+            return self.done[key][1:]
+        waves = simulate(cycles, start, self.vdd, self.run, name, setup_ns=self.setup_ns, header=self.header)
+        result = waves, sample(cycles, waves, stored or start.bits(), self.vdd)
+        self.done[key] = (name, *result)
+        return result
 
-    def open_loop(self, cycles, name):
-        waves, reads = self.simulate(cycles, name)
+    def open_loop(self, cycles, name, start=DETECTION):
+        waves, reads = self.simulate(cycles, name, start)
         faults = sum(r.timing_fault for r in reads)
         self.log.write(f"{name} period {cycles[0].period_ns:.4f} ns: {faults} timing faults in open loop\n")
         for r in reads:
@@ -106,7 +130,7 @@ class Bench:
         return waves, reads
 
     def passes(self, period_ns):
-        reads = self.open_loop(short_sequence(period_ns), f"search_{self.run.count:02d}")[1]
+        reads = self.open_loop(slow_start(period_ns), f"search_{self.run.count:02d}", SLOW_START)[1]
         return not any(r.timing_fault for r in reads)
 
     def clean(self, period_ns, labels=None):
@@ -119,9 +143,9 @@ class Bench:
         return True
 
     def long_run(self, name):
-        """The short sequence at the long period, which must have no timing fault."""
-        cycles = short_sequence(LONG_PERIOD_NS)
-        waves, reads = self.open_loop(cycles, name)
+        """The slow start at the long period, which must have no timing fault."""
+        cycles = slow_start(LONG_PERIOD_NS)
+        waves, reads = self.open_loop(cycles, name, SLOW_START)
         if any(r.timing_fault for r in reads):
             raise RuntimeError(f"timing faults at {LONG_PERIOD_NS} ns in {name}")
         return cycles, waves
@@ -162,6 +186,8 @@ class Bench:
         leads, levels = [], []
         for label, base in detection_sequences(period_ns).items():
             cycles, waves, reads = self.protocol(base, f"{name}_{label}", expect_fault)
+            if label == "alternate":
+                critical_read = read_time(cycles, waves, self.vdd, critical_cycle(base), window=True)
             leads.append(output_lead(cycles, waves, reads, self.vdd))
             levels.append(so_after_zero(cycles, waves, reads, self.vdd))
             result = count(reads)
@@ -174,6 +200,8 @@ class Bench:
                 total[key] += result[key]
         self.log.write(f"{name} period {period_ns:.4f} ns: " + ", ".join(f"{k} {v}" for k, v in total.items()) + "\n")
         leads, levels = [x for x in leads if x is not None], [x for x in levels if x is not None]
+        self.log.write(f"{name}: critical read of the alternate run, CLK to SO {critical_read} ns\n")
+        total["critical_read_ns"] = critical_read
         total["output_lead"] = min(leads) if leads else None
         total["so_after_zero"] = max(levels) if levels else None
         self.log.write(f"{name}: outputs settled {total['output_lead']} of the period before the controller's edge, "
@@ -191,6 +219,18 @@ class Bench:
                        f"faulting at {low:.4f} ns, after {steps} steps\n")
         self.log.flush()
         return high
+
+    def power_up(self, period_ns):
+        """Counts of the power-up run at a period: a false error is ERR above 0.2 VDD on either read, since at
+        the fault-free period no read may fault."""
+        reads = self.simulate(power_up_sequence(period_ns), "power_up", POWER_UP, WRITTEN)[1]
+        result = {"reads": len(reads), "false_errors": sum(r.err_asserted for r in reads),
+                  "missed_detections": sum(r.missed for r in reads), "timing_faults": sum(r.timing_fault for r in reads)}
+        self.log.write(f"power_up period {period_ns:.4f} ns: " + ", ".join(f"{k} {v}" for k, v in result.items()) + "\n")
+        for r in reads:
+            self.log.write(f"    {log_line(r)}\n")
+        self.log.flush()
+        return result
 
     def fault_free(self, steps=SEARCH_STEPS, bracket=BRACKET, confirm=None):
         cycles, waves = self.long_run("estimate")
@@ -235,7 +275,8 @@ def full(setup_ns=None):
     with open(folder / "detect.log", "w") as log:
         bench = Bench(run, vdd, log, setup_ns)
         tff = bench.fault_free()
-        missed = false = faults = 0
+        powered = bench.power_up(tff)
+        missed, false, faults = powered["missed_detections"], powered["false_errors"], 0
         for share in SWEEP:
             result = bench.with_replay(tff * share, f"sweep_{share:.2f}", expect_fault=share < 1.0)
             if share == SWEEP[-1]:
@@ -250,7 +291,8 @@ def full(setup_ns=None):
     if shortest["output_lead"] is None or shortest["so_after_zero"] is None:
         raise RuntimeError(f"no read at {SWEEP[-1]} of the fault-free period to time the outputs or SO's fall on")
     report(run, tff_ns=tff, missed_detections=missed, false_errors=false, timing_faults=faults,
-           output_valid_share=shortest["output_lead"], so_after_zero_frac=shortest["so_after_zero"])
+           power_up_false_errors=powered["false_errors"], output_valid_share=shortest["output_lead"],
+           so_after_zero_frac=shortest["so_after_zero"])
 
 
 NOMINAL_RECORD = "detect_mc_nominal.txt"  # beside the samples' folders
@@ -327,13 +369,13 @@ def mismatch():
         log.write(f"fault-free period of the corner {tff:.4f} ns, "
                   + ("read from an earlier sample's record\n" if reused else "found by this sample\n"))
 
+        # The sample's own read time comes from its critical read in the alternate run at the share, whose
+        # wordline is held through the window, so no run at a long period is needed for it.
         own = Bench(run, vdd, log)
-        cycles, waves = own.long_run("sample_long")
-        time = read_time(cycles, waves, vdd, critical_cycle(cycles))
-        if time is None:
-            raise RuntimeError("the critical read's SO does not rise in its high half at the long period")
-        log.write(f"critical read time of this sample {time:.4f} ns\n")
         result = own.with_replay(tff * MISMATCH_SHARE, f"share_{MISMATCH_SHARE:.2f}", expect_fault=True)
+        time = result["critical_read_ns"]
+        if time is None:
+            raise RuntimeError("the critical read's SO does not rise before its window closes")
     report(run, tff_ns=tff, read_time_ns=time, missed_detections=result["missed_detections"],
            timing_faults=result["timing_faults"], false_errors=result["false_errors"])
 

@@ -17,7 +17,7 @@ class Cycle:
     squashed: bool = False
     replay_of: int | None = None  # index of the cycle whose read this one reissues
     stretched: bool = False  # a reissue in a cycle of STRETCH times the period
-    write: tuple | None = None  # (row, bit) written in this cycle's high half by the bench
+    write: tuple | None = None  # (row, bit) or (rows, bit) written in this cycle's high half by the bench
 
 
 def read(period_ns, row):
@@ -34,6 +34,18 @@ def with_period(cycles, period_ns):
     return [replace(cycle, period_ns=cycle.period_ns * period_ns / base) for cycle in cycles]
 
 
+def written_rows(write):
+    rows = write[0]
+    return (rows,) if isinstance(rows, int) else tuple(rows)
+
+
+def closing_period(cycles):
+    """Period of the trailing cycle that closes the last window: that of the last cycle in normal time, so
+    a program that starts with long write cycles still closes its reads at their own period."""
+    normal = [cycle.period_ns for cycle in cycles if not cycle.stretched]
+    return normal[-1] if normal else cycles[0].period_ns
+
+
 @dataclass(frozen=True)
 class Edges:
     rise: tuple
@@ -42,12 +54,12 @@ class Edges:
 
 
 def edges(cycles):
-    """Rising and falling edge of every cycle, plus a trailing cycle at the first period that closes the last window."""
+    """Rising and falling edge of every cycle, plus a trailing cycle that closes the last window."""
     if not cycles:
         raise ValueError("empty program")
     rise, fall = [], []
     time = START_NS
-    periods = [cycle.period_ns for cycle in cycles] + [cycles[0].period_ns]
+    periods = [cycle.period_ns for cycle in cycles] + [closing_period(cycles)]
     for period in periods:
         if not period > 0:
             raise ValueError(f"period {period} ns is not positive")
@@ -114,7 +126,7 @@ def stimulus(cycles, vdd, setup_ns=None):
         for row in range(ROWS):
             points = [(0.0, 0)]
             for index, cycle in enumerate(cycles):
-                if cycle.write and cycle.write[0] == row:
+                if cycle.write and row in written_rows(cycle.write):
                     start = timing.rise[index] + WRITE_MARGIN_NS
                     stop = timing.fall[index] - WRITE_MARGIN_NS
                     points += [(start, 0), (start + EDGE_NS, 1), (stop, 1), (stop + EDGE_NS, 0)]

@@ -4,7 +4,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from .program import edges
+from .program import closing_period, edges
 from .protocol import IN_FLIGHT
 
 FIRM, CLEAN = 0.8, 0.2  # shares of VDD: a firm high is above FIRM, a clean low under CLEAN
@@ -187,8 +187,8 @@ def _last_outside(time, values, low, high, start, stop):
 
 
 def period_at(cycles, index):
-    """Period of cycle `index`; the trailing cycle that closes the last window runs at the first period."""
-    return cycles[index].period_ns if index < len(cycles) else cycles[0].period_ns
+    """Period of cycle `index`, the trailing cycle that closes the last window included."""
+    return cycles[index].period_ns if index < len(cycles) else closing_period(cycles)
 
 
 def output_lead(cycles, waves, reads, vdd):

@@ -71,9 +71,10 @@ STORE_DISCHARGED = {"sd": 0, "sn": 1, "md": 1, "mn": 0, "f": 1, "pcb": 0, "dout"
 STORE_NOT_DISCHARGED = {**STORE_DISCHARGED, "sd": 1, "sn": 0, "md": 0, "mn": 1, "f": 0, "pcb": 1, "dout": 1}
 
 
-def initial_conditions(stored, vdd, held=(), store=STORE_DISCHARGED, flat=True):
-    """Cells, hold latches (rows in `held` on) and the store at the start of a run, which is a low half with
-    the store decided "discharged", so RBL is being precharged. vdd is a number or the string "vdd"."""
+def initial_conditions(stored, vdd, held=(), store=STORE_DISCHARGED, flat=True, bitline=None):
+    """Cells, hold latches (rows in `held` on) and the store at the start of a run, by default a low half with
+    the store decided "discharged", so RBL is being precharged. A settled bitline sits at VDD on the keeper
+    with SO low, an empty one at 0 V. vdd is a number or the string "vdd"."""
     lines = []
     for row in range(ROWS):
         bit = stored[row]
@@ -84,7 +85,40 @@ def initial_conditions(stored, vdd, held=(), store=STORE_DISCHARGED, flat=True):
     nodes = [f"v({ports.get(node, core('xstore.' + node, flat))})={_volts(level, vdd)}" for node, level in store.items()]
     lines += [".ic " + " ".join(nodes[start:start + 4]) for start in range(0, len(nodes), 4)]
     lines.append(".ic v(err)=0")
+    if bitline == "settled":
+        lines.append(f".ic v(xdut.rbl)={_volts(1, vdd)} v(xdut.so)=0")
+    elif bitline == "empty":
+        lines.append(".ic v(xdut.rbl)=0")
+    elif bitline is not None:
+        raise ValueError(f"unknown bitline state {bitline!r}")
     return "\n".join(lines)
+
+
+@dataclass(frozen=True)
+class Start:
+    """The state that a run starts from: each row's stored bit, the store, RBL, and whether the port's supply
+    ramps up from 0 V."""
+
+    stored: tuple
+    store: tuple = tuple(STORE_DISCHARGED.items())
+    bitline: str | None = None
+    ramp_ns: float | None = None
+
+    def bits(self):
+        return dict(enumerate(self.stored))
+
+
+def slow_start_states():
+    """Stored bits of the slow start: the critical cell holds 0 and the other fifteen hold 1, so that no idle
+    read stack leaks RBL down."""
+    return {row: int(row != CRITICAL_ROW) for row in range(ROWS)}
+
+
+# detection sequence: precharge running in the low half before the first edge
+DETECTION = Start(stored=tuple(detection_states().values()))
+# slow start: RBL settled at VDD on the keeper, no SO fall behind it
+SLOW_START = Start(stored=tuple(slow_start_states().values()), store=tuple(STORE_NOT_DISCHARGED.items()),
+                   bitline="settled")
 
 
 @dataclass
@@ -114,9 +148,10 @@ def drivers(writes=False):
     return "\n".join(lines)
 
 
-def transient(stop_ns, step, max_step, saved, output):
-    """The transient from the .ic states and the control block that writes the saved vectors."""
-    return f""".tran {step} {stop_ns:.4f}n 0 {max_step} uic
+def transient(stop_ns, step, max_step, saved, output, uic=True):
+    """The transient from the .ic states and the control block that writes the saved vectors. Without uic
+    the states hold the nodes during the operating point, so every other node starts consistent with them."""
+    return f""".tran {step} {stop_ns:.4f}n 0 {max_step}{" uic" if uic else ""}
 .control
 save {saved}
 run
@@ -128,21 +163,26 @@ wrdata {output} {saved}
 """
 
 
-def deck(cycles, stored, vdd, header, netlist, output, extra="", setup_ns=None, flat=True):
+def deck(cycles, start, vdd, header, netlist, output, extra="", setup_ns=None, flat=True):
     sources, timing = stimulus(cycles, vdd, setup_ns)
     levels = "\n".join(f".include {ROOT / level}" for level in LEVELS if not (flat and level == "spice/colcore.sp"))
     saved = " ".join(probes(flat).values())
+    writes = any(cycle.write for cycle in cycles)
+    supplies = f"Vdd vdd 0 {vdd}"
+    if start.ramp_ns:
+        supplies += f"\nVport vdd_port 0 PWL(0 0 {start.ramp_ns}n {vdd})"
+    state = initial_conditions(start.bits(), vdd, store=dict(start.store), flat=flat, bitline=start.bitline)
     return f"""* nowmask detection run
 .include {header}
 .include {netlist}
 {levels}
-Vdd vdd 0 {vdd}
+{supplies}
 {sources}
-{drivers()}
-{top_instance()}
-{initial_conditions(stored, vdd, flat=flat)}
+{drivers(writes)}
+{top_instance(writes, "vdd_port" if start.ramp_ns else "vdd")}
+{state}
 {extra}
-{transient(timing.end_ns, "10p", "500p", saved, output)}"""
+{transient(timing.end_ns, "10p", "500p", saved, output, uic=start.bitline != "settled")}"""
 
 
 def read_wrdata(path, wanted=PROBES):
@@ -205,7 +245,7 @@ def run_ngspice(folder, source, log, run):
     return first
 
 
-def simulate(cycles, stored, vdd, run, name, extra="", setup_ns=None, header=None):
+def simulate(cycles, start, vdd, run, name, extra="", setup_ns=None, header=None):
     """Run one program and return its waves. A run stopped by 'timestep too small' is run once more with
     tighter tolerances; any other ngspice error, or a second failure, raises. The header defaults to
     signoff's."""
@@ -220,13 +260,13 @@ def simulate(cycles, stored, vdd, run, name, extra="", setup_ns=None, header=Non
     log = folder / f"{name}.log"
     output.unlink(missing_ok=True)
     flat = drawn_core(netlist)
-    source.write_text(deck(cycles, stored, vdd, header, netlist, output.name, extra, setup_ns, flat))
+    source.write_text(deck(cycles, start, vdd, header, netlist, output.name, extra, setup_ns, flat))
     problem = run_ngspice(folder, source, log, run)
     run.cycles += len(cycles) + 1
     if problem and "timestep too small" in problem.lower():
         source.rename(folder / f"{name}.first.sp")
         log.rename(folder / f"{name}.first.log")
-        source.write_text(deck(cycles, stored, vdd, header, netlist, output.name, f"{extra}\n{RETRY_OPTIONS}", setup_ns, flat))
+        source.write_text(deck(cycles, start, vdd, header, netlist, output.name, f"{extra}\n{RETRY_OPTIONS}", setup_ns, flat))
         problem = run_ngspice(folder, source, log, run)
         run.cycles += len(cycles) + 1
     if problem:

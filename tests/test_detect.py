@@ -6,10 +6,11 @@ import numpy as np
 import pytest
 
 from nowmask import detect
-from nowmask.detect import Bench, critical_cycle, detection_sequences, read_time, short_sequence
+from nowmask.detect import Bench, critical_cycle, detection_sequences, read_time, slow_start
 from nowmask.program import edges
 from nowmask.reads import Read, Waves, accepted
-from nowmask.spice import CRITICAL_ROW, Run, without_mismatch
+from nowmask.spice import (CRITICAL_ROW, DETECTION, ONE_ROW, SLOW_START, Run, initial_conditions,
+                           slow_start_states, without_mismatch)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -45,9 +46,9 @@ def test_each_run_holds_one_critical_read_and_the_two_reads_it_squashes():
 
 def test_critical_cycle_needs_exactly_one():
     with pytest.raises(ValueError):
-        critical_cycle(short_sequence(3.0)[:2])
+        critical_cycle(slow_start(3.0)[:2])
     with pytest.raises(ValueError):
-        critical_cycle(short_sequence(3.0) + short_sequence(3.0)[1:])
+        critical_cycle(slow_start(3.0) + slow_start(3.0)[1:])
 
 
 def ramp_waves(cycles, clock_delay, sense_delay, vdd=1.2):
@@ -65,13 +66,13 @@ def ramp_waves(cycles, clock_delay, sense_delay, vdd=1.2):
 
 @pytest.mark.parametrize("clock, sense", [(0.1, 0.7), (0.3, 0.4)])
 def test_read_time_is_buffered_clock_to_so(clock, sense):
-    cycles = short_sequence(4.0)
+    cycles = slow_start(4.0)
     waves = ramp_waves(cycles, clock, sense)
     assert read_time(cycles, waves, 1.2, critical_cycle(cycles)) == pytest.approx(sense - clock, abs=2e-3)
 
 
 def test_read_time_of_a_read_without_so_rise_is_none():
-    cycles = short_sequence(4.0)
+    cycles = slow_start(4.0)
     waves = ramp_waves(cycles, 0.1, 2.5)  # SO rises in the low half
     assert read_time(cycles, waves, 1.2, critical_cycle(cycles)) is None
 
@@ -82,10 +83,11 @@ class FakeBench(Bench):
 
     def __init__(self, err, again=False):
         super().__init__(Run(folder=Path(".")), 1.0, io.StringIO())
-        self.err, self.again, self.runs = err, again, []
+        self.err, self.again, self.runs, self.starts = err, again, [], []
 
-    def simulate(self, cycles, name):
+    def simulate(self, cycles, name, start=None, stored=None):
         self.runs.append(cycles)
+        self.starts.append(start)
         reads = []
         for index, cycle in enumerate(cycles):
             if cycle.row is None:
@@ -174,7 +176,7 @@ def test_report_prints_cycles_beside_cpu(capsys):
 def test_confirmation_runs_the_named_runs_only():
     bench = FakeBench(err=1.0)
     names = []
-    bench.open_loop = lambda cycles, name: (names.append(name), (None, []))[1]
+    bench.open_loop = lambda cycles, name, start=None: (names.append(name), (None, []))[1]
     assert bench.clean(2.0, ("float",)) and names == ["confirm_00_float"]
     names.clear()
     assert bench.clean(2.0) and [name.split("_")[-1] for name in names] == ["alternate", "float"]
@@ -183,7 +185,7 @@ def test_confirmation_runs_the_named_runs_only():
 class LateNeighbourBench(FakeBench):
     """A port whose late critical read leaves ERR low and raises it on the read behind it instead."""
 
-    def simulate(self, cycles, name):
+    def simulate(self, cycles, name, start=None, stored=None):
         waves, reads = super().simulate(cycles, name)
         moved = []
         for r in reads:
@@ -297,3 +299,115 @@ def test_search_records_a_faulting_period_below_its_result(monkeypatch):
     low, high = bench.found
     assert high == tff and 4.45 <= tff < 4.45 + 2 * 1.2 / 16
     assert low < 4.45 and tff - low == pytest.approx(1.2 / 16)
+
+
+# SLOW START
+def test_slow_start_holds_ones_beside_the_critical_zero():
+    states = slow_start_states()
+    assert states[CRITICAL_ROW] == 0 and sum(states.values()) == 15
+    assert SLOW_START.bits() == states and SLOW_START.bitline == "settled"
+    assert DETECTION.bits()[CRITICAL_ROW] == 0 and sum(DETECTION.bits().values()) == 1
+
+
+def test_settled_and_empty_bitlines():
+    settled = initial_conditions(slow_start_states(), 1.2, bitline="settled")
+    assert ".ic v(xdut.rbl)=1.2 v(xdut.so)=0" in settled.split("\n")
+    empty = initial_conditions(slow_start_states(), "vdd", bitline="empty")
+    assert ".ic v(xdut.rbl)=0" in empty.split("\n") and "xdut.so" not in empty
+    assert "xdut.rbl" not in initial_conditions(slow_start_states(), 1.2)
+    with pytest.raises(ValueError):
+        initial_conditions(slow_start_states(), 1.2, bitline="half")
+
+
+def test_search_bisects_on_the_slow_start():
+    bench = FakeBench(err=1.0)
+    bench.passes(2.0)
+    assert bench.starts == [SLOW_START]
+    assert [c.row for c in bench.runs[0]] == [None, None, CRITICAL_ROW]
+    assert all(c.period_ns == 2.0 for c in bench.runs[0])
+
+
+def test_the_estimate_runs_the_slow_start_at_the_long_period():
+    bench = FakeBench(err=1.0)
+    runs = []
+    bench.open_loop = lambda cycles, name, start=None: (runs.append((cycles, start)), (None, []))[1]
+    cycles, _ = bench.long_run("estimate")
+    assert runs == [(slow_start(detect.LONG_PERIOD_NS), SLOW_START)] and cycles == runs[0][0]
+
+
+@pytest.mark.parametrize("clock, sense", [(0.1, 2.6), (0.25, 3.1)])
+def test_read_time_within_the_window_reaches_into_the_low_half(clock, sense):
+    cycles = slow_start(4.0)
+    waves = ramp_waves(cycles, clock, sense)
+    index = critical_cycle(cycles)
+    assert read_time(cycles, waves, 1.2, index) is None
+    assert read_time(cycles, waves, 1.2, index, window=True) == pytest.approx(sense - clock, abs=2e-3)
+
+
+def test_read_time_of_a_read_that_misses_its_window_is_none():
+    cycles = slow_start(4.0)
+    waves = ramp_waves(cycles, 0.1, 4.5)
+    assert read_time(cycles, waves, 1.2, critical_cycle(cycles), window=True) is None
+
+
+# A RUN THAT WAS MADE ONCE
+def test_the_same_program_is_simulated_once(monkeypatch):
+    calls = []
+    monkeypatch.setattr(detect, "simulate", lambda cycles, start, *args, **kwargs: calls.append(start) or "waves")
+    monkeypatch.setattr(detect, "sample", lambda cycles, waves, stored, vdd: [])
+    bench = Bench(Run(folder=Path(".")), 1.2, io.StringIO())
+    cycles = detection_sequences(2.0)["float"]
+    assert bench.simulate(cycles, "confirm_00_float") == ("waves", [])
+    assert bench.simulate(list(cycles), "sweep_1.00_float_pass1") == ("waves", [])
+    assert calls == [DETECTION]
+    assert "sweep_1.00_float_pass1: the same program as confirm_00_float" in bench.log.getvalue()
+    bench.simulate(cycles, "slow", SLOW_START)
+    bench.simulate(detection_sequences(2.1)["float"], "other")
+    assert calls == [DETECTION, SLOW_START, DETECTION]
+
+
+# POWER-UP RUN
+def test_power_up_writes_every_word_before_its_reads():
+    cycles = detect.power_up_sequence(2.2)
+    written = {}
+    for cycle in cycles:
+        if cycle.write:
+            rows = cycle.write[0] if isinstance(cycle.write[0], tuple) else (cycle.write[0],)
+            written.update({row: cycle.write[1] for row in rows})
+            assert cycle.row is None and cycle.period_ns == detect.LONG_PERIOD_NS
+    assert written == detect.WRITTEN and written[CRITICAL_ROW] == 0 and sum(written.values()) == 15
+    assert [(c.row, c.period_ns) for c in cycles if c.row is not None] == [(ONE_ROW, 2.2), (CRITICAL_ROW, 2.2)]
+    # every cell starts opposite to what is written, and the port's supply ramps up
+    assert all(detect.POWER_UP.bits()[row] == 1 - bit for row, bit in written.items())
+    assert detect.POWER_UP.ramp_ns > 0 and detect.POWER_UP.bitline == "empty"
+
+
+class PowerUpBench(FakeBench):
+    """The power-up run's two reads with given ERR and DOUT levels (shares of VDD)."""
+
+    def __init__(self, levels):
+        super().__init__(err=0.0)
+        self.levels = levels
+
+    def simulate(self, cycles, name, start=None, stored=None):
+        self.starts.append((start, stored))
+        reads = [Read(index=index, row=cycle.row, stored=stored[cycle.row], vdd=1.0, f=float(stored[cycle.row] == 0),
+                      md=float(stored[cycle.row] == 0), mn=float(stored[cycle.row] == 1), dout=dout, err=err,
+                      squashed=False)
+                 for (index, cycle), (dout, err) in zip([(i, c) for i, c in enumerate(cycles) if c.row is not None],
+                                                        self.levels)]
+        return None, accepted(reads)
+
+
+@pytest.mark.parametrize("levels, false, missed", [
+    ([(1.0, 0.0), (0.0, 0.0)], 0, 0),
+    ([(1.0, 0.0), (0.0, 0.5)], 1, 0),   # mid-rail ERR on the 0-read
+    ([(1.0, 0.9), (0.0, 0.0)], 1, 0),   # ERR on the 1-read squashes nothing here but counts
+    ([(0.0, 0.0), (0.0, 0.0)], 0, 1),   # the 1-word read as 0 and accepted
+])
+def test_power_up_counts_every_raised_err_as_false(levels, false, missed):
+    bench = PowerUpBench(levels)
+    result = bench.power_up(2.2)
+    assert bench.starts == [(detect.POWER_UP, detect.WRITTEN)]
+    assert result["false_errors"] == false and result["missed_detections"] == missed and result["reads"] == 2
+    assert "power_up period 2.2000 ns" in bench.log.getvalue()

@@ -1,4 +1,5 @@
 import re
+from dataclasses import replace
 
 import pytest
 
@@ -6,10 +7,18 @@ from nowmask.program import ADDRESS_DELAY_NS, START_NS, edges, idle, read, stimu
 
 
 def test_edges_of_a_stretched_cycle():
-    cycles = [idle(4.0), read(4.0, 15), read(8.0, 15)]
+    cycles = [idle(4.0), read(4.0, 15), replace(read(8.0, 15), stretched=True)]
     timing = edges(cycles)
     assert timing.rise == (START_NS, START_NS + 4, START_NS + 8, START_NS + 16)
     assert timing.fall == (START_NS + 2, START_NS + 6, START_NS + 12, START_NS + 18)
+
+
+@pytest.mark.parametrize("write_ns, read_ns", [(10.0, 2.5), (2.5, 10.0)])
+def test_trailing_cycle_runs_at_the_last_reads_period(write_ns, read_ns):
+    cycles = [idle(write_ns, write=(3, 1)), read(read_ns, 0), read(read_ns, 15)]
+    timing = edges(cycles)
+    assert timing.rise[-1] - timing.rise[-2] == pytest.approx(read_ns)
+    assert timing.fall[-1] - timing.rise[-1] == pytest.approx(read_ns / 2)
 
 
 def test_bad_period_fails():
@@ -55,6 +64,21 @@ def test_write_pulses_sit_in_the_high_half():
     assert timing.rise[0] < points[1][0] and points[-1][0] < timing.fall[0]
     wwl4 = next(line for line in sources.split("\n") if line.startswith("Vwwl4 "))
     assert len(corners(wwl4)) == 1
+
+
+def test_one_write_cycle_can_pulse_several_rows():
+    cycles = [idle(10.0, write=((0, 2, 7), 1)), idle(10.0, write=(15, 0)), read(10.0, 2)]
+    sources, timing = stimulus(cycles, 1.0)
+    lines = {line.split()[0]: line for line in sources.split("\n")}
+    for row in (0, 2, 7):
+        points = corners(lines[f"Vwwl{row}"])
+        assert timing.rise[0] < points[1][0] and points[-1][0] < timing.fall[0]
+    points = corners(lines["Vwwl15"])
+    assert timing.rise[1] < points[1][0] and points[-1][0] < timing.fall[1]
+    assert len(corners(lines["Vwwl1"])) == 1
+    # WBL carries 1 for the first write and 0 for the second
+    wbl = corners(lines["Vwbl"])
+    assert wbl[0][1] == "1" and wbl[-1][1] == "0" and timing.fall[0] < wbl[-1][0] < timing.rise[1]
 
 
 def test_latest_address_change_before_the_rising_edge():
