@@ -9,7 +9,7 @@ from nowmask import detect
 from nowmask.detect import Bench, critical_cycle, detection_sequences, read_time, slow_start
 from nowmask.program import edges
 from nowmask.reads import Read, Waves, accepted
-from nowmask.spice import (CRITICAL_ROW, DETECTION, ONE_ROW, SLOW_START, Run, initial_conditions,
+from nowmask.spice import (CRITICAL_ROW, DETECTION, ONE_ROW, SLOW_START, Run, deck, initial_conditions,
                            slow_start_states, without_mismatch)
 
 CASES = Path(__file__).parent / "cases"
@@ -411,3 +411,14 @@ def test_power_up_counts_every_raised_err_as_false(levels, false, missed):
     assert bench.starts == [(detect.POWER_UP, detect.WRITTEN)]
     assert result["false_errors"] == false and result["missed_detections"] == missed and result["reads"] == 2
     assert "power_up period 2.2000 ns" in bench.log.getvalue()
+
+
+def test_slow_start_runs_from_an_operating_point_and_power_up_ramps():
+    settled = deck(slow_start(2.0), SLOW_START, 1.2, "header.spice", "cells.spice", "out.txt")
+    tran = next(line for line in settled.split("\n") if line.startswith(".tran"))
+    assert not tran.endswith("uic")
+    plain = deck(detection_sequences(2.0)["float"], DETECTION, 1.2, "header.spice", "cells.spice", "out.txt")
+    assert next(line for line in plain.split("\n") if line.startswith(".tran")).endswith(" uic")
+    powered = deck(detect.power_up_sequence(2.0), detect.POWER_UP, 1.2, "header.spice", "cells.spice", "out.txt")
+    assert "Vport vdd_port 0 PWL(0 0 0.8n 1.2)" in powered and " vdd_port 0 nowmask" in powered
+    assert "Xbwwl15 wwl15 wwl15_src" in powered and "Vwwl15 wwl15_src" in powered
