@@ -1,20 +1,42 @@
 SHELL := /bin/bash
-PYTHON ?= python3
 CONFIG := signoff/nowmask.toml
 CORNERS := tt_1p20V_27C ss_0p90V_m40C ff_1p32V_125C sf_0p90V_m40C fs_1p32V_125C
 BENCHES := pattern access detect detect_mc balance precharge power leakage decoder column store
 GENERATED := $(addprefix benches/,pattern.sp access.sp power.sp precharge.sp powerup_re_low.sp powerup_read_first.sp)
 
-.PHONY: all decks typ corners mc sim test pytest signoff cputime check-decks tff-sweep powerup err-skew detect-late-address plot cosim rtl flow sweep datasheet
+.PHONY: all venv decks typ corners mc sim test pytest signoff cputime check-decks tff-sweep powerup err-skew detect-late-address plot cosim rtl flow sweep datasheet
 
 all: decks
 
+# PYTHON ENVIRONMENT
+# Every Python step runs in build/venv, made from the distribution's python3, which refuses packages from pip
+# (externally managed). Its bin goes first on PATH, because signoff starts the command benches as python3 -m.
+BASE_PYTHON ?= $(firstword $(wildcard /usr/bin/python3) python3)
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+PACKAGES := numpy scipy matplotlib pytest
+VENV_READY := $(VENV)/installed
+export PATH := $(VENV)/bin:$(PATH)
+
+# KLayout's own Python where PYTHON_EXE names it, else the environment's (bash .ci/run adds klayout to it)
+ifeq ($(strip $(PYTHON_EXE)),)
+PYTHON_EXE := $(PYTHON)
+endif
+
+venv: $(VENV_READY)
+
+$(VENV_READY):
+	@$(BASE_PYTHON) -c "import ensurepip, venv" 2>/dev/null || { echo "make: $(BASE_PYTHON) has no venv module; install python3-venv as root (bash .ci/run does)"; exit 1; }
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet --disable-pip-version-check --no-input $(PACKAGES)
+	echo "$(PACKAGES)" > $@
+
 # GENERATED DECKS
 decks: $(GENERATED)
-$(GENERATED) &: nowmask/decks.py nowmask/program.py nowmask/spice.py
+$(GENERATED) &: nowmask/decks.py nowmask/program.py nowmask/spice.py | $(VENV_READY)
 	$(PYTHON) -m nowmask.decks benches
 
-check-decks:
+check-decks: | $(VENV_READY)
 	mkdir -p build/decks-check && $(PYTHON) -m nowmask.decks build/decks-check
 	@for deck in $(notdir $(GENERATED)); do \
 	  cmp -s benches/$$deck build/decks-check/$$deck || { echo "benches/$$deck differs from its generator: run make decks"; exit 1; }; \
@@ -25,7 +47,8 @@ check-decks:
 .PHONY: layout layout-picture
 # The kit's PCell library writes and deletes fixed files in /tmp when it loads, so layout builds that run
 # side by side (signoff builds its faults in parallel) take turns.
-layout:
+layout: | $(VENV_READY)
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "make layout: $(PYTHON_EXE) has no klayout.db; set PYTHON_EXE to KLayout's Python, or run bash .ci/run, which adds klayout to build/venv"; exit 1; }
 	flock /tmp/nowmask-sg13g2-pycells.lock $(PYTHON_EXE) layout/colcore.py
 
 layout-picture: layout
@@ -34,6 +57,7 @@ layout-picture: layout
 # DESIGN RUNS
 typ: decks layout
 	signoff sim $(CONFIG) pattern --corner tt_1p20V_27C
+	$(PYTHON) -m nowmask.typ build/signoff/nowmask.sim.pattern/spec/pattern/tt_1p20V_27C
 
 corners: decks layout
 	signoff run $(CONFIG) --only spec
@@ -53,11 +77,11 @@ sim: decks layout
 
 # REPLAY CONTROLLER
 # Self-checking testbench and reset test in Icarus Verilog, with their logs in build/rtl
-rtl:
+rtl: | $(VENV_READY)
 	$(PYTHON) -m nowmask.rtl
 
 # The stock OpenROAD flow on rtl/*.sv, then timing at the kit's slow and fast libraries (doc/flow.rst).
-flow:
+flow: | $(VENV_READY)
 	signoff sim $(CONFIG) flow
 
 # MODEL SWEEP
@@ -65,7 +89,7 @@ flow:
 # VDD and the model prints its three rates at each period. The arguments are checked before anything runs.
 SWEEP_ARGS = --corner "$(CORNER)" --vdd "$(VDD)" --periods "$(PERIODS)" --trials "$(TRIALS)" --kit "$(KIT)"
 
-sweep:
+sweep: | $(VENV_READY)
 	@$(PYTHON) -m model.sweep --check-only $(SWEEP_ARGS)
 	@$(MAKE) --no-print-directory layout >/dev/null
 	@$(PYTHON) -m model.sweep $(SWEEP_ARGS)
@@ -93,18 +117,27 @@ err-skew: layout
 	  echo "$$corner: $$(grep -h 'capture_errors =' build/signoff/nowmask.sim.err_skew/spec/err_skew/$$corner/run.log)"; \
 	done
 
-# DATASHEET
+# DATASHEET AND PLOTS
 # From a finished signoff run of signoff/nowmask.toml (RUN), with the run named as the datasheet gives it.
+# signoff writes report.json last, so a run without it is missing or unfinished.
 RUN ?= build/signoff/nowmask
 RUN_NAME ?= a local run of signoff/nowmask.toml
-datasheet: layout-picture
+NO_RUN = { echo "make $@: no finished signoff run in $(RUN) (report.json); run signoff run $(CONFIG) first (make test runs it)"; exit 1; }
+
+datasheet: | $(VENV_READY)
+	@[ -f $(RUN)/report.json ] || $(NO_RUN)
+	@$(MAKE) --no-print-directory layout-picture
 	signoff sim $(CONFIG) waves --corner tt_1p20V_27C --out build/datasheet/waves
 	$(PYTHON) -m nowmask.datasheet --run $(RUN) --waves build/datasheet/waves --name "$(RUN_NAME)"
+
+plot: | $(VENV_READY)
+	@[ -f $(RUN)/report.json ] || $(NO_RUN)
+	$(PYTHON) -m nowmask.plots $(RUN) doc/detect_sweep.png
 
 # CI CHECK
 test: pytest check-decks signoff
 
-pytest:
+pytest: | $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
 signoff: decks layout
@@ -118,8 +151,5 @@ signoff: decks layout
 	  if [ $$status -ne 0 ] || tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF \(FAIL\|ERROR\)'; then failed=1; fi; \
 	done; exit $$failed
 
-plot:
-	$(PYTHON) -m nowmask.plots build/signoff/nowmask doc/detect_sweep.png
-
-cputime:
+cputime: | $(VENV_READY)
 	$(PYTHON) -m nowmask.cputime build/signoff/nowmask

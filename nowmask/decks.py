@@ -39,8 +39,9 @@ def _body(cycles, stored, writes=False, supply="vdd", supply_source="Vdd vdd 0 {
     return "\n".join(parts), timing
 
 
-def pattern():
-    """Checkerboard written and read back, then its inverse, all at 100 MHz."""
+def pattern_program():
+    """Checkerboard written and read back, then its inverse, all at 100 MHz: the cycles, the bit expected
+    at each read (keyed by its cycle) and the bit each row starts with."""
     checker = [row % 2 for row in range(ROWS)]
     inverse = [1 - bit for bit in checker]
     cycles = [idle(PERIOD_NS, write=(row, checker[row])) for row in range(ROWS)]
@@ -50,10 +51,19 @@ def pattern():
     expected = {index: checker[cycle.row] for index, cycle in enumerate(cycles[ROWS:2 * ROWS], start=ROWS)}
     expected.update({index: inverse[cycle.row] for index, cycle in enumerate(cycles[3 * ROWS:], start=3 * ROWS)})
 
-    # Every cell starts opposite to what is written first, so each write must flip it. With steps of up
-    # to 500 ps the bench's clock buffer stopped the run at tt with 'timestep too small' 532 ns in; steps
-    # of at most 100 ps get past it at every corner in about half the time of a relative tolerance of 1e-4.
-    body, timing = _body(cycles, {row: inverse[row] for row in range(ROWS)}, writes=True, max_step="100p")
+    # Every cell starts opposite to what is written first, so each write must flip it.
+    start = {row: inverse[row] for row in range(ROWS)}
+    return cycles, expected, start
+
+
+def pattern():
+    """Checkerboard written and read back, then its inverse, all at 100 MHz."""
+    cycles, expected, start = pattern_program()
+
+    # With steps of up to 500 ps the bench's clock buffer stopped the run at tt with 'timestep too small'
+    # 532 ns in; steps of at most 100 ps get past it at every corner in about half the time of a relative
+    # tolerance of 1e-4.
+    body, timing = _body(cycles, start, writes=True, max_step="100p")
     control = [".control", "save v(dout) v(err) v(vdd)", "run", "rusage all", "let half = v(vdd)[0]/2"]
     wrong, flagged = [], []
     for index, bit in expected.items():

@@ -178,14 +178,31 @@ The project needs these tools on the machine:
   means that everything that failed is on the pending list.
 - ngspice (45 or later) and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - KLayout's Python with the klayout.db module, named by `$PYTHON_EXE`, for `make layout`; signoff brings
-  Magic and netgen for the layout checks and the extraction.
+  Magic and netgen for the layout checks and the extraction. Where `$PYTHON_EXE` is unset or lacks
+  klayout.db, `.ci/run` installs the klayout package into the project's Python environment and uses that.
 - Icarus Verilog 13 (iverilog and vvp) for the replay controller's testbench and reset test.
-- Python 3 with numpy, scipy and pytest (`.ci/run` installs the packages), and GNU make.
+- The distribution's python3 (3.11 or later) with its venv module (python3-venv on Debian), and GNU make.
+
+Every Python step runs in a virtual environment, build/venv, made from /usr/bin/python3 with numpy, scipy,
+matplotlib and pytest. We do not install packages into the distribution's python3, because pip refuses an
+externally managed environment. The first make target that needs Python makes build/venv when it is
+missing (`make venv` makes it alone), which takes a minute or two and needs the package index. `.ci/run`
+installs make and python3-venv as root when they are missing, then makes the environment the same way.
+The Makefile and `.ci/run` put build/venv/bin first on PATH, because signoff starts the command benches as
+`python3 -m` from the project's root. To rebuild the environment, remove build/venv.
 
 ## Use
 
-    make typ     # checkerboard and inverse written and read at 1.2 V and 27 C
+    make typ     # checkerboard and inverse written and read at 1.2 V and 27 C, with a table of the reads
     make test    # the whole CI check: decks, pytest, signoff on each configuration, pending, run times
+
+Any target makes the Python environment first when build/venv is missing (Tools), and `bash .ci/run`
+makes it before it runs `make test`.
+
+`make typ` ends with one line for each of the 32 reads of the pattern bench: the word, the bit written to
+the simulated column, DOUT and ERR in volts at the controller's edge, the bit read (DOUT above half the
+supply) and whether it is right, then the number of wrong reads. A wrong read, or a log that lacks a read,
+fails it.
 
 Other targets:
 
@@ -200,13 +217,14 @@ Other targets:
 | make err-skew | ERR captured by a kit flop whose clock is skewed by -0.3 to +0.3 ns, at ff and ss |
 | make detect-late-address | detect with A and RE at their latest arrival |
 | make sweep CORNER=slow VDD=0.9 PERIODS=3n:12n TRIALS=1000 | the model bench at the corner (slow, typical or fast) and supply, then the model's timing-fault, false-error and missed-detection rates at each period |
-| make plot | doc/detect_sweep.png from the last signoff run |
+| make plot | doc/detect_sweep.png from the last finished signoff run (RUN, by default build/signoff/nowmask) |
 | make layout | build/layout/colcore.gds from layout/colcore.py (every signoff target runs it first) |
 | make layout-picture | doc/colcore_layout.png from the drawn core |
 | make rtl | the replay controller's testbench and reset test in Icarus Verilog |
 | make flow | the replay controller (rtl/) through the stock OpenROAD flow, timed at the kit's slow and fast libraries (doc/flow.rst) |
 | make cosim | the replay controller's RTL in Icarus (through ngspice's d_cosim) drives the transistor port at ss, 0.9 V, -40 C at 0.7 of the fault-free period over the detection sequence |
 | make datasheet RUN=... RUN_NAME=... | doc/datasheet.md and its plots from a finished signoff run, with the waves bench for a caught late read |
+| make venv | build/venv from /usr/bin/python3 with numpy, scipy, matplotlib and pytest |
 
 Benches live in benches/ (plain ngspice decks) and nowmask/ (the detection command, which finds the
 fault-free period by a bracketed bisection and applies the replay protocol, the balance command, the
