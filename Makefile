@@ -2,8 +2,8 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/nowmask.toml
 CORNERS := tt_1p20V_27C ss_0p90V_m40C ff_1p32V_125C sf_0p90V_m40C fs_1p32V_125C
-BENCHES := pattern access detect detect_mc balance precharge power leakage decoder column store
-GENERATED := $(addprefix benches/,pattern.sp access.sp power.sp precharge.sp powerup_re_low.sp powerup_read_first.sp)
+BENCHES := pattern access detect detect_mc balance precharge power power_blocks leakage decoder column store
+GENERATED := $(addprefix benches/,pattern.sp access.sp power.sp power_blocks.sp precharge.sp powerup_re_low.sp powerup_read_first.sp)
 
 .PHONY: all decks typ corners mc sim test pytest signoff cputime check-decks tff-sweep powerup err-skew detect-late-address plot cosim rtl flow sweep datasheet
 
@@ -11,7 +11,8 @@ all: decks
 
 # GENERATED DECKS
 decks: $(GENERATED)
-$(GENERATED) &: nowmask/decks.py nowmask/program.py nowmask/spice.py
+# The power decks take the top and colcore from their schematics.
+$(GENERATED) &: nowmask/decks.py nowmask/program.py nowmask/spice.py nowmask/supplies.py spice/nowmask.sp spice/colcore.sp
 	$(PYTHON) -m nowmask.decks benches
 
 check-decks:

@@ -19,8 +19,9 @@ SWEEP = re.compile(r"^(sweep_([\d.]+)|double) period ([\d.]+) ns: reads (\d+), t
                    r"missed_detections (\d+), false_errors (\d+)")
 # Every deck and command bench that simulates the port takes colcore as extracted from its layout, with the
 # decoder, clock buffer and far cells as schematics; signoff's table calls such runs schematic all the same.
+# power_blocks is the exception, with colcore built from its schematic blocks.
 EXTRACTED = {"pattern", "access", "detect", "detect_mc", "precharge", "power", "balance"}
-SCHEMATIC = {"decoder", "column", "store", "leakage"}
+SCHEMATIC = {"decoder", "column", "store", "leakage", "power_blocks"}
 
 
 def source_of(figure):

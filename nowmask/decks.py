@@ -6,6 +6,7 @@ from pathlib import Path
 from .program import edges, idle, read, stimulus
 from .spice import (CRITICAL_ROW, ONE_ROW, ROOT, ROWS, STORE_NOT_DISCHARGED, detection_states, drivers,
                     initial_conditions, top_instance)
+from .supplies import own_supplies
 
 PERIOD_NS = 10.0  # 100 MHz
 LOW_HALF_NS = 0.22  # precharge bench: CLK source edge; at the port's pin the low half is then at most 0.3 of
@@ -17,13 +18,15 @@ def _title(name):
     return f"nowmask {name} bench (written by python3 -m nowmask.decks; edit the generator, not this file)"
 
 
-def _body(cycles, stored, writes=False, supply="vdd", supply_source="Vdd vdd 0 {vdd}", state=None, max_step="500p"):
+LEVELS = (".include ../spice/array.sp", ".include ../spice/colcore.sp", ".include ../spice/nowmask.sp")
+
+
+def _body(cycles, stored, writes=False, supply="vdd", supply_source="Vdd vdd 0 {vdd}", state=None, max_step="500p",
+          levels=LEVELS, port=None):
     """Includes, sources, drivers, the port and its start state (by default the detection state)."""
     sources, timing = stimulus(cycles, VDD)
     parts = [
-        ".include ../spice/array.sp",
-        ".include ../spice/colcore.sp",
-        ".include ../spice/nowmask.sp",
+        *levels,
         "",
         "* SUPPLY AND STIMULUS",
         supply_source,
@@ -31,7 +34,7 @@ def _body(cycles, stored, writes=False, supply="vdd", supply_source="Vdd vdd 0 {
         drivers(writes),
         "",
         "* PORT",
-        top_instance(writes, supply),
+        port or top_instance(writes, supply),
         state or initial_conditions(stored, "vdd"),
         "",
         f".tran 10p {timing.end_ns:.4f}n 0 {max_step} uic",
@@ -87,23 +90,85 @@ def access():
     return "\n".join([_title("access"), body, *control, ".end", ""])
 
 
-def power():
-    """Alternating 1- and 0-reads at 100 MHz; the port's own supply, averaged over four settled cycles."""
+# SUPPLIES BY BLOCK
+# Instances of nowmask and colcore, and the block whose energy each one's supply counts in
+TOP_BLOCKS = {"xclk": "clkbuf", "xdec": "decoder", "xcol": "colcore", "xarr": "array"}
+CORE_BLOCKS = {"xcell0": "cells", "xcell1": "cells", "xpre": "precharge", "xsense": "sense", "xstore": "store"}
+
+
+def _split_top(core_blocks=False):
+    """The top from spice/nowmask.sp with a supply for every block, and colcore from spice/colcore.sp split
+    the same way if core_blocks. Returns the subcircuits and the supply paths."""
+    inner, texts = {}, []
+    if core_blocks:
+        text, paths = own_supplies((ROOT / "spice/colcore.sp").read_text(), "colcore", "colcore_blocks")
+        inner = {"colcore": ("colcore_blocks", paths)}
+        texts.append(text)
+    name = "nowmask_blocks" if core_blocks else "nowmask_supplies"
+    text, paths = own_supplies((ROOT / "spice/nowmask.sp").read_text(), "nowmask", name, inner=inner)
+    return "\n".join(texts + [text]), name, paths
+
+
+def block_groups(paths):
+    """Supply paths grouped by the blocks they count in, a block of colcore also in colcore itself."""
+    groups = {}
+    for path in paths:
+        tables = (TOP_BLOCKS, CORE_BLOCKS)[:len(path)]
+        if len(path) > len(tables) or any(instance not in table for instance, table in zip(path, tables)):
+            raise ValueError(f"no block named for the supply of {'.'.join(path)}")
+        for instance, table in zip(path, tables):
+            groups.setdefault(table[instance], []).append(path)
+    return groups
+
+
+def _power(name, total, core_blocks):
+    """Alternating 1- and 0-reads at 100 MHz, averaged over four settled cycles, with every block of the port
+    on a supply of its own. The total is the sum of all the port's supplies."""
     cycles = [idle(PERIOD_NS)] + [read(PERIOD_NS, row) for row in (ONE_ROW, CRITICAL_ROW) * 4]
-    body, timing = _body(cycles, detection_states(), supply="vdd_port",
-                         supply_source="Vdd vdd 0 {vdd}\nVport vdd_port 0 {vdd}")
+    subcircuits, cell, paths = _split_top(core_blocks)
+    keys = ["_".join(path) for path in paths]
+    # The top's own VDD pin feeds nothing now. It stays on Vport and counts in the total, so that current which
+    # no block's supply carries would still show as a gap between the blocks and the total.
+    supplies = ["Vdd vdd 0 {vdd}", "Vport vdd_port 0 {vdd}", *(f"V{key} vdd_{key} 0 {{vdd}}" for key in keys)]
+    port = top_instance(supply="vdd_port", cell=cell, supplies=[f"vdd_{key}" for key in keys])
+    levels = LEVELS[:1] if core_blocks else LEVELS[:2]
+    state = initial_conditions(detection_states(), "vdd", flat=not core_blocks)
+    body, timing = _body(cycles, detection_states(), supply_source="\n".join(supplies), state=state,
+                         levels=(*levels, "", subcircuits), port=port)
     start, stop = timing.rise[5], timing.rise[9]
-    control = [
-        ".control",
-        "save i(vport) v(vdd_port)",
-        "run",
-        "rusage all",
-        f"meas tran charge integ i(vport) from={start:.4f}n to={stop:.4f}n",
-        f"let read_power_mw = -charge*v(vdd_port)[0]/{(stop - start) * 1e-9:.6g}*1e3",
-        'echo "read_power_mw = $&read_power_mw"',
-        ".endc",
-    ]
-    return "\n".join([_title("power"), body, *control, ".end", ""])
+    count = round((stop - start) / PERIOD_NS)
+
+    # CHARGE OF EVERY SUPPLY
+    sources = {"port": "vport", **{key: f"v{key}" for key in keys}}
+    control = [".control", "save v(vdd_port) " + " ".join(f"i({source})" for source in sources.values()), "run",
+               "rusage all"]
+    control += [f"meas tran q_{key} integ i({source}) from={start:.4f}n to={stop:.4f}n" for key, source in sources.items()]
+
+    # TOTAL, THEN EACH BLOCK
+    def energy(members):
+        return "-(" + " + ".join(f"q_{key}" for key in members) + f")*v(vdd_port)[0]/{count}*1e12"
+
+    control.append(f"let port_pj = {energy(sources)}")
+    control.append(f"let {total} = port_pj*1e-12/{PERIOD_NS * 1e-9:.6g}*1e3")
+    figures = [total]
+    for block, members in block_groups(paths).items():
+        control.append(f"let {block}_pj = {energy('_'.join(path) for path in members)}")
+        control.append(f"let {block}_share = {block}_pj/port_pj")
+        figures += [f"{block}_pj", f"{block}_share"]
+    control += [f'echo "{figure} = $&{figure}"' for figure in figures]
+    control.append(".endc")
+    return "\n".join([_title(name), body, *control, ".end", ""])
+
+
+def power():
+    """The port's read power, with each block of the top on a supply of its own and colcore as signoff gives
+    it (extracted)."""
+    return _power("power", "read_power_mw", core_blocks=False)
+
+
+def power_blocks():
+    """As power, with colcore built from its schematic blocks, each on a supply of its own."""
+    return _power("power_blocks", "read_power_schematic_mw", core_blocks=True)
 
 
 def precharge():
@@ -181,7 +246,7 @@ def powerup(re_low_first):
     return "\n".join([_title(name), body, *control, ".end", ""])
 
 
-DECKS = {"pattern": pattern, "access": access, "power": power, "precharge": precharge,
+DECKS = {"pattern": pattern, "access": access, "power": power, "power_blocks": power_blocks, "precharge": precharge,
          "powerup_re_low": lambda: powerup(True), "powerup_read_first": lambda: powerup(False)}
 
 

@@ -95,9 +95,9 @@ class Run:
     cycles: int = 0  # simulated, the trailing cycle and reruns included
 
 
-def top_instance(writes=False, supply="vdd"):
+def top_instance(writes=False, supply="vdd", cell="nowmask", supplies=()):
     wwl = " ".join(f"wwl{row}" if writes else "wwl_off" for row in range(ROWS))
-    return f"Xdut clk re a0 a1 a2 a3 {wwl} wbl wblb dout err {supply} 0 nowmask"
+    return " ".join(["Xdut clk re a0 a1 a2 a3", wwl, "wbl wblb dout err", supply, "0", *supplies, cell])
 
 
 def drivers(writes=False):

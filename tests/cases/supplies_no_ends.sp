@@ -1,0 +1,3 @@
+.subckt top CLK IN OUT VDD VSS
+xin IN in_buf VDD VSS buf
+xcore in_buf OUT VDD VSS inner

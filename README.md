@@ -69,7 +69,8 @@ of one of the two reads before it is above 0.8 VDD at the controller's edge.
 colcore is drawn (layout/colcore.py, 38.07 by 64.14 um) and passes the kit's DRC and an LVS match in
 `signoff run signoff/colcore.toml`. Every bench of signoff/nowmask.toml that simulates the port takes
 colcore as extracted by Magic from that layout, with the decoder, clock buffer and far cells as schematics
-with estimated wire loads; the block benches (decoder, column, store) and the leakage bench are schematics.
+with estimated wire loads; the block benches (decoder, column, store), the leakage bench and power_blocks,
+which builds colcore from its schematic blocks to split its energy, are schematics.
 All figures below come from one run of `bash .ci/run` on a clean clone of commit 6fadeae in ngspice 45 with
 the kit's sg13_lv models, unless another run is named. It took 31 minutes on 8 cores and exit 0; its spec
 check passed every row (28 of 28), colcore ended in `SIGNOFF PASS`, and nowmask ended in `SIGNOFF OPEN`
@@ -194,7 +195,7 @@ Other targets:
 | make corners | every row of signoff/nowmask.toml at every corner |
 | make mc VDD=0.9 | the mismatch row: 40 samples at ss, 0.9 V, -40 C |
 | make sim BENCH=detect CORNER=ss_0p90V_m40C | one bench at one corner |
-| make decks | writes the generated decks (pattern, access, power, precharge, power-up) |
+| make decks | writes the generated decks (pattern, access, power and its split by block, precharge, power-up) |
 | make tff-sweep | 2 ps steps across the fault-free period at every corner (long) |
 | make powerup | the power-up transient with and without the RE-low cycle |
 | make err-skew | ERR captured by a kit flop whose clock is skewed by -0.3 to +0.3 ns, at ff and ss |
@@ -211,10 +212,14 @@ Other targets:
 Benches live in benches/ (plain ngspice decks) and nowmask/ (the detection command, which finds the
 fault-free period by a bracketed bisection and applies the replay protocol, the balance command, the
 co-simulation and the waves bench for the datasheet). The read-time model and its bench live in model/
-(doc/model.rst). Every bench simulates colcore as extracted from its layout, so the decks name colcore's
-inner nets in the extracted, flat form (xdut.xcol.xstore_md) and do not run with `--schematic`. The
-replay controller is SystemVerilog in rtl/, with its testbench, reset test and port model in benches/rtl/
-and its notes in doc/replay_controller.rst; flow/ and nowmask/flow.py take it through the kit's stock
-OpenROAD flow (doc/flow.rst). doc/datasheet.md is written by `make datasheet` from a signoff run.
+(doc/model.rst). Every bench but power_blocks simulates colcore as extracted from its layout, so the decks
+name colcore's inner nets in the extracted, flat form (xdut.xcol.xstore_md) and do not run with
+`--schematic`. The two power decks take the top from spice/nowmask.sp with each block on a supply of its own
+(nowmask/supplies.py) and print each block's energy a cycle and its share beside the total. The extracted
+colcore has one supply, so power_blocks builds colcore from the schematic blocks of spice/colcore.sp, under
+the name colcore_blocks, for the shares of the store, precharge, sense and cells. The replay controller is
+SystemVerilog in rtl/, with its testbench, reset test and port model in benches/rtl/ and its notes in
+doc/replay_controller.rst; flow/ and nowmask/flow.py take it through the kit's stock OpenROAD flow
+(doc/flow.rst). doc/datasheet.md is written by `make datasheet` from a signoff run.
 doc/notes.rst keeps the design failures met so far, and doc/design_review.rst the review cases with the
 run that covers each.
