@@ -141,16 +141,22 @@ test: pytest check-decks signoff
 pytest: | $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
+# Runs side by side on all eight of this machine's cores took up to 1.6 times the CPU time of a lone run,
+# four side by side 1.1 times (doc/budget.rst), so signoff uses half the cores, and at least two.
+SIGNOFF_JOBS ?= $(shell cores=$$(nproc); jobs=$$((cores / 2)); echo $$((jobs < 2 ? 2 : jobs)))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: decks layout
 	@echo "== pending (signoff/pending)"; cat signoff/pending; echo
 	@mkdir -p build; failed=0; \
-	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
+	  signoff run $$config -j $(SIGNOFF_JOBS) 2>&1 | tee build/signoff-$$name.log; \
 	  status=$${PIPESTATUS[0]}; \
-	  echo "== simulation time of $$name"; $(PYTHON) -m nowmask.cputime build/signoff/$$name || failed=1; \
 	  if [ $$status -ne 0 ] || tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF \(FAIL\|ERROR\)'; then failed=1; fi; \
-	done; exit $$failed
+	done; \
+	echo "== simulation time"; $(PYTHON) -m nowmask.cputime --budget $(addprefix build/signoff/,$(basename $(notdir $(CONFIGS)))) || failed=1; \
+	exit $$failed
 
 cputime: | $(VENV_READY)
-	$(PYTHON) -m nowmask.cputime build/signoff/nowmask
+	$(PYTHON) -m nowmask.cputime $(addprefix build/signoff/,$(basename $(notdir $(CONFIGS))))

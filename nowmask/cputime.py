@@ -1,11 +1,12 @@
-"""Prints each bench's simulation time from a signoff run folder."""
+"""Prints each bench's simulation time from signoff run folders, planted faults included, against the budget."""
 
+import argparse
 import re
-import sys
 from pathlib import Path
 
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([\d.]+)", re.M)
 COMMAND = re.compile(r"^cpu_s = ([\d.]+)", re.M)
+BUDGET_MIN = 120  # CPU-minutes of simulation for the whole CI run, planted faults included
 
 
 def bench_times(spec):
@@ -30,17 +31,40 @@ def bench_times(spec):
     return rows
 
 
-def main(folder):
-    spec = Path(folder) / "spec"
+def run_times(folder):
+    """Rows of one configuration's run: its benches, then each planted fault's reruns as one row."""
+    folder = Path(folder)
+    spec = folder / "spec"
     if not spec.is_dir():
-        raise SystemExit(f"no bench runs under {spec}")
-    print(f"{'bench':<12} {'runs':>5} {'CPU s':>9}")
+        raise FileNotFoundError(f"no bench runs under {spec}")
+    rows = bench_times(spec)
+    faults = folder / "faults"
+    for fault in sorted(path for path in faults.iterdir() if path.is_dir()) if faults.is_dir() else []:
+        reruns = fault / "run" / "spec"
+        if reruns.is_dir():
+            found = bench_times(reruns)
+            rows.append((f"fault {fault.name}", sum(r[1] for r in found), sum(r[2] for r in found)))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folders", nargs="*", default=["build/signoff/nowmask"])
+    parser.add_argument("--budget", action="store_true", help=f"exit 1 above {BUDGET_MIN} CPU-minutes in all")
+    args = parser.parse_args(argv)
     total = 0.0
-    for bench, runs, seconds in bench_times(spec):
-        print(f"{bench:<12} {runs:>5} {seconds:>9.1f}")
-        total += seconds
-    print(f"{'all':<12} {'':>5} {total:>9.1f}")
+    for folder in args.folders:
+        print(f"{Path(folder).name}")
+        print(f"  {'bench':<28} {'runs':>5} {'CPU s':>9}")
+        for bench, runs, seconds in run_times(folder):
+            print(f"  {bench:<28} {runs:>5} {seconds:>9.1f}")
+            total += seconds
+    print(f"simulation in all: {total:.1f} CPU s, {total / 60:.1f} of the {BUDGET_MIN} CPU-minutes of the budget")
+    if args.budget and total > BUDGET_MIN * 60:
+        print(f"over the budget of {BUDGET_MIN} CPU-minutes")
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/nowmask")
+    raise SystemExit(main())

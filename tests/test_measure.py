@@ -58,6 +58,28 @@ def test_bench_time_missing_fails():
         bench_times(CASES / "cputime_missing" / "spec")
 
 
+def test_run_times_add_each_faults_reruns():
+    from nowmask.cputime import run_times
+    assert run_times(CASES / "cputime") == [("detect", 1, 100.0), ("pattern", 2, 19.75),
+                                           ("fault precharge_width", 2, 6.5)]
+
+
+def test_run_times_of_a_folder_without_runs_fail(tmp_path):
+    from nowmask.cputime import run_times
+    with pytest.raises(FileNotFoundError):
+        run_times(tmp_path)
+
+
+def test_budget_counts_every_folder(capsys):
+    from nowmask.cputime import main
+    assert main([str(CASES / "cputime"), "--budget"]) == 0
+    assert "simulation in all: 126.2 CPU s, 2.1 of the 120 CPU-minutes" in capsys.readouterr().out
+    assert main([str(CASES / "cputime"), str(CASES / "cputime_over")]) == 0
+    assert main([str(CASES / "cputime_over"), "--budget"]) == 1
+    assert main([str(CASES / "cputime"), str(CASES / "cputime_over"), "--budget"]) == 1
+    assert "over the budget" in capsys.readouterr().out
+
+
 def test_sweep_lines_of_a_detect_log():
     from nowmask.plots import sweep
     assert sweep(CASES / "detect_log.txt") == [(0.6, 3, 0, 3, 0), (1.0, 0, 0, 0, 0), (2.0, 0, 0, 0, 1)]
