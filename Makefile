@@ -4,7 +4,7 @@ CORNERS := tt_1p20V_27C ss_0p90V_m40C ff_1p32V_125C sf_0p90V_m40C fs_1p32V_125C
 BENCHES := pattern access detect detect_mc balance precharge power power_blocks leakage decoder column store
 GENERATED := $(addprefix benches/,pattern.sp access.sp power.sp power_blocks.sp precharge.sp powerup_re_low.sp powerup_read_first.sp)
 
-.PHONY: all venv decks typ corners mc sim test pytest signoff cputime check-decks tff-sweep powerup err-skew detect-late-address plot cosim rtl flow sweep datasheet
+.PHONY: all venv decks typ corners mc sim test pytest signoff cputime check-decks tff-sweep powerup err-skew store-timing detect-late-address plot cosim rtl flow sweep datasheet
 
 all: decks
 
@@ -103,6 +103,10 @@ tff-sweep: decks layout
 powerup: decks layout
 	signoff sim $(CONFIG) powerup_re_low
 	signoff sim $(CONFIG) powerup_read_first
+
+# The store alone: latest SO that still gives M_D, M's resolution there, latest SO that still raises ERR
+store-timing: | $(VENV_READY)
+	for corner in $(CORNERS); do signoff sim $(CONFIG) store_timing --corner $$corner; done
 
 detect-late-address: layout
 	signoff sim $(CONFIG) detect_late_address

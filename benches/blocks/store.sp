@@ -1,37 +1,6 @@
 store bench: main sample, precharge gate, timing record and output flops
 .include ../../spice/store.sp
-
-.param tso=7n
-.param tsf=15.8n
-
-* SUPPLIES
-vdd vdd 0 {vdd}
-vst vdds 0 {vdd}
-
-* CLOCK
-vclk clkin 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
-xclk clkin clk clkb vdd 0 clkbuf
-
-* SENSE OUTPUT
-* Reads: 0-read, 1-read, 0-read whose SO rises 0.3 ns after its rising edge, late discharge,
-* squashed read. SO falls 0.8 ns after a rising edge, about where the released precharge pulls it
-* down at ss.
-vso soin 0 pwl(0 0 {tso} 0 {tso+30p} {vdd} {tsf} {vdd} {tsf+30p} 0 25.3n 0 25.33n {vdd} 35.8n {vdd} 35.83n 0
-+ 41.5n 0 41.53n {vdd} 55.8n {vdd} 55.83n 0)
-xso so soin vdd 0 sg13g2_buf_1
-
-* STORE AND LOADS
-xs clk clkb so pcb hold dout err vdds 0 store
-xpre pcbload pcb vdd vdd sg13_lv_pmos w=3u l=0.13u
-xhold holdload hold 0 0 sg13_lv_nmos w=0.8u l=0.13u
-xdl doutl dout vdd 0 sg13g2_inv_1
-xel errl err vdd 0 sg13g2_inv_1
-
-* First rail to fire, for the resolution time
-erails rails 0 vol='v(xs.md)+v(xs.mn)'
-
-* Not discharged, no error, in the low half before the first read.
-.ic v(xs.sd)={vdd} v(xs.sn)=0 v(xs.md)=0 v(xs.mn)={vdd} v(pcb)={vdd} v(xs.f)=0 v(err)=0
+.include store_fixture.sp
 
 .control
 save v(clk) v(so) v(xs.md) v(xs.mn) v(xs.f) v(xs.clkl) v(xs.fclk) v(pcb) v(dout) v(err) v(vdd) i(vst)
@@ -133,95 +102,5 @@ meas tran q integ i(vst) from=5n to=25n
 let energy_pj = -q*vsup/2*1e12
 echo "energy_pj = $&energy_pj"
 
-* SO EDGE 5 PS BEFORE THE FALLING EDGE
-let dso = tso1 - 7.015n
-let tsor = tf1 - 5p - dso - 15p
-set tsor = "$&tsor"
-set dso = "$&dso"
-set tf1 = "$&tf1"
-alterparam tso = $tsor
-reset
-save v(clk) v(so) v(rails)
-tran 2p 12n 0 10p
-let tf = -1
-let ts = -1
-let trail = -1
-meas tran tf when v(clk)=$half fall=1
-meas tran ts when v(so)=$half rise=1
-meas tran trail when v(rails)=$half rise=1 from=9n
-let resolve_ps = (trail - tf)*1e12
-let so_lead_ps = (tf - ts)*1e12
-echo "resolve_ps = $&resolve_ps"
-echo "resolve_so_lead_ps = $&so_lead_ps"
-
-* LATEST SO RISE THAT STILL GIVES M_D
-* Bisection on the lead of SO over the falling edge, both at the store's pins.
-set lo = -300
-set hi = 200
-repeat 11
-  let lead = ($lo + $hi)/2
-  set lead = "$&lead"
-  let tsob = $tf1 - lead*1p - $dso - 15p
-  set tsob = "$&tsob"
-  alterparam tso = $tsob
-  reset
-  save v(xs.md)
-  tran 2p 12n 0 10p
-  let mdend = v(xs.md)[length(v(xs.md))-1]
-  if mdend gt $half
-    set hi = $lead
-  else
-    set lo = $lead
-  end
-end
-echo "store_setup_ps = $hi"
-
-* RESOLUTION AT THE APERTURE
-* Both ends of the final bracket, 0.25 ps apart, with the slower one taken. A read that has not
-* resolved by the end of the low half counts as the whole half.
-set tres = 0
-foreach lead $lo $hi
-  let tsob = $tf1 - $lead*1p - $dso - 15p
-  set tsob = "$&tsob"
-  alterparam tso = $tsob
-  reset
-  save v(clk) v(rails)
-  tran 2p 14.9n 0 10p
-  let tf = -1
-  let trail = 14.9n
-  meas tran tf when v(clk)=$half fall=1
-  meas tran trail when v(rails)=$half rise=1 from=9n
-  let tnew = (trail - tf)*1e12
-  let tmax = tnew
-  if $tres gt tnew
-    let tmax = $tres
-  end
-  set tres = "$&tmax"
-end
-echo "resolve_aperture_ps = $tres"
-
-* LATEST SO RISE THAT STILL RAISES ERR
-* Read 1 decides M_N, then SO rises near the rising edge that closes its window. The figure is
-* the SO edge after the CLK edge, both at the store's pins.
-alterparam tsf = 19.5n
-set lo = -200
-set hi = 800
-repeat 11
-  let late = ($lo + $hi)/2
-  set late = "$&late"
-  let tsow = $tr2 + late*1p - $dso - 15p
-  set tsow = "$&tsow"
-  alterparam tso = $tsow
-  reset
-  save v(err)
-  tran 2p 19.9n 0 10p
-  let errend = v(err)[length(v(err))-1]
-  if errend gt $half
-    set lo = $late
-  else
-    set hi = $late
-  end
-end
-echo "err_window_ps = $lo"
 rusage all
 .endc
