@@ -14,6 +14,7 @@ from .spice import RETRY_OPTIONS, ROOT, STORE_NOT_DISCHARGED, Run, core, drawn_c
 LONG_PERIOD_NS = 10.0
 FAULT_FREE_BRACKET = (1.7, 2.8)  # shares of the CLK to SO time; the port's fault-free period lay at 2.3 to 2.5
 FAULT_FREE_STEPS = 6
+STEP_UPS = 2  # the detection program may raise the slow start's period by this many last steps
 PERIOD_SHARE = 0.6  # of the fault-free period, the shortest period of the detection range
 STEPS = 12  # for each balance
 EARLY_SO_SHARE = 0.25  # early bracket end: SO of the 0-read crosses VDD/2 this share of the period after its edge
@@ -85,9 +86,10 @@ def sources(period_ns, delay_ns, vdd):
     return "\n".join(lines), timing
 
 
-def initial_conditions(vdd, flat=True):
-    """Cells, RBL high and the store decided "not discharged", in the low half before the first edge."""
-    bits = {**STORED, **{row: 0 for row in ARRAY_ROWS}}
+def initial_conditions(vdd, flat=True, far=0):
+    """Cells, RBL high and the store decided "not discharged", in the low half before the first edge. The far
+    cells hold `far`: 0 for the detection program, 1 for the slow start."""
+    bits = {**STORED, **{row: far for row in ARRAY_ROWS}}
     lines = []
     for row, bit in bits.items():
         q, qb = (inner(f"xcell{row}.{node}", flat) for node in ("q", "qb")) if row < 2 else (f"xarr.xcell{row}.q", f"xarr.xcell{row}.qb")
@@ -114,7 +116,7 @@ Xside_arr {" ".join(["wwl_off"] * len(ARRAY_ROWS))} wbl wblb {rows} side_rbl vdd
 .ic {holds} v(side_rbl)={{vdd}}"""
 
 
-def deck(period_ns, delay_ns, vdd, header, netlist, output, extra="", side=False, flat=True):
+def deck(period_ns, delay_ns, vdd, header, netlist, output, extra="", side=False, flat=True, far=0):
     stimulus, timing = sources(period_ns, delay_ns, vdd)
     saved = " ".join({**probes(flat), **(SIDE_PROBES if side else {})}.values())
     core = "" if flat else f".include {ROOT / 'spice/colcore.sp'}"
@@ -146,7 +148,7 @@ Xlerr err_load err vdd 0 sg13g2_inv_1
 Xdut rbl rwl0 rwl1 wwl_off wwl_off wbl wblb clk clkb so dout err vdd 0 colcore
 Xarr {wwl_far} wbl wblb rwl0 rwl1 {rwl_far} rbl vdd 0 array
 
-{initial_conditions(vdd, flat)}
+{initial_conditions(vdd, flat, far)}
 {side_decoder() if side else ""}
 {extra}
 {transient(timing.end_ns + EDGE_SEARCH_NS, "5p", "50p", saved, output)}"""
@@ -319,6 +321,24 @@ def f_bracket(steps, vdd):
     return max(highs), late
 
 
+# FAULT-FREE PERIOD
+def fault_free(slow_sets_f, sets_f, low_ns, high_ns, steps=FAULT_FREE_STEPS, step_ups=STEP_UPS):
+    """Bisects the slow start's period from [low_ns, high_ns], then runs the detection program there and
+    raises the period by the bisection's last step until that sets F too. Returns the period, the slow
+    start's own and the step."""
+    high_sets = side(slow_sets_f(high_ns), f"slow start at {high_ns:.4f} ns")
+    if not high_sets or side(slow_sets_f(low_ns), f"slow start at {low_ns:.4f} ns"):
+        raise BracketError(f"F of the slow start does not change between {low_ns:.4f} and {high_ns:.4f} ns")
+    _, slow, failing = bisect(slow_sets_f, high_ns, low_ns, steps)
+    last = slow - failing
+    for count in range(step_ups + 1):
+        period = slow + count * last
+        if side(sets_f(period), f"detection program at {period:.4f} ns"):
+            return period, slow, last
+    raise BracketError(f"the detection program does not set F at {slow:.4f} ns or up to {step_ups} steps of "
+                       f"{last:.4f} ns above it")
+
+
 class Bench:
     def __init__(self, folder, vdd, log):
         self.run = Run(folder=Path(folder))
@@ -330,13 +350,14 @@ class Bench:
         if not self.header or not self.netlist:
             raise RuntimeError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run under signoff)")
 
-    def simulate(self, period_ns, delay_ns, name, side=False):
+    def simulate(self, period_ns, delay_ns, name, side=False, far=0):
         folder = self.run.folder
         folder.mkdir(parents=True, exist_ok=True)
         source, output, log = (folder / f"{name}{suffix}" for suffix in (".sp", ".txt", ".log"))
         output.unlink(missing_ok=True)
         flat = drawn_core(self.netlist)
-        source.write_text(deck(period_ns, delay_ns, self.vdd, self.header, self.netlist, output.name, side=side, flat=flat))
+        source.write_text(deck(period_ns, delay_ns, self.vdd, self.header, self.netlist, output.name, side=side,
+                               flat=flat, far=far))
         problem = run_ngspice(folder, source, log, self.run)
 
         # one retry with tighter tolerances, as the detection runs do
@@ -344,7 +365,7 @@ class Bench:
             source.rename(folder / f"{name}.first.sp")
             log.rename(folder / f"{name}.first.log")
             source.write_text(deck(period_ns, delay_ns, self.vdd, self.header, self.netlist, output.name, RETRY_OPTIONS,
-                                   side=side, flat=flat))
+                                   side=side, flat=flat, far=far))
             problem = run_ngspice(folder, source, log, self.run)
         if problem:
             raise RuntimeError(f"ngspice failed in {source}: {problem}")
@@ -356,8 +377,8 @@ class Bench:
         output.unlink()
         return waves, clock_edges(waves, timing, self.vdd)
 
-    def step(self, period_ns, delay_ns, name, side=False):
-        waves, clock = self.simulate(period_ns, delay_ns, name, side)
+    def step(self, period_ns, delay_ns, name, side=False, far=0):
+        waves, clock = self.simulate(period_ns, delay_ns, name, side, far)
         close = clock.rise[2] - DECISION_LEAD_NS
         f_clock = crossing(waves.time, waves.signals["fclk"], self.vdd / 2, clock.fall[1], clock.fall[2])
         samples = controller_samples(waves, clock)
@@ -388,25 +409,23 @@ class Bench:
         return t_read, t_decoder, nominal
 
     def fault_free(self, t_read, nominal):
-        """Shortest period at which the nominal 0-read still sets F, by a bisection of a fixed count."""
-        def sets_f(period):
-            return self.step(period, nominal, f"tff_{len(self.steps):02d}")[0].f_early(self.vdd)
+        """Shortest period at which the nominal 0-read sets F, both from the slow start and in the detection
+        program."""
+        def sets_f(far, label):
+            def run(period):
+                early = self.step(period, nominal, f"{label}_{len(self.steps):02d}", far=far)[0].f_early(self.vdd)
+                self.log.write(f"{label} at {period:.4f} ns: F {'set' if early else 'low'}\n")
+                return early
+            return run
 
         low, high = FAULT_FREE_BRACKET[0] * t_read, FAULT_FREE_BRACKET[1] * t_read
-        if not sets_f(high) or sets_f(low):
-            raise BracketError(f"F does not change between {low:.4f} and {high:.4f} ns")
-        for _ in range(FAULT_FREE_STEPS):
-            middle = (low + high) / 2
-            if sets_f(middle):
-                high = middle
-            else:
-                low = middle
-        self.log.write(f"fault-free period {high:.4f} ns\n")
-        return high
+        period, slow, last = fault_free(sets_f(1, "slow"), sets_f(0, "tff"), low, high)
+        self.log.write(f"slow start {slow:.4f} ns, fault-free period {period:.4f} ns, last step {last:.4f} ns\n")
+        return period, slow
 
     def balances(self):
         t_read, t_decoder, nominal = self.estimate()
-        tff = self.fault_free(t_read, nominal)
+        tff, slow = self.fault_free(t_read, nominal)
         period = PERIOD_SHARE * tff
         self.log.write(f"period {period:.4f} ns\n")
 
@@ -429,7 +448,7 @@ class Bench:
         self.log.write(f"F bracket {f_early:+.5f} to {f_late:+.5f} ns\n")
         f_balance, _, _ = bisect(f_side, f_early, f_late)
         self.log.write(f"F balance {f_balance:+.5f} ns\n")
-        return {"tff_ns": tff, "clk_to_rwl_ns": t_decoder, "period_ns": period,
+        return {"tff_ns": tff, "slow_start_ns": slow, "clk_to_rwl_ns": t_decoder, "period_ns": period,
                 "m_balance_ns": m_balance, "f_balance_ns": f_balance}
 
 

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from nowmask.balance import (
-    STEPS, BracketError, Sample, Step, bisect, check_m, clock_edges, controller_samples, crossing, f_bracket, judge,
-    probes, program, sources,
+    FAULT_FREE_STEPS, STEPS, BracketError, Sample, Step, bisect, check_m, clock_edges, controller_samples, crossing,
+    f_bracket, fault_free, initial_conditions, judge, probes, program, sources,
 )
 from nowmask.spice import read_wrdata
 from nowmask.program import edges
@@ -113,6 +113,65 @@ def test_undecided_step_fails(bad):
 def test_garbled_bracket_fails(ends):
     with pytest.raises(ValueError):
         bisect(lambda delay: True, *ends)
+
+
+# FAULT-FREE PERIOD
+# From [4, 8] ns in six steps the last step is 62.5 ps, and a slow start that sets F from 7.19 ns on ends at 7.25 ns.
+LAST_STEP = 4.0 / 2 ** FAULT_FREE_STEPS
+
+
+def sets_f_from(threshold_ns, calls):
+    def sets_f(period):
+        calls.append(period)
+        return period >= threshold_ns
+    return sets_f
+
+
+def test_fault_free_period_from_the_slow_start():
+    slow_calls, calls = [], []
+    period, slow, last = fault_free(sets_f_from(7.19, slow_calls), sets_f_from(7.10, calls), 4.0, 8.0)
+    assert len(slow_calls) == FAULT_FREE_STEPS + 2
+    assert last == pytest.approx(LAST_STEP)
+    assert slow == pytest.approx(7.25) and period == slow
+    assert calls == [period]
+
+
+@pytest.mark.parametrize("threshold, steps_up", [(7.30, 1), (7.37, 2)])
+def test_detection_program_slower_than_the_slow_start_steps_up(threshold, steps_up):
+    calls = []
+    period, slow, _ = fault_free(sets_f_from(7.19, []), sets_f_from(threshold, calls), 4.0, 8.0)
+    assert slow == pytest.approx(7.25)
+    assert period == pytest.approx(7.25 + steps_up * LAST_STEP)
+    assert calls == pytest.approx([7.25 + k * LAST_STEP for k in range(steps_up + 1)])
+
+
+def test_detection_program_that_two_steps_up_do_not_help_fails():
+    calls = []
+    with pytest.raises(BracketError, match="does not set F"):
+        fault_free(sets_f_from(7.19, []), sets_f_from(7.40, calls), 4.0, 8.0)
+    assert calls == pytest.approx([7.25, 7.3125, 7.375])
+
+
+@pytest.mark.parametrize("threshold", [3.9, 8.1])
+def test_slow_start_outside_the_bracket_fails(threshold):
+    with pytest.raises(BracketError, match="slow start"):
+        fault_free(sets_f_from(threshold, []), sets_f_from(0.0, []), 4.0, 8.0)
+
+
+def test_undecided_fault_free_step_fails():
+    with pytest.raises(ValueError):
+        fault_free(lambda period: None, sets_f_from(0.0, []), 4.0, 8.0)
+    with pytest.raises(ValueError):
+        fault_free(sets_f_from(7.19, []), lambda period: 1, 4.0, 8.0)
+
+
+def test_far_cells_hold_one_for_the_slow_start():
+    for far in (0, 1):
+        lines = initial_conditions(VDD, flat=False, far=far).split("\n")
+        assert f".ic v(xarr.xcell2.q)={far * VDD:g} v(xarr.xcell2.qb)={(1 - far) * VDD:g}" in lines
+        assert f".ic v(xarr.xcell15.q)={far * VDD:g} v(xarr.xcell15.qb)={(1 - far) * VDD:g}" in lines
+        assert ".ic v(xdut.xcell0.q)=0 v(xdut.xcell0.qb)=1.2" in lines
+        assert ".ic v(xdut.xcell1.q)=1.2 v(xdut.xcell1.qb)=0" in lines
 
 
 # STEPS
