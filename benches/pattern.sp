@@ -94,7 +94,7 @@ Xdut clk re a0 a1 a2 a3 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 
 .ic v(xdut.xcol.xstore_f)={vdd} v(xdut.xcol.pcb)=0 v(dout)=0
 .ic v(err)=0
 
-.tran 10p 646.3000n 0 100p uic
+.tran 10p 646.3000n 0 200p uic
 .control
 save v(dout) v(err) v(vdd)
 run

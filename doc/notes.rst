@@ -108,6 +108,80 @@ The power-up read-first deck had stopped the same way at fs, in the bench's cloc
 ramp (commit 7fc0b62). With the same limit of 100 ps on its steps both power-up decks run through at all
 five corners (signoff sim on the extracted colcore, commit d86db23).
 
+To cut the pattern deck's CPU time we then tried longer step limits, with reltol 1e-3, on the deck of
+commit ab0a1ac (signoff sim of the pattern bench on the extracted colcore, one run a corner). CPU time is
+ngspice's own total from rusage, on a machine shared with other runs. At 300 ps the deck stopped at tt in
+the same buffer 512 ns in, having spent no fewer iterations per nanosecond than at 200 ps. At 200 ps it
+runs through at every corner with no bit error and no ERR, as at 100 ps, so the deck now uses 200 ps. The
+saving is small (9% of CPU, 10% of iterations), because most time steps are set by the edges of the
+stimulus and the switching of the port and not by the limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step limit
+     - corner
+     - result
+     - CPU (s)
+     - iterations
+   * - 100 ps
+     - tt_1p20V_27C
+     - 0 bit errors, 0 ERR
+     - 184.4
+     - 37993
+   * - 200 ps
+     - tt_1p20V_27C
+     - 0 bit errors, 0 ERR
+     - 165.3
+     - 34321
+   * - 300 ps
+     - tt_1p20V_27C
+     - timestep too small at 512 ns (node xbclk.net1)
+     - 142.7
+     - 27468
+   * - 200 ps
+     - ss_0p90V_m40C
+     - 0 bit errors, 0 ERR
+     - 188.9
+     - 33503
+   * - 200 ps
+     - ff_1p32V_125C
+     - 0 bit errors, 0 ERR
+     - 185.8
+     - 32680
+   * - 200 ps
+     - sf_0p90V_m40C
+     - 0 bit errors, 0 ERR
+     - 205.3
+     - 33905
+   * - 200 ps
+     - fs_1p32V_125C
+     - 0 bit errors, 0 ERR
+     - 195.4
+     - 33975
+   * - 100 ps
+     - ss_0p90V_m40C
+     - 0 bit errors, 0 ERR
+     - 206.5
+     - 36655
+   * - 100 ps
+     - ff_1p32V_125C
+     - 0 bit errors, 0 ERR
+     - 209.2
+     - 37126
+   * - 100 ps
+     - sf_0p90V_m40C
+     - 0 bit errors, 0 ERR
+     - 212.0
+     - 36528
+   * - 100 ps
+     - fs_1p32V_125C
+     - 0 bit errors, 0 ERR
+     - 219.0
+     - 38480
+
+Over the five corners the deck took 940.6 s at 200 ps against 1031.1 s at 100 ps.
+
 Sense: SO slow to fall after precharge under mismatch
 -----------------------------------------------------
 

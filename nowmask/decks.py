@@ -50,10 +50,11 @@ def pattern():
     expected = {index: checker[cycle.row] for index, cycle in enumerate(cycles[ROWS:2 * ROWS], start=ROWS)}
     expected.update({index: inverse[cycle.row] for index, cycle in enumerate(cycles[3 * ROWS:], start=3 * ROWS)})
 
-    # Every cell starts opposite to what is written first, so each write must flip it. With steps of up
-    # to 500 ps the bench's clock buffer stopped the run at tt with 'timestep too small' 532 ns in; steps
-    # of at most 100 ps get past it at every corner in about half the time of a relative tolerance of 1e-4.
-    body, timing = _body(cycles, {row: inverse[row] for row in range(ROWS)}, writes=True, max_step="100p")
+    # Every cell starts opposite to what is written first, so each write must flip it. The bench's clock
+    # buffer stopped the run at tt with 'timestep too small' 532 ns in with steps of up to 500 ps, and 512 ns
+    # in with 300 ps. Steps of at most 200 ps get past it at every corner and take about 9% less CPU than
+    # 100 ps. A plain deck has no retry, so this one limit must hold at all five corners.
+    body, timing = _body(cycles, {row: inverse[row] for row in range(ROWS)}, writes=True, max_step="200p")
     control = [".control", "save v(dout) v(err) v(vdd)", "run", "rusage all", "let half = v(vdd)[0]/2"]
     wrong, flagged = [], []
     for index, bit in expected.items():
