@@ -63,10 +63,10 @@ def pattern():
     """Checkerboard written and read back, then its inverse, all at 100 MHz."""
     cycles, expected, start = pattern_program()
 
-    # With steps of up to 500 ps the bench's clock buffer stopped the run at tt with 'timestep too small'
-    # 532 ns in; steps of at most 100 ps get past it at every corner in about half the time of a relative
-    # tolerance of 1e-4.
-    body, timing = _body(cycles, start, writes=True, max_step="100p")
+    # The bench's clock buffer stopped the run at tt with 'timestep too small' 532 ns in with steps of up to
+    # 500 ps, and 512 ns in with 300 ps. Steps of at most 200 ps get past it at every corner and take about
+    # 9% less CPU than 100 ps. A plain deck has no retry, so this one limit must hold at all five corners.
+    body, timing = _body(cycles, start, writes=True, max_step="200p")
     control = [".control", "save v(dout) v(err) v(vdd)", "run", "rusage all", "let half = v(vdd)[0]/2"]
     wrong, flagged = [], []
     for index, bit in expected.items():
