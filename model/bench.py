@@ -35,9 +35,23 @@ EARLIEST_RWL_NS = 0.5  # wordline source edges start after the drivers have sett
 LIMITS = ROOT / "signoff/nowmask.limits.toml"
 
 
+RATE_FIGURES = ("model.md_to_tf_period_ratio", "model.false_error_rate_4x")
+
+
 def project_kit():
     with open(LIMITS, "rb") as handle:
         return tomllib.load(handle)["kit"]
+
+
+def rates_read_at(corner, limits=LIMITS):
+    """Whether a row reads the model's rates at this corner. The rates need the mismatch spread and both
+    setups, 18 of the bench's 21 runs; the access error alone needs the blocks, the read and C_rbl."""
+    with open(limits, "rb") as handle:
+        specs = tomllib.load(handle).get("spec", [])
+    rows = [spec for spec in specs if spec.get("figure") in RATE_FIGURES]
+    if not rows:
+        raise ValueError(f"{limits} has no row on the model's rates")
+    return any(corner in spec.get("corners", [corner]) for spec in rows)
 
 
 class Simulator:
@@ -271,10 +285,15 @@ class Setup:
 
 
 # FIGURES
-def measure_parameters(sim, vdd):
+def measure_access(sim, vdd):
     block = blocks(sim, vdd)
     read = port_read(sim, vdd, block.v_trip)
     c_rbl = rbl_capacitance(sim, vdd, block.v_trip, read.t_discharge_ns)
+    return block, read, c_rbl
+
+
+def measure_parameters(sim, vdd):
+    block, read, c_rbl = measure_access(sim, vdd)
     v_trip_sigma, i_cell_sigma = mismatch(sim, vdd, block.v_trip)
     setup = Setup(sim, vdd, read)
     t_setup_m = setup.sample() - read.clkb_delay_ns
@@ -301,6 +320,9 @@ def main():
         raise SystemExit(f"{missing} is not set: run this bench under signoff")
     if os.environ.get("SIGNOFF_SEED"):
         raise SystemExit("the model bench draws its own mismatch; run it at a corner without --samples")
+    # make sweep asks for the rates at any corner
+    if not (os.environ.get("NOWMASK_MODEL_RATES") or rates_read_at(corner)):
+        return access_only(folder, vdd)
     with open(folder / "model.log", "w") as log:
         sim = Simulator(folder, log)
         try:
@@ -336,6 +358,32 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"trials = {rates.TRIALS}")
+    print(f"runs = {sim.run.count}")
+    print(f"cpu_s = {sim.run.cpu_s:.1f}")
+
+
+def access_only(folder, vdd):
+    """The access error alone, at a corner where no row reads the rates."""
+    with open(folder / "model.log", "w") as log:
+        sim = Simulator(folder, log)
+        try:
+            block, read, c_rbl = measure_access(sim, vdd)
+        finally:
+            log.write(f"{sim.run.count} runs, {sim.run.cpu_s:.1f} s of CPU, access only\n")
+    model_access = rates.access_ns(c_rbl, vdd, block.v_trip, block.i_cell_ua, block.i_keep_ua, read.t_sense_ns)
+    figures = {
+        "access_error_pct": access_error_pct(model_access, read.access_ns),
+        "model_access_ns": model_access,
+        "access_ns": read.access_ns,
+        "t_clk_to_rwl_ns": read.t_clk_to_rwl_ns,
+        "c_rbl_ff": c_rbl,
+        "v_trip_v": block.v_trip,
+        "i_cell_ua": block.i_cell_ua,
+        "i_keep_ua": block.i_keep_ua,
+        "t_sense_ns": read.t_sense_ns,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     print(f"runs = {sim.run.count}")
     print(f"cpu_s = {sim.run.cpu_s:.1f}")
 

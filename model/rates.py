@@ -72,7 +72,11 @@ def read_time(p, i_cell_ua, v_trip):
 
 def access_time(p):
     """RWL at 50% to SO at 50% with the nominal current and trip point."""
-    return discharge_ns(p.c_rbl_ff, p.vdd - p.v_trip, p.i_cell_ua - p.i_keep_ua) + p.t_sense_ns
+    return access_ns(p.c_rbl_ff, p.vdd, p.v_trip, p.i_cell_ua, p.i_keep_ua, p.t_sense_ns)
+
+
+def access_ns(c_rbl_ff, vdd, v_trip, i_cell_ua, i_keep_ua, t_sense_ns):
+    return discharge_ns(c_rbl_ff, vdd - v_trip, i_cell_ua - i_keep_ua) + t_sense_ns
 
 
 # FLOATING RBL

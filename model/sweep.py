@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
@@ -124,7 +125,8 @@ def block_runs(corner, vdd, out):
     log = out.with_name(out.name + ".log")
     command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--at", f"vdd={vdd:g}", "--out", str(out)]
     with open(log, "w") as handle:
-        done = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+        done = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT,
+                              env={**os.environ, "NOWMASK_MODEL_RATES": "1"})
     found = sorted(out.glob(f"spec/model/*/{FILE_NAME}"))
     if done.returncode != 0 or len(found) != 1:
         raise RuntimeError(f"{' '.join(command)} gave no parameter file (exit {done.returncode}, see {log})")

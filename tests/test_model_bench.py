@@ -291,3 +291,27 @@ def test_decks_include_signoff_header_and_netlist():
         assert ".include H.spice\n.include N.spice\n" in text
         assert "wrdata out.txt" in text
     assert decks.mismatch("H.spice", "N.spice", VDD, "out.txt", 3).count("cell8t\n") == 3
+
+
+# CORNERS THAT NEED THE RATES
+@pytest.mark.parametrize("corner, needed", [("ss_0p90V_m40C", True), ("ff_1p32V_125C", True),
+                                            ("tt_1p20V_27C", False), ("sf_0p90V_m40C", False),
+                                            ("fs_1p32V_125C", False)])
+def test_rates_are_measured_where_a_row_reads_them(corner, needed):
+    assert bench.rates_read_at(corner) is needed
+
+
+def test_a_rate_row_without_corners_holds_everywhere(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "m"\nfigure = "model.md_to_tf_period_ratio"\nmax = 0.7\n')
+    assert bench.rates_read_at("tt_1p20V_27C", limits)
+    limits.write_text('[[spec]]\nname = "a"\nfigure = "model.access_error_pct"\nmax = 10\n')
+    with pytest.raises(ValueError):
+        bench.rates_read_at("tt_1p20V_27C", limits)
+
+
+@pytest.mark.parametrize("cell, keep, expected", [(6.0, 1.0, 1.0 + 0.05), (11.0, 1.0, 0.5 + 0.05)])
+def test_access_is_the_discharge_and_the_sense(cell, keep, expected):
+    from model import rates
+    # 10 fF over 0.5 V at the net current, then 50 ps of sense
+    assert rates.access_ns(10.0, 1.2, 0.7, cell, keep, 0.05) == pytest.approx(expected)
