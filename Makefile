@@ -145,9 +145,9 @@ test: pytest check-decks signoff
 pytest: | $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
-# Runs side by side on all eight of this machine's cores took up to 1.6 times the CPU time of a lone run,
-# four side by side 1.1 times (doc/budget.rst), so signoff uses half the cores, and at least two.
-SIGNOFF_JOBS ?= $(shell cores=$$(nproc); jobs=$$((cores / 2)); echo $$((jobs < 2 ? 2 : jobs)))
+# Eight runs side by side on this machine took 1.6 times the CPU time of a lone run, four 1.1 times
+# (doc/budget.rst). The budget is counted as a two-core machine would spend it, so signoff runs two at once.
+SIGNOFF_JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: decks layout
