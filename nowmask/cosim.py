@@ -12,7 +12,7 @@ from .spice import (LEVELS, ROOT, Run, detection_states, drawn_core, drivers, in
                     run_ngspice, top_instance, transient)
 
 SHARE = 0.7
-CYCLES = 40  # 11 reads, the reset synchroniser and RE-low cycles, and room for three replays
+CYCLES = 32  # 11 reads, the reset synchroniser and RE-low cycles, and room for three replays (two took 26.5)
 VERILOG = ["benches/cosim/cosim_top.sv", "rtl/replay_ctrl.sv"]
 
 # ngspice's progress text can run into a line of the controller's, so each is found where it starts
