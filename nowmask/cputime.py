@@ -7,6 +7,7 @@ from pathlib import Path
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([\d.]+)", re.M)
 COMMAND = re.compile(r"^cpu_s = ([\d.]+)", re.M)
 BUDGET_MIN = 120  # CPU-minutes of simulation for the whole CI run, planted faults included
+NOT_SIMULATION = {"flow"}  # place, route and timing in OpenROAD, printed but not counted
 
 
 def bench_times(spec):
@@ -52,13 +53,18 @@ def main(argv=None):
     parser.add_argument("folders", nargs="*", default=["build/signoff/nowmask"])
     parser.add_argument("--budget", action="store_true", help=f"exit 1 above {BUDGET_MIN} CPU-minutes in all")
     args = parser.parse_args(argv)
-    total = 0.0
+    total = other = 0.0
     for folder in args.folders:
         print(f"{Path(folder).name}")
         print(f"  {'bench':<28} {'runs':>5} {'CPU s':>9}")
         for bench, runs, seconds in run_times(folder):
+            if bench in NOT_SIMULATION:
+                print(f"  {bench:<28} {runs:>5} {seconds:>9.1f}  not simulation")
+                other += seconds
+                continue
             print(f"  {bench:<28} {runs:>5} {seconds:>9.1f}")
             total += seconds
+    print(f"not simulation: {other:.1f} CPU s")
     print(f"simulation in all: {total:.1f} CPU s, {total / 60:.1f} of the {BUDGET_MIN} CPU-minutes of the budget")
     if args.budget and total > BUDGET_MIN * 60:
         print(f"over the budget of {BUDGET_MIN} CPU-minutes")

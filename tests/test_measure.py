@@ -49,7 +49,7 @@ def test_estimate_without_reads_fails():
 
 def test_bench_times_add_runs_per_bench():
     from nowmask.cputime import bench_times
-    assert bench_times(CASES / "cputime" / "spec") == [("detect", 1, 100.0), ("pattern", 2, 19.75)]
+    assert bench_times(CASES / "cputime" / "spec") == [("detect", 1, 100.0), ("flow", 1, 200.0), ("pattern", 2, 19.75)]
 
 
 def test_bench_time_missing_fails():
@@ -60,7 +60,7 @@ def test_bench_time_missing_fails():
 
 def test_run_times_add_each_faults_reruns():
     from nowmask.cputime import run_times
-    assert run_times(CASES / "cputime") == [("detect", 1, 100.0), ("pattern", 2, 19.75),
+    assert run_times(CASES / "cputime") == [("detect", 1, 100.0), ("flow", 1, 200.0), ("pattern", 2, 19.75),
                                            ("fault precharge_width", 2, 6.5)]
 
 
@@ -73,7 +73,9 @@ def test_run_times_of_a_folder_without_runs_fail(tmp_path):
 def test_budget_counts_every_folder(capsys):
     from nowmask.cputime import main
     assert main([str(CASES / "cputime"), "--budget"]) == 0
-    assert "simulation in all: 126.2 CPU s, 2.1 of the 120 CPU-minutes" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "simulation in all: 126.2 CPU s, 2.1 of the 120 CPU-minutes" in out
+    assert "not simulation: 200.0 CPU s" in out
     assert main([str(CASES / "cputime"), str(CASES / "cputime_over")]) == 0
     assert main([str(CASES / "cputime_over"), "--budget"]) == 1
     assert main([str(CASES / "cputime"), str(CASES / "cputime_over"), "--budget"]) == 1
