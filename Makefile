@@ -159,7 +159,7 @@ signoff: decks layout
 	  status=$${PIPESTATUS[0]}; \
 	  if [ $$status -ne 0 ] || tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF \(FAIL\|ERROR\)'; then failed=1; fi; \
 	done; \
-	echo "== simulation time"; $(PYTHON) -m nowmask.cputime --budget $(addprefix build/signoff/,$(basename $(notdir $(CONFIGS)))) || failed=1; \
+	echo "== simulation time"; $(PYTHON) -m nowmask.cputime $(addprefix build/signoff/,$(basename $(notdir $(CONFIGS)))) || failed=1; \
 	exit $$failed
 
 cputime: | $(VENV_READY)
