@@ -320,3 +320,75 @@ changed the store. The plan's blocks, ports and protocol stay as they were; the 
      - detect (output_valid) and the flow bench.
      - See the README for the CI run: output_valid 0.159 T at ss, the least of the five corners; flow
        setup slack 0.037 ns at the fast library.
+
+Fourth round: the port driven from power-up, and the cost of CI
+---------------------------------------------------------------
+
+The port with every row met was driven as a black box from power-up, with every word written through the
+write port, and its CI run was timed bench by bench. These cases change the benches and the set-up, not
+the circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 20 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - result
+   * - E1
+     - serious
+     - From power-up, with the words written through the write port, the first 0-read after a 1-read
+       raised ERR at the datasheet's fault-free period at tt, ff and sf. Every search started its critical
+       read from an RBL that an earlier precharge had left about 7% of VDD low, so it found a period about
+       1% short (tt 2.135 ns).
+     - The slow start (RBL settled at VDD on the keeper, the other 14 cells holding 1, two RE-low cycles
+       before the critical read) is what every search bisects, and the detection sequences confirm its
+       result. The false-error row runs at the period that it gives. detect then runs a power-up run at
+       that period: every word written through the write port, a 1-word and a 0-word read, and any ERR
+       above 0.2 VDD counts as a false error.
+     - detect, detect_mc, balance and cosim at their corners; tests of the search, the slow start's
+       deck and the power-up run's count.
+     - CI run of commit 61531e0 (extracted colcore): the slow start put the fault-free period at
+       2.170 ns at tt (2.135 before), 6.945 at ss (6.865), 1.756 at ff (1.736), 5.322 at sf (5.226)
+       and 2.002 at fs (1.973). At every corner the power-up run read both words right with ERR low,
+       and detect had 0 missed detections and 0 false errors. At the earlier 2.1355 ns the power-up run
+       raised no ERR either, because its 0-read follows a 1-read whose wordline couples RBL down, while
+       the slow start faulted there (design notes).
+   * - E3
+     - serious
+     - CI simulated 191 to 204 CPU-minutes on a clean clone, over the 120 CPU-minutes that a two-core
+       machine has for the whole run.
+     - Cycles cut, never cases (doc/budget.rst). signoff runs two benches at once, so the CPU time is
+       what a two-core machine spends, and CI prints every bench's and every planted fault's CPU time
+       with the total.
+     - CI's time lines.
+     - CI run of commit 61531e0: 141.8 CPU-minutes of simulation (detect 2967 CPU-s, detect_mc 2344,
+       pattern 1000, balance 994), 79 minutes on 8 cores with two benches at once. Still over the budget
+       (listed): the locked detect and mismatch rows alone took 88 CPU-minutes (doc/budget.rst).
+   * - E4
+     - moderate
+     - .ci/run installed its packages with pip into the first python3, which a distribution's python3
+       refuses. make plot and make datasheet imported matplotlib, which nothing installed.
+     - A virtual environment under build/, made from the distribution's python3 by make or .ci/run, with
+       numpy, scipy, matplotlib and pytest; every Python step of CI and the Makefile runs in it. make plot
+       and make datasheet stop with one line when no finished signoff run exists.
+     - .ci/run on a clean clone with an empty HOME.
+     - ``bash .ci/run`` on a clean clone of commit 61531e0 beside the locked limits, with an empty HOME
+       and CI=true: build/venv made from /usr/bin/python3 (3.13.5), 408 tests passed, exit 0. make typ
+       (32 reads, 0 wrong) ran on a clean clone of the set-up's commit b1303e2; make plot and make
+       datasheet ran on the CI run's folder.
+   * - W4
+     - serious
+     - The self-test and mtbf benches, the slow start in every search and the drawn array in every cycle
+       would take CI from 191 to about 250 CPU-minutes.
+     - Every bench is counted as cycles times the cost of a cycle before it goes in, and new measurements
+       ride on runs that exist. The slow start replaced the short sequence in the searches at the same
+       cost, and the power-up run adds 5 cycles a corner to detect.
+     - CI's time lines; doc/budget.rst.
+     - CI run of commit 61531e0: each search step on the slow start is 4 cycles, as on the short sequence,
+       plus an operating point of about a fifth of a step's iterations, and the power-up run adds 5 cycles
+       a corner. The self-test and mtbf benches and the drawn array are not in yet, and the budget is
+       already over (E3).

@@ -411,3 +411,40 @@ bisection runs the short sequence, whose boundary lies a few ps below that of th
 float run still faulted at the short sequence's boundary), and the confirmation's two steps of about 1 ps
 up could not reach it. The sweep now keeps the detect row's search and then bisects the detection sequences
 themselves, six steps between the search's faulting and fault-free periods, to about 2 ps at ss.
+
+Slow start: RBL above VDD from the initial conditions
+-----------------------------------------------------
+
+The slow start first ran, as every other program, with `uic` from `.ic` states: RBL at VDD, SO low and
+the store decided "not discharged", with precharge off. At tt the first time step put RBL at 1.57 V, and
+it was still 1.208 V, 8 mV above the supply, when the critical read began two cycles later (commit
+514dda0, one run at 2.1355 ns outside signoff). Every node without a state starts at 0 V under `uic`, and
+the charge that settles them in the first picoseconds reaches RBL through the coupling of the precharge
+and keeper devices. With precharge off only the weak keeper pulls RBL back, which takes far longer than
+the run. A read from there is slower than any read that the port can meet, so the search on it returned
+a fault-free period that was too long.
+
+The slow start now runs from an operating point with its `.ic` states held (no `uic`), so every node starts
+consistent with them. RBL then stays at 1.200 V through both RE-low cycles. The operating point needs gmin
+stepping at every corner and adds about 19% to the iterations of a search run at ss (316 of 1997).
+
+Power-up run: the critical read starts below VDD
+------------------------------------------------
+
+At the fault-free period of the earlier searches (2.1355 ns at tt) the power-up run, every word written
+through the write port and a 1-word read before the 0-word, raised no ERR, while the slow start from its
+operating point faulted at 2.12, 2.13 and 2.14 ns (runs outside signoff on the tt run's header and
+netlist, commit 514dda0 with the operating point of the note above). The 1-read's wordline couples RBL
+down, so the 0-read after it starts 8 mV below VDD (1.192 V) and is faster than the slow start's. The
+power-up run therefore does not reproduce the ERR that the review saw at that period. It stays in detect
+as a check at the period that the slow start gives, where it holds at all five corners, and the slow
+start, with RE low ahead of the critical read, stays the case that sets the period.
+
+Store timing bench: bisections at their bracket ends
+----------------------------------------------------
+
+When the store bench was split, its setup, resolution and ERR-window bisections went to `make
+store-timing`. Its first run there (ss, commit abd5211, schematic store) ended both bisections at an end
+of their brackets: store_setup_ps = 200, the late end, and err_window_ps = -200, the early end. These
+figures therefore locate no boundary. No row reads them, the combined deck was not rerun before the split
+to see whether it gave the same, and the cause is not traced yet (listed).

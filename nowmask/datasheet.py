@@ -277,6 +277,12 @@ with their reasons.
 
 {results_table(specs, table, status)}
 
+The fault-free period is the shortest at which neither the detection sequence nor the slow start has a
+timing fault. The slow start is the critical 0-read as late as it can be, with RBL settled at VDD on the
+keeper and the other 14 cells holding 1. The detect bench bisects on it and confirms the result on the
+detection sequence, and the false-error row runs at the period found. At that period a power-up run, with
+every word written through the write port, reads a 1-word and then a 0-word without raising ERR.
+
 | corner | fault-free period (ns) | read access, transistors (ns) | read access, model (ns) |
 |---|---|---|---|
 {tff_rows}

@@ -110,12 +110,13 @@ class Bench:
     def simulate(self, cycles, name, start=DETECTION, stored=None):
         """Waves and reads of a program, judged against the bits that the start holds unless `stored` gives
         those that the program's writes leave."""
-        key = (tuple(cycles), start)
+        bits = stored or start.bits()
+        key = (tuple(cycles), start, tuple(sorted(bits.items())))
         if key in self.done:
             self.log.write(f"{name}: the same program as {self.done[key][0]}, not run again\n")
             return self.done[key][1:]
         waves = simulate(cycles, start, self.vdd, self.run, name, setup_ns=self.setup_ns, header=self.header)
-        result = waves, sample(cycles, waves, stored or start.bits(), self.vdd)
+        result = waves, sample(cycles, waves, bits, self.vdd)
         self.done[key] = (name, *result)
         return result
 

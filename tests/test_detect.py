@@ -364,6 +364,9 @@ def test_the_same_program_is_simulated_once(monkeypatch):
     bench.simulate(cycles, "slow", SLOW_START)
     bench.simulate(detection_sequences(2.1)["float"], "other")
     assert calls == [DETECTION, SLOW_START, DETECTION]
+    # the same program judged against other stored bits is a run of its own
+    bench.simulate(cycles, "written", DETECTION, {row: 1 for row in range(16)})
+    assert calls == [DETECTION, SLOW_START, DETECTION, DETECTION]
 
 
 # POWER-UP RUN
