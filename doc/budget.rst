@@ -102,6 +102,30 @@ Tried and not kept: a step limit of 1 ns on the column bench's 1 us transient mo
 by 1.2%, and a limit of 100 ps in place of 50 ps in the balance runs changed the rails and F of a run at
 F's balance by up to 0.57 V, so the bisections would land elsewhere.
 
+Attempts
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 20
+
+   * - run
+     - what changed before it
+     - CPU-minutes
+   * - 6566c8e
+     - the fail-safe store on the extracted colcore, eight benches at once
+     - 273
+   * - eb6868c
+     - the mismatch samples share the corner's search, the pattern deck at the default tolerance with
+       shorter steps
+     - 164
+   * - 6fadeae
+     - the co-simulation rows added; the unchanged benches took 5% less to 62% more than in eb6868c
+     - 204
+   * - 61531e0
+     - two benches at once, the cuts above, and the slow start, power-up run and power split added
+     - 141.8
+
 Room for what follows
 ---------------------
 
