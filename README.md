@@ -114,7 +114,7 @@ timing fault. The slow start is the critical 0-read as late as it can be: RBL se
 from an operating point, and the other 14 cells holding 1. Every search bisects on it (detect, detect_mc,
 balance, the co-simulation) and confirms the result on the detection sequence. Found by the detect bench:
 2.170 ns at tt, 6.945 ns at ss, 1.756 ns at ff, 5.322 ns at sf and 2.002 ns at fs, 1 to 2% longer than
-the detection sequence alone gave (2.135, 6.865, 1.736, 5.226 and 1.973 ns). At that period detect also
+the earlier searches gave from a drooped RBL (2.135, 6.865, 1.736, 5.226 and 1.973 ns, commit 6fadeae). At that period detect also
 runs the port from power-up, writes every word through the write port and reads a 1-word and then a
 0-word: both reads were right with ERR low at every corner, and an ERR there would count as a false
 error. The main sample takes SO through a delay cell, which puts the critical read at 0.6 of the period
