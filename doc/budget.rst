@@ -33,7 +33,10 @@ Bench by bench
 
 The last column is the CI run of commit 61531e0 (``bash .ci/run`` on a clean clone beside the locked
 limits, two benches at once): 8509 CPU-s, or 141.8 CPU-minutes, in 79 minutes of wall time. The flow
-took another 124 CPU-s, printed apart. colcore's own read bench is in the rest (91 CPU-s).
+took another 124 CPU-s, printed apart. colcore's own read bench is in the rest (91 CPU-s). A second
+clean-clone run, of commit c990b3f with nothing beside it (no lock to compare), simulated 124.6
+CPU-minutes in 67 minutes on the same benches: detect 2514 CPU-s, detect_mc 2172, pattern 970, balance
+838. Between two runs of the same benches on this machine the CPU time thus moved by up to 15%.
 
 .. list-table::
    :header-rows: 1
@@ -125,6 +128,9 @@ Attempts
    * - 61531e0
      - two benches at once, the cuts above, and the slow start, power-up run and power split added
      - 141.8
+   * - c990b3f
+     - the same benches, a second run (docs and a cache key changed)
+     - 124.6
 
 Room for what follows
 ---------------------

@@ -367,7 +367,8 @@ the circuits.
      - CI's time lines.
      - CI run of commit 61531e0: 141.8 CPU-minutes of simulation (detect 2967 CPU-s, detect_mc 2344,
        pattern 1000, balance 994), 79 minutes on 8 cores with two benches at once. Still over the budget
-       (listed): the locked detect and mismatch rows alone took 88 CPU-minutes (doc/budget.rst).
+       (listed): the locked detect and mismatch rows alone took 88 CPU-minutes (doc/budget.rst). A second
+       clean-clone run (commit c990b3f, nothing beside it) took 124.6 CPU-minutes and 67 minutes.
    * - E4
      - moderate
      - .ci/run installed its packages with pip into the first python3, which a distribution's python3

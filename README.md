@@ -197,7 +197,8 @@ Outside CI:
   (commit eea1ad0, the present store; model, from block runs on the extracted colcore).
 
 The CI run simulated 141.8 CPU-minutes, planted faults included, over the budget of 120, and took 79
-minutes, over the 30-minute aim (both listed). doc/budget.rst has the count bench by bench. The pending
+minutes, over the 30-minute aim (both listed). A second clean-clone run, of commit c990b3f with nothing
+beside it, passed the same checks and simulated 124.6 CPU-minutes in 67 minutes. doc/budget.rst has the count bench by bench. The pending
 list (signoff/pending) holds every row not met and every part not built, with its reason.
 
 ## Tools
