@@ -455,5 +455,5 @@ Balance bench: RBL above the supply from the initial conditions
 The balance bench starts every run as the slow start first did, from `.ic` states under `uic` with
 precharge off. In one of its M-bisection runs at ss (commit 69798c4, the deck rerun outside signoff) RBL
 stood at 1.17 V after the first step against a 0.9 V supply and at 1.03 V at the first edge, so its critical
-read starts later than any read of the port. The same fix as the slow start's (an operating point with the
+read discharges from above the supply and ends later than the port's would. The same fix as the slow start's (an operating point with the
 states held) applies but was not made or run yet (listed).
