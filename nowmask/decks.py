@@ -239,10 +239,11 @@ def powerup(re_low_first):
     first = idle(PERIOD_NS) if re_low_first else read(PERIOD_NS, ONE_ROW)
     cycles = [first, read(PERIOD_NS, ONE_ROW)]
     name = "powerup_re_low" if re_low_first else "powerup_read_first"
-    state = initial_conditions(detection_states(), "vdd", held=POWERUP_HELD, store=STORE_NOT_DISCHARGED)
+    state = initial_conditions(detection_states(), "vdd", held=POWERUP_HELD, store=STORE_NOT_DISCHARGED,
+                               bitline="empty")
     body, timing = _body(cycles, detection_states(), supply="vdd_port",
                          supply_source=f"Vdd vdd 0 {{vdd}}\nVport vdd_port 0 PWL(0 0 {RAMP_NS}n {{vdd}})",
-                         state=state + "\n.ic v(xdut.rbl)=0", max_step="100p")
+                         state=state, max_step="100p")
     control = [".control", "save v(dout) v(err) v(vdd)", "run", "rusage all", "let half = v(vdd)[0]/2"]
     checks = []
     for index, cycle in enumerate(cycles):
