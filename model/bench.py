@@ -306,6 +306,15 @@ def measure_parameters(sim, vdd):
     return parameters, read
 
 
+def report(figures, run, **counts):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in counts.items():
+        print(f"{name} = {value}")
+    print(f"runs = {run.count}")
+    print(f"cpu_s = {run.cpu_s:.1f}")
+
+
 def access_error_pct(model_ns, transistor_ns):
     if not transistor_ns > 0:
         raise ValueError(f"transistor access {transistor_ns} ns is not positive")
@@ -355,11 +364,7 @@ def main():
         "t_setup_m_ns": parameters.t_setup_m_ns,
         "t_setup_close_ns": parameters.t_setup_close_ns,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"trials = {rates.TRIALS}")
-    print(f"runs = {sim.run.count}")
-    print(f"cpu_s = {sim.run.cpu_s:.1f}")
+    report(figures, sim.run, trials=rates.TRIALS)
 
 
 def access_only(folder, vdd):
@@ -382,10 +387,7 @@ def access_only(folder, vdd):
         "i_keep_ua": block.i_keep_ua,
         "t_sense_ns": read.t_sense_ns,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"runs = {sim.run.count}")
-    print(f"cpu_s = {sim.run.cpu_s:.1f}")
+    report(figures, sim.run)
 
 
 if __name__ == "__main__":
