@@ -1,25 +1,20 @@
 .subckt store CLK CLKB SO PCB HOLD DOUT ERR VDD VSS
 
-* LOCAL CLOCKS
-* M and the precharge gate run on CLKB, which leads CLK. The output flops close on CLK itself, because
-* DOUT and ERR must settle before the next falling edge. Until clkx, a delay cell after CLK, F keeps its
-* value. HOLD keeps SO's pull-down open only until clkq, a buffer after CLK, so that the flops take SO
-* before it can fall and SO still falls early in the next high half.
-xclkx clkx CLK VDD VSS sg13g2_dlygate4sd1_1
-xclkr clkr CLK clkx VDD VSS sg13g2_nand2_1
-xclkq clkq CLK VDD VSS sg13g2_buf_1
-xholdw holdw clkq CLK VDD VSS sg13g2_nand2b_1
-
-* INPUT SPLIT
-* M takes SO a delay cell late, so a read must end that much earlier to count as in time, while the
-* output flops take SO itself. The fault-free period grows by two delay cells, and a read at 0.6 of it
-* ends well inside the window. Delay cells track the read across the corners.
-xsod sod SO VDD VSS sg13g2_dlygate4sd1_1
+* LOOK-BACK DELAY
+* M takes SO two stages late, so a read must end that much earlier to count as in time, while the
+* captures take SO itself. The stages are gates like the sense and decoder, so they track the read.
+xlb1p lb1s SO VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked pair, slow edge
+xlb2p lb1 SO lb1s VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked pair, slow edge
+xlb1n lb1 SO lb1t VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked pair, slow edge
+xlb2n lb1t SO VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked pair, slow edge
+xlb3p sod lb1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; drives the input pair
+xlb3n sod lb1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives the input pair
 xsobp sob sod VDD VDD sg13_lv_pmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u ; skews trip above mid-rail
 xsobn sob sod VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum drive
 
 * SAMPLE LATCH
-xtail st CLKB VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u ; fast common-mode discharge at ss
+xtail st CLKB stc VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u ; fast common-mode discharge at ss
+xcut stc VDD VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; test-mode cut-off, on in normal reads, wide to keep the tail strong
 xind xd sod st VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; input pair
 xinn xn sob st VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; input pair
 xxnd sd sn xd VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; cross-coupled pair
@@ -43,30 +38,135 @@ xmdp md sd VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2
 xmdn md sd VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; fast reset
 xmnp mn sn VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; matches md
 xmnn mn sn VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; matches md
-xmnl mnl mn VDD VSS sg13g2_inv_1
 
-* PRECHARGE GATE AND SENSE HOLD
-xpcb PCB CLKB md VDD VSS sg13g2_nand2_2
-xhold HOLD PCB holdw VDD VSS sg13g2_and2_2
+* PRECHARGE GATE
+* PCB falls only for a firm md, because md's pull-up is as strong as the whole pull-down stack.
+xpga PCB CLKB VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u ; releases the 3 um precharge device fast
+xpgb PCB md VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u ; trip of md well above mid-rail
+xpgc PCB md pgt VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; md nearest the output, it arrives last
+xpgd pgt CLKB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; pull-down stack
+
+* RECORD DELAY
+* F samples md four stacked stages after M starts to evaluate. Stages of the same kind as the
+* look-back delay keep Δ in step with M and the read across the corners.
+xd1p d1s CLKB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked pair, slow edge
+xd1q d1 CLKB d1s VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked pair, slow edge
+xd1n d1 CLKB d1t VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked pair, slow edge
+xd1m d1t CLKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked pair, slow edge
+xd2p d2s d1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked pair, slow edge
+xd2q d2 d1 d2s VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked pair, slow edge
+xd2n d2 d1 d2t VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked pair, slow edge
+xd2m d2t d1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked pair, slow edge
+xd3p d3s d2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked pair, slow edge
+xd3q d3 d2 d3s VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked pair, slow edge
+xd3n d3 d2 d3t VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked pair, slow edge
+xd3m d3t d2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked pair, slow edge
+* SENSE HOLD
+* HOLD keeps SO's pull-down open while precharge runs and for two delay stages after CLK rises,
+* so that the captures take SO before it can fall and SO still falls early in the next high half.
+xhwa holdw CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, one gate load
+xhwb holdw d2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, one gate load
+xhwc holdw CLK hwt VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, one gate load
+xhwd hwt d2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, one gate load
+xhba holdb PCB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, one gate load
+xhbb holdb holdw VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, one gate load
+xhbc holdb PCB hbt VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, one gate load
+xhbd hbt holdw VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum, one gate load
+xhop HOLD holdb VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; drives the 1.6 um hold device
+xhon HOLD holdb VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; drives the 1.6 um hold device
+
+xd4p fclk d3 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; drives the record's tail and resets
+xd4n fclk d3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; drives the record's tail and resets
 
 * TIMING RECORD
-* F follows md until a fixed delay after M starts to evaluate, then holds through the closing edge.
-* It is cleared in the high half after the capture, so a window shorter than the delay can never
-* reuse the previous read's F. Short delay cells track the corners as M does, where one long cell
-* does not. With the latch's setup, md must be firm by about 0.9 ns at ss and 0.2 ns at ff.
-xdelay1 fclk1 CLKB VDD VSS sg13g2_dlygate4sd1_1
-xdelay2 fclk2 fclk1 VDD VSS sg13g2_dlygate4sd1_1
-xdelay3 fclk fclk2 VDD VSS sg13g2_dlygate4sd1_1
-xf f md fclk clkr VDD VSS sg13g2_dllrq_1
+* A sense latch on fclk. md must beat mn together with an offset device held on, so md has to be
+* near the rail, and a hovering M (md and mn alike) always leaves F low. Its loads stay on while a
+* side is high, so it regenerates with the nMOS at a high common mode, and switch off as a side
+* falls, so a decided latch draws no current.
+xfra fa fclk VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset within the low half of fclk
+xfrb fb fclk VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset within the low half of fclk
+xfrxa fxa fclk VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; clears input memory
+xfrxb fxb fclk VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; clears input memory
+xfla fa f VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
+xflb fb fbn VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
+xfna fa fb fxa VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerating pair
+xfnb fb fa fxb VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerating pair
+xfia fxa md ft VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; md side
+xfib fxb mn ft VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; mn side, matches md
+xfio fxb VDD ft VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; offset, md must pass about 0.8 VDD
+xfda fxa VSS ft VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; matches the offset's load on the md side
+xfka fxa fclk ft VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; keeps a side on the tail
+xfkb fxb fclk ft VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; keeps a side on the tail
+xft ft fclk VSS VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u ; tail
+xfip f fa VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; trip below the common mode, so F is low while the latch hovers
+xfin f fa VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; trip below the common mode, so F is low while the latch hovers
+xfjp fbn fb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; matches F's inverter
+xfjn fbn fb VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; matches F's inverter
 
-* OUTPUT FLOPS
-* A firm F alone means a 0-read that was complete in time, so DOUT does not wait on SO then. DOUT's
-* input is taken from ERR's, one gate later, so a late SO that the DOUT flop sees as high always
-* reaches the ERR flop first, and DOUT 0 never comes without ERR on a late read.
-xsobar sobar SO VDD VSS sg13g2_inv_1
-xerrd errd sobar f VDD VSS sg13g2_nor2_1
-xdoutd doutd errd f VDD VSS sg13g2_nor2_1
-xdout DOUT CLK doutd VDD VDD VSS sg13g2_dfrbpq_1
-xerr ERR CLK errd VDD VDD VSS sg13g2_dfrbpq_1
+* ERR CAPTURE
+* A sense latch like F's on CLK. SO must beat an offset device held on, or F on the same side, so
+* ERR = SO and not F; the offset sets SO's trip below DOUT's.
+xera ea CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset within the low half
+xerb eb CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset within the low half
+xerxa exa CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; clears input memory
+xerxb exb CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; clears input memory
+xela ea es VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
+xelb eb er VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
+xena ea eb exa VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerating pair
+xenb eb ea exb VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerating pair
+xeia exa SO et VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; SO side
+xeda exa VSS et VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u ; equal load on both sides, so widths set the trip
+xeio exb VDD et VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u ; offset, SO's trip near mid-rail
+xeif exb f et VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; a set F wins over any SO
+xeka exa CLK et VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; keeps a side on the tail
+xekb exb CLK et VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; keeps a side on the tail
+xet et CLK VSS VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u ; tail
+xesp es ea VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; set, trip below the common mode
+xesn es ea VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; set, trip below the common mode
+xerp er eb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; reset, trip below the common mode
+xern er eb VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; reset, trip below the common mode
+
+* ERR HOLD
+* NOR latch from set and reset, which both stay low while the sense latch is reset or hovers.
+xeq1 eq1 er VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; drives ERR to the controller
+xeq2 ERR errb eq1 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; drives ERR to the controller
+xeq3 ERR er VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives ERR to the controller
+xeq4 ERR errb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives ERR to the controller
+xeb1 eb1 es VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; internal node, minimum
+xeb2 errb ERR eb1 VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; internal node, minimum
+xeb3 errb es VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; internal node, minimum
+xeb4 errb ERR VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; internal node, minimum
+
+* DOUT CAPTURE
+* As ERR's without F and with a wider offset, so DOUT = not SO, and a late SO that DOUT sees as
+* high has already passed ERR's trip. A set F means SO is held high.
+xdra da CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset within the low half
+xdrb db CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset within the low half
+xdrxa dxa CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; clears input memory
+xdrxb dxb CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; clears input memory
+xdla da ds VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
+xdlb db dr VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
+xdna da db dxa VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerating pair
+xdnb db da dxb VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerating pair
+xdio dxa VDD dt VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; offset, SO's trip above ERR's
+xdda dxa VSS dt VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; equal load on both sides, so widths set the trip
+xdib dxb SO dt VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; SO side
+xdka dxa CLK dt VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; keeps a side on the tail
+xdkb dxb CLK dt VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; keeps a side on the tail
+xdt dt CLK VSS VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u ; tail
+xdsp ds da VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; set, trip below the common mode
+xdsn ds da VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; set, trip below the common mode
+xdrp dr db VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; reset, trip below the common mode
+xdrn dr db VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; reset, trip below the common mode
+
+* DOUT HOLD
+xdq1 dq1 dr VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; drives DOUT to the controller
+xdq2 DOUT doutb dq1 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; drives DOUT to the controller
+xdq3 DOUT dr VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives DOUT to the controller
+xdq4 DOUT doutb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives DOUT to the controller
+xdb1 db1 ds VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; internal node, minimum
+xdb2 doutb DOUT db1 VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; internal node, minimum
+xdb3 doutb ds VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; internal node, minimum
+xdb4 doutb DOUT VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; internal node, minimum
 
 .ends store

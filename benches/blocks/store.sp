@@ -3,7 +3,7 @@ store bench: main sample, precharge gate, timing record and output flops
 .include store_fixture.sp
 
 .control
-save v(clk) v(so) v(xs.md) v(xs.mn) v(xs.f) v(xs.clkl) v(xs.fclk) v(pcb) v(dout) v(err) v(vdd) i(vst)
+save v(clk) v(so) v(xs.md) v(xs.mn) v(xs.f) v(xs.fclk) v(pcb) v(dout) v(err) v(vdd) i(vst)
 tran 5p 58n 0 20p
 let half = v(vdd)[0]/2
 let vsup = v(vdd)[0]
