@@ -79,7 +79,9 @@ Xdut clk re a0 a1 a2 a3 wwl_off wwl_off wwl_off wwl_off wwl_off wwl_off wwl_off 
 .ic v(xdut.xarr.xcell15.q)=0 v(xdut.xarr.xcell15.qb)={vdd}
 .ic v(xdut.xdec.xrow15.hold)=0 v(xdut.xdec.xrow15.holdb)={vdd}
 .ic v(xdut.xcol.xstore_sd)=0 v(xdut.xcol.xstore_sn)={vdd} v(xdut.xcol.xstore_md)={vdd} v(xdut.xcol.xstore_mn)=0
-.ic v(xdut.xcol.xstore_f)={vdd} v(xdut.xcol.pcb)=0 v(dout)=0
+.ic v(xdut.xcol.xstore_fa)=0 v(xdut.xcol.xstore_fb)={vdd} v(xdut.xcol.xstore_f)={vdd} v(xdut.xcol.xstore_fbn)=0
+.ic v(xdut.xcol.pcb)=0 v(xdut.xcol.xstore_ea)={vdd} v(xdut.xcol.xstore_eb)={vdd} v(xdut.xcol.xstore_errb)={vdd}
+.ic v(xdut.xcol.xstore_da)={vdd} v(xdut.xcol.xstore_db)={vdd} v(dout)=0 v(xdut.xcol.xstore_doutb)={vdd}
 .ic v(err)=0
 
 .tran 10p 96.3000n 0 500p uic

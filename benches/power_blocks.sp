@@ -96,7 +96,9 @@ Xdut clk re a0 a1 a2 a3 wwl_off wwl_off wwl_off wwl_off wwl_off wwl_off wwl_off 
 .ic v(xdut.xarr.xcell15.q)=0 v(xdut.xarr.xcell15.qb)={vdd}
 .ic v(xdut.xdec.xrow15.hold)=0 v(xdut.xdec.xrow15.holdb)={vdd}
 .ic v(xdut.xcol.xstore.sd)=0 v(xdut.xcol.xstore.sn)={vdd} v(xdut.xcol.xstore.md)={vdd} v(xdut.xcol.xstore.mn)=0
-.ic v(xdut.xcol.xstore.f)={vdd} v(xdut.xcol.pcb)=0 v(dout)=0
+.ic v(xdut.xcol.xstore.fa)=0 v(xdut.xcol.xstore.fb)={vdd} v(xdut.xcol.xstore.f)={vdd} v(xdut.xcol.xstore.fbn)=0
+.ic v(xdut.xcol.pcb)=0 v(xdut.xcol.xstore.ea)={vdd} v(xdut.xcol.xstore.eb)={vdd} v(xdut.xcol.xstore.errb)={vdd}
+.ic v(xdut.xcol.xstore.da)={vdd} v(xdut.xcol.xstore.db)={vdd} v(dout)=0 v(xdut.xcol.xstore.doutb)={vdd}
 .ic v(err)=0
 
 .tran 10p 96.3000n 0 500p uic

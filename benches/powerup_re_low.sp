@@ -61,7 +61,9 @@ Xdut clk re a0 a1 a2 a3 wwl_off wwl_off wwl_off wwl_off wwl_off wwl_off wwl_off 
 .ic v(xdut.xarr.xcell15.q)=0 v(xdut.xarr.xcell15.qb)={vdd}
 .ic v(xdut.xdec.xrow15.hold)={vdd} v(xdut.xdec.xrow15.holdb)=0
 .ic v(xdut.xcol.xstore_sd)={vdd} v(xdut.xcol.xstore_sn)=0 v(xdut.xcol.xstore_md)=0 v(xdut.xcol.xstore_mn)={vdd}
-.ic v(xdut.xcol.xstore_f)=0 v(xdut.xcol.pcb)={vdd} v(dout)={vdd}
+.ic v(xdut.xcol.xstore_fa)={vdd} v(xdut.xcol.xstore_fb)=0 v(xdut.xcol.xstore_f)=0 v(xdut.xcol.xstore_fbn)={vdd}
+.ic v(xdut.xcol.pcb)={vdd} v(xdut.xcol.xstore_ea)={vdd} v(xdut.xcol.xstore_eb)={vdd} v(xdut.xcol.xstore_errb)={vdd}
+.ic v(xdut.xcol.xstore_da)={vdd} v(xdut.xcol.xstore_db)={vdd} v(dout)={vdd} v(xdut.xcol.xstore_doutb)=0
 .ic v(err)=0
 .ic v(xdut.rbl)=0
 

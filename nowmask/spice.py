@@ -42,9 +42,11 @@ PROBES = probes()
 
 
 def drawn_core(netlist):
-    """Whether the netlist brings colcore itself, as extracted from its layout."""
+    """Whether the netlist brings colcore as extracted from its layout, flat, rather than its schematic,
+    which instances the store as a block."""
     text = Path(netlist).read_text(errors="replace")
-    return re.search(r"(?im)^\.subckt\s+colcore\b", text) is not None
+    colcore = re.search(r"(?ims)^\.subckt\s+colcore\b.*?^\.ends", text)
+    return colcore is not None and re.search(r"(?im)^x\S*\s.*\sstore\s*$", colcore.group(0)) is None
 
 
 _ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|"
@@ -67,8 +69,12 @@ def _volts(share, vdd):
 
 
 # store decided in a low half: "discharged" has M_D fired and PCB low, and the output flops hold DOUT 0, ERR 0
-STORE_DISCHARGED = {"sd": 0, "sn": 1, "md": 1, "mn": 0, "f": 1, "pcb": 0, "dout": 0}
-STORE_NOT_DISCHARGED = {**STORE_DISCHARGED, "sd": 1, "sn": 0, "md": 0, "mn": 1, "f": 0, "pcb": 1, "dout": 1}
+# F's sense latch holds its decision through the low half, and the output captures sit reset with their hold
+# latches keeping DOUT and ERR low
+STORE_DISCHARGED = {"sd": 0, "sn": 1, "md": 1, "mn": 0, "fa": 0, "fb": 1, "f": 1, "fbn": 0, "pcb": 0,
+                    "ea": 1, "eb": 1, "errb": 1, "da": 1, "db": 1, "dout": 0, "doutb": 1}
+STORE_NOT_DISCHARGED = {**STORE_DISCHARGED, "sd": 1, "sn": 0, "md": 0, "mn": 1, "fa": 1, "fb": 0, "f": 0, "fbn": 1,
+                        "pcb": 1, "dout": 1, "doutb": 0}
 
 
 def initial_conditions(stored, vdd, held=(), store=STORE_DISCHARGED, flat=True, bitline=None):

@@ -3,7 +3,7 @@ store bench: main sample, precharge gate, timing record and output flops
 .include store_fixture.sp
 
 .control
-save v(clk) v(so) v(xs.md) v(xs.mn) v(xs.f) v(xs.fclk) v(pcb) v(dout) v(err) v(vdd) i(vst)
+save v(clk) v(so) v(xs.sod) v(xs.md) v(xs.mn) v(xs.f) v(xs.fclk) v(pcb) v(dout) v(err) v(vdd) i(vst)
 tran 5p 58n 0 20p
 let half = v(vdd)[0]/2
 let vsup = v(vdd)[0]
@@ -40,6 +40,13 @@ meas tran tmd when v(xs.md)=$hi80 rise=1 from=9n
 let delta_ns = (tfclk - tf1)*1e9
 let md_firm_ns = (tmd - tf1)*1e9
 echo "delta_ns = $&delta_ns"
+
+* LOOK-BACK DELAY
+* SO to M's input at half the supply, on read 1's rising SO.
+let tsod = -1
+meas tran tsod when v(xs.sod)=$half rise=1
+let lookback_ns = (tsod - tso1)*1e9
+echo "lookback_ns = $&lookback_ns"
 echo "md_firm_ns = $&md_firm_ns"
 
 * READ 2, SO LOW THROUGH THE LOW HALF
