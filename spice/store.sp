@@ -64,16 +64,19 @@ xd3m d3t d2 VSS VSS sg13_lv_nmos w=0.15u l=0.2u ad=0.051p as=0.051p pd=0.98u ps=
 * SENSE HOLD
 * HOLD keeps SO's pull-down open while precharge runs and for one slow stage after PCB rises, so
 * that the captures take SO before it can fall and SO still falls early in the next high half.
-* Nothing here switches on a 1-read.
-xhip pcbb PCB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; fast path, closes the pull-down at once
-xhin pcbb PCB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; fast path, closes the pull-down at once
-xhsp hss PCB VDD VDD sg13_lv_pmos w=0.3u l=0.2u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked and long, releases late
-xhsq hs PCB hss VDD sg13_lv_pmos w=0.3u l=0.2u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked and long, releases late
-xhsn hs PCB hst VSS sg13_lv_nmos w=0.15u l=0.2u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked and long, releases late
-xhsm hst PCB VSS VSS sg13_lv_nmos w=0.15u l=0.2u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked and long, releases late
-xhna holdn pcbb VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; drives the 1.6 um hold device
-xhnb HOLD hs holdn VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; drives the 1.6 um hold device
-xhnc HOLD pcbb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; closes the pull-down within the precharge edge
+* Nothing here switches on a 1-read. md and CLKB pull HOLD down directly, because PCB falls slowly
+* under the precharge device and RBL would be restored before an inverter on PCB switched.
+xhip pcbb PCB VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; fast path, HOLD must fall before precharge restores RBL
+xhin pcbb PCB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; fast path, closes the pull-down at once
+xhsp hss PCB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked and long, releases well after the captures decide
+xhsq hs PCB hss VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked and long, releases well after the captures decide
+xhsn hs PCB hst VSS sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked and long, releases well after the captures decide
+xhsm hst PCB VSS VSS sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked and long, releases well after the captures decide
+xhna holdn pcbb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; drives the 1.6 um hold device
+xhnb HOLD hs holdn VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; drives the 1.6 um hold device
+xhnc HOLD pcbb VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; HOLD falls before RBL is restored
+xhne HOLD md hne VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; the precharge gate's own stack, so HOLD falls with PCB
+xhnf hne CLKB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; the precharge gate's own stack, so HOLD falls with PCB
 xhnd HOLD hs VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; closes the pull-down within the precharge edge
 
 xd4p fclk d3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; drives the record's tail and resets
@@ -88,40 +91,44 @@ xfra fa fclk VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u p
 xfrb fb fclk VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset within the low half of fclk
 xfrxa fxa fclk VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; clears input memory
 xfrxb fxb fclk VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; clears input memory
-xfla fa f VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
-xflb fb fbn VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
-xfna fa fb fxa VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerating pair
-xfnb fb fa fxb VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerating pair
-xfia fxa md ft VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; md side
-xfib fxb mn ft VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; mn side, matches md
-xfio fxb VDD ft VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; offset, md must pass about 0.8 VDD
-xfda fxa VSS ft VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; matches the offset's load on the md side
-xfka fxa fclk ft VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; keeps a side on the tail
-xfkb fxb fclk ft VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; keeps a side on the tail
-xft ft fclk VSS VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u ; tail
+xfla fa f VDD VDD sg13_lv_pmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
+xflb fb fbn VDD VDD sg13_lv_pmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
+xfna fa fb fxa VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; regenerating pair
+xfnb fb fa fxb VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; regenerating pair
+xfia fxa md ft VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; md side
+xfib fxb mn ft VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; mn side, matches md
+xfio fxb VDD ft VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; offset, md must pass about 0.8 VDD
+xfda fxa VSS ft VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; matches the offset's load on the md side
+xfka fxa fclk ft VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keeps a side on the tail
+xfkb fxb fclk ft VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keeps a side on the tail
+xft ft fclk VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u ; tail
 xfip f fa VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; trip below the common mode, so F is low while the latch hovers
 xfin f fa VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; trip below the common mode, so F is low while the latch hovers
 xfjp fbn fb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; matches F's inverter
 xfjn fbn fb VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; matches F's inverter
 
 * ERR CAPTURE
-* A sense latch like F's on CLK. SO must beat an offset device held on, or F on the same side, so
-* ERR = SO and not F; the offset sets SO's trip below DOUT's.
+* A sense latch like F's on CLK. The captures take SO through one inverter (soc), because SO is held
+* only dynamically after an in-time 0-read and their tails would kick it down as CLK rises. An
+* offset device held on must beat soc and F together, so ERR = SO and not F, and soc's trip for
+* ERR lies above DOUT's.
+xsocp soc SO VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; drives both captures, fast edge
+xsocn soc SO VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; drives both captures, fast edge
 xera ea CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset within the low half
 xerb eb CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset within the low half
 xerxa exa CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; clears input memory
 xerxb exb CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; clears input memory
-xela ea es VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
-xelb eb er VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
-xena ea eb exa VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerating pair
-xenb eb ea exb VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerating pair
-xeia exa SO et VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; SO side
-xeda exa VSS et VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u ; equal load on both sides, so widths set the trip
-xeio exb VDD et VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u ; offset, SO's trip near mid-rail
-xeif exb f et VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; a set F wins over any SO
-xeka exa CLK et VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; keeps a side on the tail
-xekb exb CLK et VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; keeps a side on the tail
-xet et CLK VSS VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u ; tail
+xela ea es VDD VDD sg13_lv_pmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
+xelb eb er VDD VDD sg13_lv_pmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
+xena ea eb exa VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; regenerating pair
+xenb eb ea exb VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; regenerating pair
+xeio exa VDD et VSS sg13_lv_nmos w=0.25u l=0.13u ad=0.085p as=0.085p pd=1.18u ps=1.18u ; offset, soc's trip for ERR above DOUT's
+xeda exa VSS et VSS sg13_lv_nmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u ; equal load on both sides, so widths set the trip
+xeia exb soc et VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; soc side
+xeif exb f et VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; a set F wins with soc or alone
+xeka exa CLK et VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keeps a side on the tail
+xekb exb CLK et VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keeps a side on the tail
+xet et CLK VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u ; tail
 xesp es ea VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; set, trip below the common mode
 xesn es ea VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; set, trip below the common mode
 xerp er eb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; reset, trip below the common mode
@@ -139,22 +146,22 @@ xeb3 errb es VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u p
 xeb4 errb ERR VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; internal node, minimum
 
 * DOUT CAPTURE
-* As ERR's without F and with a wider offset, so DOUT = not SO, and a late SO that DOUT sees as
+* As ERR's with soc against a narrower offset, so DOUT = not SO, and a late SO that DOUT sees as
 * high has already passed ERR's trip. A set F means SO is held high.
 xdra da CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset within the low half
 xdrb db CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset within the low half
 xdrxa dxa CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; clears input memory
 xdrxb dxb CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; clears input memory
-xdla da ds VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
-xdlb db dr VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
-xdna da db dxa VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerating pair
-xdnb db da dxb VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerating pair
-xdio dxa VDD dt VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; offset, SO's trip above ERR's
-xdda dxa VSS dt VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; equal load on both sides, so widths set the trip
-xdib dxb SO dt VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; SO side
-xdka dxa CLK dt VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; keeps a side on the tail
-xdkb dxb CLK dt VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; keeps a side on the tail
-xdt dt CLK VSS VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u ; tail
+xdla da ds VDD VDD sg13_lv_pmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
+xdlb db dr VDD VDD sg13_lv_pmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
+xdna da db dxa VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; regenerating pair
+xdnb db da dxb VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; regenerating pair
+xdia dxa soc dt VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; soc side
+xdio dxb VDD dt VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; offset, soc's trip for DOUT below ERR's
+xddb dxb VSS dt VSS sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u ; equal load on both sides, so widths set the trip
+xdka dxa CLK dt VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keeps a side on the tail
+xdkb dxb CLK dt VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keeps a side on the tail
+xdt dt CLK VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u ; tail
 xdsp ds da VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; set, trip below the common mode
 xdsn ds da VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; set, trip below the common mode
 xdrp dr db VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; reset, trip below the common mode
