@@ -456,4 +456,48 @@ The balance bench starts every run as the slow start first did, from `.ic` state
 precharge off. In one of its M-bisection runs at ss (commit 69798c4, the deck rerun outside signoff) RBL
 stood at 1.17 V after the first step against a 0.9 V supply and at 1.03 V at the first edge, so its critical
 read discharges from above the supply and ends later than the port's would. The same fix as the slow start's (an operating point with the
-states held) applies but was not made or run yet (listed).
+states held) applies, and the balance runs now take it: at tt (commit of the lean store, schematic
+colcore) the bench ran its 36 steps from the operating point with no unsafe step in 102 CPU-s.
+
+Lean store: a sense latch offset lost to drain load
+---------------------------------------------------
+
+The first ERR capture of the lean store put SO on one side of a sense latch and an offset device with F
+on the other, and it raised ERR on every read (store bench, ss). A sense latch is decided by the side whose
+drain node falls first, and that node's capacitance grows with the width of every device on it, so F's
+wide device slowed its own side about as much as it added current. Each side now carries the same drain
+width, with dummy devices (gate on VSS) where one side has less, and the widths set the trip.
+
+Lean store: a sense latch that did not decide
+---------------------------------------------
+
+With SO near the ERR capture's trip, its input device was barely on and its high output resistance
+degenerated the regenerating pair. The balance then became stable, and a first F latch stepped to 1 mV
+off balance had not decided after 4 ns (ss, bisection deck on the store's devices). Clocked keep devices
+from each drain node to the tail, of a third to a half of the input width, now give both sides a low
+resistance to the tail whatever the input does. The capture's time constant fell from 122 to 70 ps at ss.
+
+Lean store: a slow time constant at sf
+--------------------------------------
+
+At sf the fast pMOS loads of the sense latches, at minimum length, set a common mode of 0.76 V where
+their conductance takes most of the pair's gain, and the time constants were 146 ps (F) and 133 ps (ERR
+capture), against 74 and 72 ps at ss. Loads of 0.25 um length give 71 ps at sf and 75 and 72 ps at ss
+(bisection deck, reltol 1e-6). Longer loads (0.4 um) save 6 fJ a cycle but lose 8 to 10 ps at ss.
+
+Lean store: SO discharged under precharge before HOLD fell
+----------------------------------------------------------
+
+The first own sense hold took HOLD from an inverter on PCB. PCB falls slowly under the 3 um precharge
+device, so at tt RBL was restored 150 ps before HOLD fell, and in an in-time 0-read SO dropped to 0.33 V
+before the window closed. DOUT then read 1 with ERR low, two missed detections at the fault-free period
+(detect at tt, schematic colcore). md and CLKB now pull HOLD down through a stack of their own, as the
+precharge gate does, so HOLD falls with PCB, and SO stays at the rail.
+
+Lean store: kickback of the captures on a held SO
+-------------------------------------------------
+
+After an in-time 0-read SO is held only dynamically, with its pull-down open and its pull-up off. The
+tails of the DOUT and ERR captures, switching on at the rising edge, pulled it from 1.32 to 0.88 V at tt
+through their input devices' gate capacitance (same run). The captures now take SO through one inverter
+(soc), which costs an inverter delay in the capture setup and leaves SO at 1.27 V through the edge.

@@ -151,7 +151,7 @@ Xarr {wwl_far} wbl wblb rwl0 rwl1 {rwl_far} rbl vdd 0 array
 {initial_conditions(vdd, flat, far)}
 {side_decoder() if side else ""}
 {extra}
-{transient(timing.end_ns + EDGE_SEARCH_NS, "5p", "50p", saved, output)}"""
+{transient(timing.end_ns + EDGE_SEARCH_NS, "5p", "50p", saved, output, uic=False)}"""
 
 
 # EDGES

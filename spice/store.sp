@@ -120,30 +120,31 @@ xerxa exa CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u 
 xerxb exb CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; clears input memory
 xela ea es VDD VDD sg13_lv_pmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
 xelb eb er VDD VDD sg13_lv_pmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
-xena ea eb exa VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; regenerating pair
-xenb eb ea exb VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; regenerating pair
-xeio exa VDD et VSS sg13_lv_nmos w=0.25u l=0.13u ad=0.085p as=0.085p pd=1.18u ps=1.18u ; offset, soc's trip for ERR above DOUT's
-xeda exa VSS et VSS sg13_lv_nmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u ; equal load on both sides, so widths set the trip
+xena ea eb exa VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerating pair
+xenb eb ea exb VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerating pair
+xeio exa VDD et VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; offset, soc's trip for ERR above DOUT's
+xeda exa VSS et VSS sg13_lv_nmos w=0.85u l=0.13u ad=0.289p as=0.289p pd=2.38u ps=2.38u ; equal load on both sides, so widths set the trip
 xeia exb soc et VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; soc side
 xeif exb f et VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; a set F wins with soc or alone
-xeka exa CLK et VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keeps a side on the tail
-xekb exb CLK et VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keeps a side on the tail
-xet et CLK VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u ; tail
+xeka exa CLK et VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; keeps a side on the tail
+xekb exb CLK et VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; keeps a side on the tail
+xet et CLK VSS VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u ; tail
 xesp es ea VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; set, trip below the common mode
 xesn es ea VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; set, trip below the common mode
 xerp er eb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; reset, trip below the common mode
 xern er eb VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; reset, trip below the common mode
 
 * ERR HOLD
-* NOR latch from set and reset, which both stay low while the sense latch is reset or hovers.
-xeq1 eq1 er VDD VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u ; drives ERR to the controller
-xeq2 ERR errb eq1 VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u ; drives ERR to the controller
-xeq3 ERR er VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u ; drives ERR to the controller
-xeq4 ERR errb VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u ; drives ERR to the controller
-xeb1 eb1 es VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; internal node, minimum
-xeb2 errb ERR eb1 VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; internal node, minimum
-xeb3 errb es VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; internal node, minimum
-xeb4 errb ERR VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; internal node, minimum
+* NAND latch set and reset straight from the sense nodes, so ERR rises one gate after the decision.
+* Both sense nodes stay high while the latch is reset or hovers, and ERR holds.
+xeq1 ERR ea VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; sets ERR fast into the controller's register
+xeq2 ERR errb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; holds ERR high
+xeq3 ERR ea eqn VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; clears ERR within the hold
+xeq4 eqn errb VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; clears ERR within the hold
+xeb1 errb eb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; internal node
+xeb2 errb ERR VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; internal node
+xeb3 errb eb ebn VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; internal node
+xeb4 ebn ERR VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; internal node
 
 * DOUT CAPTURE
 * As ERR's with soc against a narrower offset, so DOUT = not SO, and a late SO that DOUT sees as
@@ -154,27 +155,27 @@ xdrxa dxa CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u 
 xdrxb dxb CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; clears input memory
 xdla da ds VDD VDD sg13_lv_pmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
 xdlb db dr VDD VDD sg13_lv_pmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
-xdna da db dxa VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; regenerating pair
-xdnb db da dxb VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; regenerating pair
-xdia dxa soc dt VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; soc side
+xdna da db dxa VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerating pair
+xdnb db da dxb VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerating pair
+xdia dxa soc dt VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u ; soc side
 xdio dxb VDD dt VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; offset, soc's trip for DOUT below ERR's
-xddb dxb VSS dt VSS sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u ; equal load on both sides, so widths set the trip
-xdka dxa CLK dt VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keeps a side on the tail
-xdkb dxb CLK dt VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keeps a side on the tail
-xdt dt CLK VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u ; tail
+xddb dxb VSS dt VSS sg13_lv_nmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u ; equal load on both sides, so widths set the trip
+xdka dxa CLK dt VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; keeps a side on the tail
+xdkb dxb CLK dt VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; keeps a side on the tail
+xdt dt CLK VSS VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u ; tail
 xdsp ds da VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; set, trip below the common mode
 xdsn ds da VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; set, trip below the common mode
 xdrp dr db VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; reset, trip below the common mode
 xdrn dr db VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; reset, trip below the common mode
 
 * DOUT HOLD
-xdq1 dq1 dr VDD VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u ; drives DOUT to the controller
-xdq2 DOUT doutb dq1 VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u ; drives DOUT to the controller
-xdq3 DOUT dr VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u ; drives DOUT to the controller
-xdq4 DOUT doutb VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u ; drives DOUT to the controller
-xdb1 db1 ds VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; internal node, minimum
-xdb2 doutb DOUT db1 VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; internal node, minimum
-xdb3 doutb ds VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; internal node, minimum
-xdb4 doutb DOUT VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; internal node, minimum
+xdq1 DOUT da VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; sets DOUT fast into the controller's register
+xdq2 DOUT doutb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; holds DOUT high
+xdq3 DOUT da dqn VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; clears DOUT within the hold
+xdq4 dqn doutb VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; clears DOUT within the hold
+xdb1 doutb db VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; internal node
+xdb2 doutb DOUT VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; internal node
+xdb3 doutb db dbn VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; internal node
+xdb4 dbn DOUT VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; internal node
 
 .ends store
