@@ -1,0 +1,175 @@
+Metastability of the error path
+===============================
+
+The error path decides three times in a row. F's latch decides on fclk, a delay Δ after CLK falls,
+whether md was firm. The ERR capture takes SO against F at the rising edge that closes the window. The
+controller registers ERR at the next falling edge and acts on it a period later. A read whose discharge
+lands on F's balance can leave each of them between the rails, and the harm is a split decision: an ERR
+register still moving when the logic behind it is clocked.
+
+The mtbf bench (``python3 -m nowmask.mtbf``, run by signoff at ss and sf, 0.9 V, -40 C) measures the
+regeneration time constant τ and the window T_W of each decision element and computes the mean time
+between split decisions (MTBF) for the parked case.
+
+Elements
+--------
+
+Every store element is simulated alone, with the device lines of its sections taken from the store's
+schematic at run time, so a change of the store changes the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - store sections in its testbench
+     - input stepped
+     - clock
+     - outputs
+   * - F's latch
+     - timing record, record delay with fclk's driver, rails, precharge gate (md's load), ERR capture
+       (f's load)
+     - md, through the rails' inverter from an sd ramp with the fall time that M gives
+     - fclk
+     - f, fbn
+   * - ERR capture
+     - ERR capture, ERR hold, with F held low
+     - SO, through a kit buffer
+     - CLK
+     - es, er (and ERR)
+   * - DOUT capture
+     - DOUT capture, DOUT hold
+     - SO, through a kit buffer
+     - CLK
+     - dr, ds
+   * - controller's register
+     - kit sg13g2_dfrbpq_1 with 2 fF on Q
+     - D, through a kit buffer
+     - CLK
+     - Q
+
+CLK reaches the store through a kit buffer and the port's own clock buffer. Static inputs and M's rails
+sd and sn come from sources. F's testbench leaves out the sense hold gates that load the record delay's
+second stage, so its fclk may come a little early, but Δ itself is taken from the whole store.
+
+Method
+------
+
+Every run uses reltol 1e-6.
+
+- Δ and M's slew come from one 0-read of the whole store, as the store bench measures delta_ns.
+- The input edge is bisected in 19 steps from a bracket of 1.2 ns (0.6 ns and md's ramp for F) to about
+  2 fs. The resolution time t_r of a step runs from the clock at half supply to the first output at half
+  supply. Steps within 8 final half-widths of the balance are left out. A side with fewer than 5 points is
+  filled with runs at offsets four times apart.
+- Where the deepest step hovers, we hold the regenerating pair with two sources and solve by Newton's
+  method for the operating point where neither carries current. This is the metastable point with the
+  input arrived (md or SO or D high). A transient then starts from it by .ic with the pair 1 mV apart, in
+  both directions, and τ is the slope of t against ln|ΔV| from 10 to 100 mV, where ΔV is the pair's
+  difference less its difference at the metastable point. The larger of the two counts.
+- Each side of the curve is fitted with t_r = t0 + τ ln(1 + W/|Δt|), which tends to τ ln(T_W/|Δt|) with
+  T_W = W e^(t0/τ) near the balance. The element's τ is the larger of the metastable point's and the free
+  fits', and each side's T_W is fitted again at that τ. T_W counts from the element's own clock, so it
+  holds the clean delay of the latch and its output inverter.
+
+The sense latches have a second equilibrium at mid-rail, with their self-gated loads half off. A
+development run of this bench on the same store found it for the ERR capture at ss, with both nodes at
+0.44 V and τ of about 1.4 ns. A decision from reset never reaches it, so the bench refuses an operating
+point whose common mode is more than 0.05 VDD from where the transient hovered.
+
+Mean time between split decisions
+---------------------------------
+
+The critical read is parked on F's balance, one read a cycle. Its arrival is Gaussian with the read
+path's cycle-to-cycle jitter σ = 1 ps (not measured), so its density at the balance is
+p0 = 1 / (σ √(2π)). A late decision moves the next stage's input edge by the same time, which gives
+
+.. code-block:: text
+
+   P     = p0 · (W_F / τ_F) e^(-t_F/τ_F) · (W_E / τ_E) e^(-t_E/τ_E) · W_R e^(-t_R/τ_R)
+   MTBF  = T / P
+
+   t_F   = T/2 − Δ − max(s_E, 0)
+   t_E   = T/2 − d_E − max(s_R, 0)
+   t_R   = T
+
+W is the sum of both sides' T_W (twice the one side for the register, whose Q moves only when D wins).
+s_E and s_R are the setups of the ERR capture and the register at their balance, and d_E is the ERR
+latch's delay from es to ERR. We assume the following:
+
+- the read is centred on the balance, which is the worst place to park it
+- the exponential law holds past the measured points at the larger τ
+- each stage is judged with its own measured input edge (SO for the ERR capture, whose input in the chain
+  is F's output)
+- the controller's clock has no skew to the port's, and supply noise and kickback are left out
+
+The bench also prints the shortest period at which the MTBF still reaches 1.5e7 years, a 15-year life
+times 10^6.
+
+Results
+-------
+
+``signoff sim signoff/nowmask.toml mtbf`` at commit 4ccfb28, schematic store of commit df72005. The
+periods are 0.6 of the datasheet's T_ff, rounded down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - τ at ss (ps)
+     - T_W at ss, early / late (ps)
+     - τ at sf (ps)
+     - T_W at sf, early / late (ps)
+   * - F's latch
+     - 63.5
+     - 3.59e5 / 4.56e5
+     - 69.0
+     - 2.08e4 / 2.59e4
+   * - ERR capture
+     - 66.8
+     - 3.27e4 / 7.30e4
+     - 79.6
+     - 3.98e3 / 1.45e4
+   * - DOUT capture
+     - 63.3
+     - 6.34e4 / 7.34e4
+     - 69.7
+     - 7.44e3 / 1.03e4
+   * - controller's register
+     - 3725
+     - 4.62 (early only)
+     - 557
+     - 30.8 (early only)
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_0p90V_m40C
+     - sf_0p90V_m40C
+   * - period T
+     - 4.1 ns
+     - 3.1 ns
+   * - Δ
+     - 0.695 ns
+     - 0.466 ns
+   * - s_E, d_E, s_R
+     - −80, 315, 336 ps
+     - −80, 210, 258 ps
+   * - t_F, t_E, t_R
+     - 1.355, 1.400, 4.1 ns
+     - 1.084, 1.082, 3.1 ns
+   * - MTBF
+     - 1.2e-5 years (about 390 s)
+     - 3.6e-8 years (about 1.1 s)
+   * - shortest period for 1.5e7 years
+     - 5.86 ns (0.84 T_ff)
+     - 5.26 ns (0.99 T_ff)
+   * - runs, CPU
+     - 98, 48 s
+     - 101, 45 s
+
+The three sense latches meet their τ rows (at most 0.1 ns) at both corners, but the chain misses the
+MTBF by 12 orders of magnitude at ss and 15 at sf. F's latch and the ERR capture each take 0.3 to 0.5 ns
+from their clock to a clean output (t0 of the fits), which leaves them only 8 to 14 τ of their half
+periods, and the register adds almost nothing at ss, where its τ is close to the period. One more resolving stage ahead of the
+controller is needed. Until then the row stands on the pending list.
