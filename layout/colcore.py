@@ -11,7 +11,6 @@ sys.path += [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/so
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
-STDCELLS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 OUTPUT = os.path.join(ROOT, "build/layout/colcore.gds")
 
 # LAYERS
@@ -58,7 +57,6 @@ SIZES = read_sizes()
 
 layout = pya.Layout()
 layout.dbu = 0.001
-layout.read(STDCELLS)
 top = layout.create_cell("colcore")
 target = [top]                # a scratch cell while a row is measured
 
@@ -174,9 +172,14 @@ class Row:
         for x0, x1, y1 in self.nwell:
             rect(NWELL, x0 - 0.31, y - 0.31, x1 + 0.31, y1 + 0.31)
         self.channel = y + height + 0.6
+        self.nets = list(dict.fromkeys(p[0] for p in self.pins))
 
-    def route(self, tracks, skip=()):
-        """Draws a stub from every pin to its net's track, except for the nets in skip."""
+    def route(self, tracks=None, skip=()):
+        """Draws a stub from every pin to its net's track, except for the nets in skip.
+
+        Without a list of tracks, every net of the row gets one, in the order of its first pin.
+        """
+        tracks = self.nets if tracks is None else tracks
         self.tracks = {}
         self.spans = {}
         for index, net in enumerate(tracks):
@@ -207,60 +210,6 @@ class Row:
             x0, x1 = self.spans[net]
             grow = max(0.15, math.ceil((0.8 - (x1 - x0)) / 0.01) * 0.005)    # 0.144 um2 minimum area
             rect(METAL3, x0 - grow, yt - 0.1, x1 + grow, yt + 0.1)
-
-
-class StdRow(Row):
-    """A row of kit standard cells, abutted, with the same channel scheme."""
-
-    def __init__(self, name, y, x, cells):
-        self.name = name
-        self.pins = []
-        self.jogs = []
-        self.jogged = set()
-        self.y = y
-        for instance, cell_name, nets in cells:
-            cell = layout.cell(cell_name)
-            target[0].insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-            for pin, net in nets.items():
-                net, jog = net if isinstance(net, tuple) else (net, 0.0)
-                xv, yv = self.via_spot(cell, pin, x, y, jog)
-                self.pins.append((net, xv + jog, yv))
-                if jog:
-                    self.jogs.append((xv, yv, jog))
-                    self.jogged.add((xv + jog, yv))
-            x += layer_box(cell, (189, 4)).width()
-
-        # rails run on past the last cell, where their stubs clear every pin
-        rect(METAL1, x - 0.1, y + 3.56, x + 0.75, y + 4.0)
-        rect(METAL1, x - 0.1, y - 0.22, x + 1.35, y + 0.22)
-        self.pins += [("VDD", x + 0.45, y + 3.78), ("VSS", x + 1.05, y)]
-        self.channel = y + 4.0 + 0.6
-
-    def via_spot(self, cell, pin, x, y, jog):
-        metal = pya.Region(cell.begin_shapes_rec(layout.layer(*METAL1))).merged()
-        label = [s.text_pos for s in cell.shapes(layout.layer(8, 25)).each() if s.is_text() and s.text_string == pin][0]
-        shape = [p for p in metal.each() if p.inside(label)][0]
-        region = pya.Region(shape)
-        box = shape.bbox()
-        step = 10
-        used = [p[1] for p in self.pins]
-        for dy in range(0, box.height(), step):
-            for sign in (1, -1):
-                cy = label.y + sign * dy
-                for cx in range(box.left, box.right + 1, step):
-                    fits = [(pya.Region(pya.Box(cx - ex, cy - ey, cx + ex, cy + ey)) - region).is_empty()
-                            for ex, ey in ((145, 105), (105, 145))]
-                    xu = x + cx * layout.dbu
-                    if any(fits) and all(abs(xu + jog - u) >= 0.42 for u in used):
-                        return xu, y + cy * layout.dbu
-        raise SystemExit(f"{cell.name}: no via spot for {pin}")
-
-    def route(self, tracks, skip=()):
-        # a jogged pin has its Via1 under a short Metal2 piece that carries it to its stub
-        for xv, yv, jog in self.jogs:
-            via1(xv, yv)
-            rect(METAL2, min(xv, xv + jog) - 0.15, yv - 0.1, max(xv, xv + jog) + 0.15, yv + 0.1)
-        super().route(tracks, skip)
 
 
 class Latch(Row):
@@ -408,30 +357,60 @@ PERIPHERY = [
 PERIPHERY_TRACKS = ["VSS", "foot", "hold", "pcb", "SO", "VDD", "RBL"]
 
 
-# STORE, CUSTOM DEVICES
-# The input pair sits between dummies of its own size, in one orientation, so that both devices
-# see the same neighbours. netgen drops the shorted dummies.
+
+
+# STORE
+# Matched devices are drawn in one orientation, each side between the same neighbours: a dummy
+# takes the place of the other side at either end. netgen drops the shorted dummies.
 def dummy(kind, like):
     rail = "VSS" if kind == "nmos" else "VDD"
     return (kind, like, rail, rail, rail)
 
 
-STORE_INPUT = [
-    ("ntap", "VDD"),
-    ("pmos", "store.xsobp", "VDD", "sod", "sob"),
-    ("pmos", "store.xrxd", "VDD", "CLKB", "xd"),
-    ("pmos", "store.xrxn", "VDD", "CLKB", "xn"),
-    ("ptap", "VSS"),
-    ("nmos", "store.xsobn", "VSS", "sod", "sob"),
-    dummy("nmos", "store.xind"),
-    ("nmos", "store.xind", "st", "sod", "xd"),
-    ("nmos", "store.xinn", "st", "sob", "xn"),
-    dummy("nmos", "store.xinn"),
-    ("nmos", "store.xtail", "VSS", "CLKB", "st"),
-    ("nmos", "store.xkpd", "st", "CLKB", "xd"),
-    ("nmos", "store.xkpn", "st", "CLKB", "xn"),
-]
-STORE_INPUT_TRACKS = ["VSS", "VDD", "sod", "sob", "st", "xd", "xn", "CLKB"]
+def matched(side_a, side_b):
+    kind = side_a[0][0]
+    return [dummy(kind, side_a[-1][1])] + side_a + side_b + [dummy(kind, side_b[0][1])]
+
+
+def stage(names, gate, out, vdd="VDD", vss="VSS"):
+    """Stacked pair of pMOS and of nMOS, names in the order upper and lower, for a slow edge."""
+    p_upper, p_lower, n_upper, n_lower = ["store." + n for n in names]
+    return ([("pmos", p_lower, vdd, gate, out + "s"), ("pmos", p_upper, out + "s", gate, out)],
+            [("nmos", n_upper, out + "t", gate, out), ("nmos", n_lower, vss, gate, out + "t")])
+
+
+def inverter(p_name, n_name, gate, out):
+    return [("pmos", "store." + p_name, "VDD", gate, out)], [("nmos", "store." + n_name, "VSS", gate, out)]
+
+
+def nand(names, a, b, out):
+    """Names in the order pMOS on a, pMOS on b, nMOS on a, nMOS on b; a is next to the output."""
+    pa, pb, na, nb = ["store." + n for n in names]
+    tail = names[2][1:-1] + "t"
+    return ([("pmos", pa, "VDD", a, out), ("pmos", pb, "VDD", b, out)],
+            [("nmos", na, tail, a, out), ("nmos", nb, "VSS", b, tail)])
+
+
+def row_of(*parts):
+    """ntap and the pMOS of every part, then ptap and their nMOS."""
+    pmos = [item for part in parts for item in part[0]]
+    nmos = [item for part in parts for item in part[1]]
+    return [("ntap", "VDD")] + pmos + [("ptap", "VSS")] + nmos
+
+
+def store_input():
+    lb_p, lb_n = stage(["xlb2p", "xlb1p", "xlb1n", "xlb2n"], "SO", "lb1")
+    lb3_p, lb3_n = inverter("xlb3p", "xlb3n", "lb1", "sod")
+    sob_p, sob_n = inverter("xsobp", "xsobn", "sod", "sob")
+    pair = matched([("nmos", "store.xind", "st", "sod", "xd")], [("nmos", "store.xinn", "st", "sob", "xn")])
+    return (
+        [("ntap", "VDD")] + lb_p + lb3_p + sob_p
+        + [("pmos", "store.xrxd", "VDD", "CLKB", "xd"), ("pmos", "store.xrxn", "VDD", "CLKB", "xn")]
+        + [("ptap", "VSS")] + lb_n + lb3_n + sob_n + pair + [("ptap", "VSS")]
+        + [("nmos", "store.xtail", "stc", "CLKB", "st"), ("nmos", "store.xcut", "VSS", "VDD", "stc"),
+           ("nmos", "store.xkpd", "st", "CLKB", "xd"), ("nmos", "store.xkpn", "st", "CLKB", "xn")]
+    )
+
 
 # Columns of pMOS, nMOS, gate, drain and nMOS source. Both cross-coupled pairs sit between the
 # reset pMOS and a dummy nMOS of the pair's size, so each device sees the same neighbours.
@@ -445,43 +424,72 @@ LATCH = [
 ]
 LATCH_TRACKS = ["VDD", "md", "mn"]
 
-# STORE, KIT CELLS
-OUTPUT_CELLS = [
-    ("xsod", "sg13g2_dlygate4sd1_1", {"A": "SO", "X": "sod"}),
-    ("xsobar", "sg13g2_inv_1", {"A": "SO", "Y": "sobar"}),
-    ("xerrd", "sg13g2_nor2_1", {"A": "sobar", "B": ("f", -0.43), "Y": "errd"}),    # B's stub rises between A and Y
-    ("xdoutd", "sg13g2_nor2_1", {"A": "errd", "B": ("f", -0.43), "Y": "doutd"}),
-    ("xdout", "sg13g2_dfrbpq_1", {"D": "doutd", "CLK": "CLK", "Q": "DOUT", "RESET_B": "VDD"}),
-    ("xerr", "sg13g2_dfrbpq_1", {"D": "errd", "CLK": "CLK", "Q": "ERR", "RESET_B": "VDD"}),
-]
-OUTPUT_TRACKS = ["VSS", "VDD", "SO", "sod", "sobar", "f", "errd", "doutd", "CLK", "DOUT", "ERR"]
 
-# The mn load inverter sits in this row, next to md's loads, so that md and mn both run from the
-# latch straight up.
-TIMING_CELLS = [
-    ("xhold", "sg13g2_and2_2", {"A": "pcb", "B": "holdw", "X": "hold"}),
-    ("xholdw", "sg13g2_nand2b_1", {"A_N": "clkq", "B": "CLK", "Y": "holdw"}),
-    ("xclkq", "sg13g2_buf_1", {"A": "CLK", "X": "clkq"}),
-    ("xpcb", "sg13g2_nand2_2", {"A": "CLKB", "B": "md", "Y": "pcb"}),
-    ("xf", "sg13g2_dllrq_1", {"D": "md", "GATE_N": "fclk", "Q": "f", "RESET_B": "clkr"}),
-    ("xmnl", "sg13g2_inv_1", {"A": "mn"}),
-    ("xclkx", "sg13g2_dlygate4sd1_1", {"A": "CLK", "X": "clkx"}),
-    ("xclkr", "sg13g2_nand2_1", {"A": "CLK", "B": "clkx", "Y": "clkr"}),
-    ("xdelay1", "sg13g2_dlygate4sd1_1", {"A": "CLKB", "X": "fclk1"}),
-    ("xdelay2", "sg13g2_dlygate4sd1_1", {"A": "fclk1", "X": "fclk2"}),
-    ("xdelay3", "sg13g2_dlygate4sd1_1", {"A": "fclk2", "X": "fclk"}),
-]
-TIMING_TRACKS = ["md", "mn", "holdw", "CLK", "CLKB", "clkx", "clkq", "f", "clkr", "fclk1", "fclk2", "fclk", "VSS", "VDD",
-                 "pcb", "hold"]
+def record_delay():
+    parts = [stage([f"xd{k}q", f"xd{k}p", f"xd{k}n", f"xd{k}m"], gate, f"d{k}")
+             for k, gate in ((1, "CLKB"), (2, "d1"), (3, "d2"))]
+    return row_of(*parts, inverter("xd4p", "xd4n", "d3", "fclk"))
 
-# JUMPERS
-# Nets shared by rows, and every port, run on vertical Metal4 lines at these x (um), which pass
-# over the rows and drop a Via3 onto the net's track in each row.
-JUMPERS = {
-    "VSS": [1.5, 32.0], "hold": 2.4, "SO": 3.7, "md": 6.2, "pcb": 6.9, "WBL": 7.3, "WWL0": 8.0,
-    "WWL1": 9.2, "DOUT": 17.6, "mn": 12.9, "RWL1": 13.5, "RWL0": 14.0, "CLK": 16.5,
-    "WBLB": 20.2, "VDD": 22.0, "ERR": 30.6, "f": 11.8, "CLKB": 14.6, "sod": 4.5,
-}
+
+def gates():
+    return row_of(nand(["xpgb", "xpga", "xpgc", "xpgd"], "md", "CLKB", "pcb"),
+                  nand(["xhwa", "xhwb", "xhwc", "xhwd"], "CLK", "d2", "holdw"),
+                  nand(["xhba", "xhbb", "xhbc", "xhbd"], "pcb", "holdw", "holdb"),
+                  inverter("xhop", "xhon", "holdb", "hold"))
+
+
+def sense_latch(p, clock, outputs, side_a, side_b):
+    """F, ERR and DOUT: resets, self-gated loads and output inverters around the matched nMOS."""
+    a, b, xa, xb, tail = p + "a", p + "b", p + "xa", p + "xb", p + "t"
+    (out_a, inv_a), (out_b, inv_b) = outputs
+    side = lambda devices, drain: [("nmos", "store.x" + n, tail, gate, drain) for n, gate in devices]
+    return (
+        [("ntap", "VDD")]
+        + [("pmos", f"store.x{p}{reset}", "VDD", clock, net)
+           for reset, net in (("ra", a), ("rb", b), ("rxa", xa), ("rxb", xb))]
+        + [("pmos", f"store.x{p}la", "VDD", out_a, a), ("pmos", f"store.x{p}lb", "VDD", out_b, b)]
+        + [("pmos", f"store.x{inv_a}p", "VDD", a, out_a), ("pmos", f"store.x{inv_b}p", "VDD", b, out_b)]
+        + [("ptap", "VSS")]
+        + matched([("nmos", f"store.x{p}na", xa, b, a)], [("nmos", f"store.x{p}nb", xb, a, b)])
+        + matched(side(side_a, xa), side(side_b, xb))
+        + [("ptap", "VSS"), ("nmos", f"store.x{p}t", "VSS", clock, tail)]
+        + [("nmos", f"store.x{inv_a}n", "VSS", a, out_a), ("nmos", f"store.x{inv_b}n", "VSS", b, out_b)]
+    )
+
+
+F_OUTPUTS = (("f", "fi"), ("fbn", "fj"))
+ERR_OUTPUTS = (("es", "es"), ("er", "er"))
+DOUT_OUTPUTS = (("ds", "ds"), ("dr", "dr"))
+F_LATCH = sense_latch("f", "fclk", F_OUTPUTS,
+                      [("fia", "md"), ("fda", "VSS"), ("fka", "fclk")],
+                      [("fib", "mn"), ("fio", "VDD"), ("fkb", "fclk")])
+ERR_LATCH = sense_latch("e", "CLK", ERR_OUTPUTS,
+                        [("eia", "SO"), ("eda", "VSS"), ("eka", "CLK")],
+                        [("eif", "f"), ("eio", "VDD"), ("ekb", "CLK")])
+DOUT_LATCH = sense_latch("d", "CLK", DOUT_OUTPUTS,
+                         [("dio", "VDD"), ("dda", "VSS"), ("dka", "CLK")],
+                         [("dib", "SO"), ("dkb", "CLK")])
+
+
+def hold_latch(p, out, out_b, set_, reset):
+    """NOR latch on the capture's set and reset."""
+    names = lambda group: [f"x{p}{group}{k}" for k in (1, 2, 3, 4)]
+    q1, q2, q3, q4 = names("q")
+    b1, b2, b3, b4 = names("b")
+    return ([("pmos", "store." + q1, "VDD", reset, p + "q1"), ("pmos", "store." + q2, p + "q1", out_b, out),
+             ("pmos", "store." + b1, "VDD", set_, p + "b1"), ("pmos", "store." + b2, p + "b1", out, out_b)],
+            [("nmos", "store." + q3, "VSS", reset, out), ("nmos", "store." + q4, "VSS", out_b, out),
+             ("nmos", "store." + b3, "VSS", set_, out_b), ("nmos", "store." + b4, "VSS", out, out_b)])
+
+
+# The matched nodes of a sense latch get tracks between quiet neighbours. A clock or tail track
+# beside one side only kicks that side at the edge, and the drawn latch then decides wrongly.
+def sense_tracks(p, outputs):
+    (out_a, _), (out_b, _) = outputs
+    return [out_a, p + "xa", "VDD", p + "a", p + "b", "VSS", p + "xb", out_b]
+
+
+HOLDS = row_of(hold_latch("e", "ERR", "errb", "es", "er"), hold_latch("d", "DOUT", "doutb", "ds", "dr"))
 PORTS = ["RBL", "RWL0", "RWL1", "WWL0", "WWL1", "WBL", "WBLB", "CLK", "CLKB", "SO", "DOUT", "ERR", "VDD", "VSS"]
 
 
@@ -496,18 +504,33 @@ def anchor_x(items, device):
 
 
 # PLACEMENT, BOTTOM UP
-output_row = StdRow("output", 0.0, 0.0, OUTPUT_CELLS)
-output_row.route(OUTPUT_TRACKS)
+def ordered(row, first):
+    return list(first) + [net for net in row.nets if net not in first]
 
-store_input = Row("input", output_row.top + 1.0, 0.5, STORE_INPUT)
-latch = Latch("latch", store_input.channel + len(STORE_INPUT_TRACKS) * TRACK_PITCH + 1.8, 4.0, LATCH)
-store_input.route(STORE_INPUT_TRACKS)
+
+rows = []
+y = 0.0
+for name, items, first in (("holds", HOLDS, []),
+                           ("dout", DOUT_LATCH, sense_tracks("d", DOUT_OUTPUTS)),
+                           ("err", ERR_LATCH, sense_tracks("e", ERR_OUTPUTS)),
+                           ("f", F_LATCH, sense_tracks("f", F_OUTPUTS))):
+    row = Row(name, y, 0.5, items)
+    row.route(ordered(row, first))
+    rows.append(row)
+    y = row.top + 1.0
+
+input_row = Row("input", y, 0.5, store_input())
+latch_x = [x for net, x, _ in input_row.pins if net == "sod"][-1] - 2.0
+latch = Latch("latch", input_row.channel + len(input_row.nets) * TRACK_PITCH + 1.8, latch_x, LATCH)
+input_row.route(ordered(input_row, ["sod", "xd", "VSS", "xn", "sob"]))
 latch.route(LATCH_TRACKS)
+rows += [input_row, latch]
 
 # The latch's xd, xn, CLKB and VSS drop on Metal4 straight onto the tracks of the input row,
 # because Metal2 there would cross the input row's stubs.
+metal4 = []
 for net, x, y in latch.down:
-    yt = store_input.tracks[net]
+    yt = input_row.tracks[net]
     if (x, y) not in latch.jogged:
         via1(x, y)
     rect(METAL2, x - 0.1, y - 0.375, x + 0.1, y + 0.375)
@@ -516,11 +539,16 @@ for net, x, y in latch.down:
     via3(x, y)
     rect(METAL4, x - 0.1, yt - 0.15, x + 0.1, y + 0.15)
     via3(x, yt)
-    span = store_input.spans[net]
-    store_input.spans[net] = [min(span[0], x), max(span[1], x)]
+    metal4.append((x, yt - 0.15, y + 0.15))
+    span = input_row.spans[net]
+    input_row.spans[net] = [min(span[0], x), max(span[1], x)]
 
-timing_row = StdRow("timing", latch.top + 1.0, 0.0, TIMING_CELLS)
-timing_row.route(TIMING_TRACKS)
+y = latch.top + 1.0
+for name, items in (("delay", record_delay()), ("gates", gates())):
+    row = Row(name, y, 0.5, items)
+    row.route()
+    rows.append(row)
+    y = row.top + 1.0
 
 # RBL runs as one straight Metal2 line at X_RBL from the upper cell's read access device down to
 # the precharge drain; the periphery and cell rows are shifted to put those pins on it.
@@ -528,7 +556,7 @@ cell_anchor = anchor_x(bitcell("", "WWL0", "RWL0"), "cell8t.xra")
 periphery_anchor = anchor_x(PERIPHERY, "precharge.xpch")
 X_RBL = max(cell_anchor, periphery_anchor) + 0.5
 
-periphery = Row("periphery", timing_row.top + 1.2, X_RBL - periphery_anchor, PERIPHERY)
+periphery = Row("periphery", y + 0.2, X_RBL - periphery_anchor, PERIPHERY)
 periphery.route(PERIPHERY_TRACKS)
 
 cell0 = Row("cell0", periphery.top + 1.2, X_RBL - cell_anchor, bitcell("c0_", "WWL0", "RWL0"))
@@ -537,7 +565,7 @@ cell0.route(bitcell_tracks("c0_", "WWL0", "RWL0"), skip=("RBL",))
 cell1 = Row("cell1", cell0.top + 1.2, X_RBL - cell_anchor, bitcell("c1_", "WWL1", "RWL1"))
 cell1.route(bitcell_tracks("c1_", "WWL1", "RWL1"), skip=("RBL",))
 
-rows = [output_row, store_input, latch, timing_row, periphery, cell0, cell1]
+rows += [periphery, cell0, cell1]
 
 rbl_bottom = periphery.tracks["RBL"] - 0.15
 rbl_top = max(y for net, x, y in cell1.pins if net == "RBL") + 0.15
@@ -548,28 +576,37 @@ for row in (cell0, cell1):
             via1(x, y)
 
 # JUMPERS AND TRACKS
+# Nets shared by rows, and every port, run on vertical Metal4 lines that pass over the rows and drop
+# a Via3 onto the net's track in each row. Each line takes the free slot nearest its net's pins;
+# the rails get one at either end.
+SLOT = 0.6
 rows_of = {}
 for row in rows:
     for net in row.tracks:
         rows_of.setdefault(net, []).append(row)
-for net, shared in rows_of.items():
-    if (len(shared) > 1 or net in PORTS) and net not in JUMPERS and net != "RBL":
-        raise SystemExit(f"net {net} needs a jumper")
+width = max(max(x for _, x, _ in row.pins) for row in rows)
+slots = [SLOT * k for k in range(1, int(width / SLOT) + 2)]
+
+
+def free(x, y0, y1):
+    return all(abs(x - u) > SLOT - 0.01 or y1 + 0.3 < v0 or v1 + 0.3 < y0 for u, v0, v1 in metal4)
+
 
 ends = {}
-for net, places in JUMPERS.items():
-    for x in places if isinstance(places, list) else [places]:
-        ys = []
-        for row in rows_of.get(net, []):
-            yt = row.tracks[net]
+for net in sorted(rows_of, key=lambda n: (n not in ("VDD", "VSS"), -len(rows_of[n]), n)):
+    if net == "RBL" or (len(rows_of[net]) == 1 and net not in PORTS):
+        continue
+    ys = [row.tracks[net] for row in rows_of[net]]
+    y0, y1 = min(ys) - 0.25, max(ys) + 0.25
+    y1 = max(y1, y0 + 2.0)
+    xs = sorted(x for row in rows_of[net] for pin, x, _ in row.pins if pin == net)
+    for centre in (xs[0], xs[-1]) if net in ("VDD", "VSS") else (xs[len(xs) // 2],):
+        x = min((s for s in slots if free(s, y0, y1)), key=lambda s: abs(s - centre))
+        for row in rows_of[net]:
             row.spans[net] = [min(row.spans[net][0], x), max(row.spans[net][1], x)]
-            via3(x, yt)
-            ys.append(yt)
-        if not ys:
-            raise SystemExit(f"jumper {net} joins nothing")
-        y0, y1 = min(ys) - 0.25, max(ys) + 0.25
-        y1 = max(y1, y0 + 2.0)
+            via3(x, row.tracks[net])
         rect(METAL4, x - 0.1, y0, x + 0.1, y1)
+        metal4.append((x, y0, y1))
         ends[net] = (x, y0, y1)
 for row in rows:
     row.finish()
@@ -584,7 +621,7 @@ for net in PORTS:
     top.shapes(layout.layer(*text)).insert(pya.DText(net, pya.DTrans(x, (y0 + y1) / 2)))
 
 # OUTPUT
-# Library cells that colcore does not place are dropped with the unused PCell variants.
+# PCell variants left over from measuring rows are dropped.
 for cell in [c for c in layout.top_cells() if c.name != "colcore"]:
     layout.delete_cell_rec(cell.cell_index())
 layout.cleanup()

@@ -66,7 +66,7 @@ of one of the two reads before it is above 0.8 VDD at the controller's edge.
 
 ## Results
 
-colcore is drawn (layout/colcore.py, 38.07 by 64.14 um) and passes the kit's DRC and an LVS match in
+colcore is drawn (layout/colcore.py, 56.11 by 101.35 um) and passes the kit's DRC and an LVS match in
 `signoff run signoff/colcore.toml`. Every bench of signoff/nowmask.toml that simulates the port takes
 colcore as extracted by Magic from that layout, with the decoder, clock buffer and far cells as schematics
 with estimated wire loads; the block benches (decoder, column, store), the leakage bench and power_blocks,
