@@ -237,11 +237,12 @@ class Latch(Row):
         buses = {net: [] for net in levels}
         drains = {c[3] for c in columns}
 
-        def device(kind, name, x0, y0):
+        def device(kind, name, x0, y0, poly_left=None):
             w, l = SIZES[name]
-            if w < 0.3:
-                raise SystemExit(f"{name}: the latch columns need w >= 0.3 um")
             pcell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": 1})
+            if poly_left is not None:
+                # under 0.3 um the PCell widens its contact ends and moves the gate
+                x0 = poly_left - layer_box(pcell, GATPOLY).left
             target[0].insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x0, y0)))
             strips = sorted(pya.Region(pcell.begin_shapes_rec(layout.layer(*METAL1))).merged().each(),
                             key=lambda p: p.bbox().left)
@@ -260,13 +261,12 @@ class Latch(Row):
             cx = x + index * self.PITCH
             joined = isinstance(n_name, str)
             p_poly, p_source_strip, p_drain_strip, p_w = device("pmos", p_name, cx, yp)
-            n_poly, n_source_strip, n_drain_strip, n_w = device("nmos", n_name if joined else n_name[1], cx, y)
+            n_poly, n_source_strip, n_drain_strip, n_w = device("nmos", n_name if joined else n_name[1], cx, y,
+                                                                p_poly.left if joined else None)
             xd = (p_drain_strip.left + p_drain_strip.right) / 2
 
             # gates
             if joined:
-                if abs(n_poly.left - p_poly.left) > 1e-6 or abs(n_poly.right - p_poly.right) > 1e-6:
-                    raise SystemExit(f"{p_name} and {n_name} gates do not line up")
                 rect(GATPOLY, n_poly.left, n_poly.top - 0.01, n_poly.right, p_poly.bottom + 0.01)
             else:
                 # dummy nMOS: gate, source and drain all on VSS under one Metal1 piece
