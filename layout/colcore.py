@@ -431,11 +431,18 @@ def record_delay():
     return row_of(*parts, inverter("xd4p", "xd4n", "d3", "fclk"))
 
 
+def hold_gate():
+    """HOLD = not (pcbb or hs or md and CLKB), a NOR with the precharge gate's stack beside it."""
+    return ([("pmos", "store.xhna", "VDD", "pcbb", "holdn"), ("pmos", "store.xhnb", "holdn", "hs", "hold")],
+            [("nmos", "store.xhnc", "VSS", "pcbb", "hold"), ("nmos", "store.xhnd", "VSS", "hs", "hold"),
+             ("nmos", "store.xhne", "hne", "md", "hold"), ("nmos", "store.xhnf", "VSS", "CLKB", "hne")])
+
+
 def gates():
     return row_of(nand(["xpgb", "xpga", "xpgc", "xpgd"], "md", "CLKB", "pcb"),
-                  nand(["xhwa", "xhwb", "xhwc", "xhwd"], "CLK", "d2", "holdw"),
-                  nand(["xhba", "xhbb", "xhbc", "xhbd"], "pcb", "holdw", "holdb"),
-                  inverter("xhop", "xhon", "holdb", "hold"))
+                  inverter("xhip", "xhin", "pcb", "pcbb"),
+                  stage(["xhsq", "xhsp", "xhsn", "xhsm"], "pcb", "hs"),
+                  hold_gate())
 
 
 def sense_latch(p, clock, outputs, side_a, side_b):
@@ -464,22 +471,19 @@ F_LATCH = sense_latch("f", "fclk", F_OUTPUTS,
                       [("fia", "md"), ("fda", "VSS"), ("fka", "fclk")],
                       [("fib", "mn"), ("fio", "VDD"), ("fkb", "fclk")])
 ERR_LATCH = sense_latch("e", "CLK", ERR_OUTPUTS,
-                        [("eia", "SO"), ("eda", "VSS"), ("eka", "CLK")],
-                        [("eif", "f"), ("eio", "VDD"), ("ekb", "CLK")])
+                        [("eio", "VDD"), ("eda", "VSS"), ("eka", "CLK")],
+                        [("eia", "soc"), ("eif", "f"), ("ekb", "CLK")])
 DOUT_LATCH = sense_latch("d", "CLK", DOUT_OUTPUTS,
-                         [("dio", "VDD"), ("dda", "VSS"), ("dka", "CLK")],
-                         [("dib", "SO"), ("dkb", "CLK")])
+                         [("dia", "soc"), ("dka", "CLK")],
+                         [("dio", "VDD"), ("ddb", "VSS"), ("dkb", "CLK")])
 
 
-def hold_latch(p, out, out_b, set_, reset):
-    """NOR latch on the capture's set and reset."""
+def hold_latch(p, out, out_b, sense_a, sense_b):
+    """NAND latch set and reset by the sense nodes themselves."""
     names = lambda group: [f"x{p}{group}{k}" for k in (1, 2, 3, 4)]
-    q1, q2, q3, q4 = names("q")
-    b1, b2, b3, b4 = names("b")
-    return ([("pmos", "store." + q1, "VDD", reset, p + "q1"), ("pmos", "store." + q2, p + "q1", out_b, out),
-             ("pmos", "store." + b1, "VDD", set_, p + "b1"), ("pmos", "store." + b2, p + "b1", out, out_b)],
-            [("nmos", "store." + q3, "VSS", reset, out), ("nmos", "store." + q4, "VSS", out_b, out),
-             ("nmos", "store." + b3, "VSS", set_, out_b), ("nmos", "store." + b4, "VSS", out, out_b)])
+    q_p, q_n = nand(names("q"), sense_a, out_b, out)
+    b_p, b_n = nand(names("b"), sense_b, out, out_b)
+    return q_p + b_p, q_n + b_n
 
 
 # The matched nodes of a sense latch get tracks between quiet neighbours. A clock or tail track
@@ -489,7 +493,8 @@ def sense_tracks(p, outputs):
     return [out_a, p + "xa", "VDD", p + "a", p + "b", "VSS", p + "xb", out_b]
 
 
-HOLDS = row_of(hold_latch("e", "ERR", "errb", "es", "er"), hold_latch("d", "DOUT", "doutb", "ds", "dr"))
+HOLDS = row_of(inverter("xsocp", "xsocn", "SO", "soc"), hold_latch("e", "ERR", "errb", "ea", "eb"),
+               hold_latch("d", "DOUT", "doutb", "da", "db"))
 PORTS = ["RBL", "RWL0", "RWL1", "WWL0", "WWL1", "WBL", "WBLB", "CLK", "CLKB", "SO", "DOUT", "ERR", "VDD", "VSS"]
 
 
