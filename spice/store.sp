@@ -61,6 +61,9 @@ xd3p d3s d2 VDD VDD sg13_lv_pmos w=0.3u l=0.2u ad=0.102p as=0.102p pd=1.28u ps=1
 xd3q d3 d2 d3s VDD sg13_lv_pmos w=0.3u l=0.2u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked pair, slow edge
 xd3n d3 d2 d3t VSS sg13_lv_nmos w=0.15u l=0.2u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked pair, slow edge
 xd3m d3t d2 VSS VSS sg13_lv_nmos w=0.15u l=0.2u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked pair, slow edge
+xd4p fclk d3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; drives the record's tail and resets
+xd4n fclk d3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives the record's tail and resets
+
 * SENSE HOLD
 * HOLD keeps SO's pull-down open while precharge runs and for one slow stage after PCB rises, so
 * that the captures take SO before it can fall and SO still falls early in the next high half.
@@ -78,9 +81,6 @@ xhnc HOLD pcbb VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u 
 xhne HOLD md hne VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; the precharge gate's own stack, so HOLD falls with PCB
 xhnf hne CLKB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; the precharge gate's own stack, so HOLD falls with PCB
 xhnd HOLD hs VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; closes the pull-down within the precharge edge
-
-xd4p fclk d3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; drives the record's tail and resets
-xd4n fclk d3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives the record's tail and resets
 
 * TIMING RECORD
 * A sense latch on fclk. md must beat mn together with an offset device held on, so md has to be
@@ -107,13 +107,15 @@ xfin f fa VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.
 xfjp fbn fb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; matches F's inverter
 xfjn fbn fb VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; matches F's inverter
 
-* ERR CAPTURE
-* A sense latch like F's on CLK. The captures take SO through one inverter (soc), because SO is held
-* only dynamically after an in-time 0-read and their tails would kick it down as CLK rises. An
-* offset device held on must beat soc and F together, so ERR = SO and not F, and soc's trip for
-* ERR lies above DOUT's.
+* CAPTURE INPUT
+* The captures take SO through one inverter, because SO is held only dynamically after an in-time
+* 0-read and their tails would kick it down as CLK rises.
 xsocp soc SO VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; drives both captures, fast edge
 xsocn soc SO VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; drives both captures, fast edge
+
+* ERR CAPTURE
+* A sense latch like F's on CLK. An offset device held on must beat soc and F together, so
+* ERR = SO and not F, and soc's trip for ERR lies above DOUT's.
 xera ea CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset within the low half
 xerb eb CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset within the low half
 xerxa exa CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; clears input memory
