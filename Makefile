@@ -4,7 +4,7 @@ CORNERS := tt_1p20V_27C ss_0p90V_m40C ff_1p32V_125C sf_0p90V_m40C fs_1p32V_125C
 BENCHES := pattern access detect detect_mc balance precharge power power_blocks leakage decoder column store
 GENERATED := $(addprefix benches/,pattern.sp access.sp power.sp power_blocks.sp precharge.sp powerup_re_low.sp powerup_read_first.sp)
 
-.PHONY: all venv decks typ corners mc sim test pytest signoff cputime check-decks tff-sweep powerup err-skew store-timing detect-late-address plot cosim rtl flow sweep datasheet
+.PHONY: all venv decks typ corners mc sim test pytest signoff cputime check-decks tff-sweep powerup err-skew store-timing sag detect-late-address plot cosim rtl flow sweep datasheet
 
 all: decks
 
@@ -104,9 +104,36 @@ powerup: decks layout
 	signoff sim $(CONFIG) powerup_re_low
 	signoff sim $(CONFIG) powerup_read_first
 
-# The store alone: latest SO that still gives M_D, M's resolution there, latest SO that still raises ERR
+# The store alone at every corner: M's setup and its resolution there, and the setup of the ERR and DOUT
+# captures. A search whose bracket holds no change prints no figure, and the target then fails.
+STORE_TIMING_FIGURES := m_setup_ps m_resolve_aperture_ps err_capture_setup_ps dout_capture_setup_ps
+STORE_TIMING_RUN := build/signoff/store_timing
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
 store-timing: | $(VENV_READY)
-	for corner in $(CORNERS); do signoff sim $(CONFIG) store_timing --corner $$corner; done
+	signoff sim $(CONFIG) store_timing --corner $(subst $(space),$(comma),$(CORNERS)) -j 2 --out $(STORE_TIMING_RUN)
+	@failed=0; for corner in $(CORNERS); do \
+	  log=$(STORE_TIMING_RUN)/spec/store_timing/$$corner/run.log; \
+	  for figure in $(STORE_TIMING_FIGURES); do \
+	    line=$$(grep -h "^$$figure = " $$log 2>/dev/null); \
+	    if [ -n "$$line" ]; then echo "$$corner: $$line"; else echo "$$corner: $$figure not measured"; failed=1; fi; \
+	  done; \
+	done; exit $$failed
+
+# Largest supply sag held over the reads that keeps zero missed detections at 0.6 of the unsagged fault-free
+# period, at tt, ff and ss at 1.0 V. Until colcore's layout is drawn again it runs on colcore's schematic;
+# SAG_VIEW= runs the extracted core after make layout.
+SAG_VIEW ?= --schematic
+SAG_RUN := build/signoff/sag
+
+sag: | $(VENV_READY)
+	signoff sim $(CONFIG) sag --corner tt_1p20V_27C,ff_1p32V_125C -j 2 $(SAG_VIEW) --out $(SAG_RUN)/nominal; \
+	nominal=$$?; \
+	signoff sim $(CONFIG) sag --corner ss_0p90V_m40C --at vdd=1.0 $(SAG_VIEW) --out $(SAG_RUN)/ss_1p0V; \
+	low=$$?; \
+	[ $$nominal -eq 0 ] && [ $$low -eq 0 ]
 
 detect-late-address: layout
 	signoff sim $(CONFIG) detect_late_address

@@ -97,6 +97,10 @@ def estimate_period(times):
     return 2 * max(times)
 
 
+class ReplayNotDone(RuntimeError):
+    """A read whose replays keep raising ERR after the last pass."""
+
+
 class Bench:
     def __init__(self, run, vdd, log, setup_ns=None, header=None):
         self.run = run
@@ -155,7 +159,7 @@ class Bench:
         """The program as the controller runs it, built pass by pass. Below the fault-free period the first
         pass already carries the replay of the critical read. Later replays follow the ERR that each pass
         shows."""
-        critical = critical_cycle(base)
+        critical = critical_cycle(base) if expect_fault else None
         planned = expect_fault
         cycles = protocol.insert_replay(base, critical) if planned else base
         for attempt in range(MAX_PASSES):
@@ -179,7 +183,7 @@ class Bench:
             if last:
                 break
             cycles = protocol.insert_replay(cycles, failed)
-        raise RuntimeError(f"{name}: ERR of cycle {failed} is still not replayed after {MAX_PASSES} passes")
+        raise ReplayNotDone(f"{name}: ERR of cycle {failed} is still not replayed after {MAX_PASSES} passes")
 
     def with_replay(self, period_ns, name, expect_fault=False):
         """Counts over the detection sequence at a period, with the replay protocol."""

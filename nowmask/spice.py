@@ -10,6 +10,7 @@ import numpy as np
 
 from .program import ROWS, edges, stimulus
 from .reads import Waves
+from .supplies import subcircuit
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ("spice/array.sp", "spice/colcore.sp", "spice/nowmask.sp")
@@ -42,9 +43,13 @@ PROBES = probes()
 
 
 def drawn_core(netlist):
-    """Whether the netlist brings colcore itself, as extracted from its layout."""
+    """Whether the netlist brings colcore as extracted from its layout. signoff's --schematic brings colcore
+    too, but as its schematic, which instances the store and keeps the hierarchy."""
     text = Path(netlist).read_text(errors="replace")
-    return re.search(r"(?im)^\.subckt\s+colcore\b", text) is not None
+    if re.search(r"(?im)^\.subckt\s+colcore\b", text) is None:
+        return False
+    body = subcircuit(text, "colcore")[1:-1]
+    return not any(line.split()[-1].lower() == "store" for line in body if line.strip()[:1] in ("x", "X"))
 
 
 _ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|"
@@ -163,12 +168,13 @@ wrdata {output} {saved}
 """
 
 
-def deck(cycles, start, vdd, header, netlist, output, extra="", setup_ns=None, flat=True):
+def deck(cycles, start, vdd, header, netlist, output, extra="", setup_ns=None, flat=True, supply=None):
+    """The run's deck. `supply` is a source value (a PWL) for the supply in place of the constant vdd."""
     sources, timing = stimulus(cycles, vdd, setup_ns)
     levels = "\n".join(f".include {ROOT / level}" for level in LEVELS if not (flat and level == "spice/colcore.sp"))
     saved = " ".join(probes(flat).values())
     writes = any(cycle.write for cycle in cycles)
-    supplies = f"Vdd vdd 0 {vdd}"
+    supplies = f"Vdd vdd 0 {supply or vdd}"
     if start.ramp_ns:
         supplies += f"\nVport vdd_port 0 PWL(0 0 {start.ramp_ns}n {vdd})"
     state = initial_conditions(start.bits(), vdd, store=dict(start.store), flat=flat, bitline=start.bitline)
@@ -245,7 +251,7 @@ def run_ngspice(folder, source, log, run):
     return first
 
 
-def simulate(cycles, start, vdd, run, name, extra="", setup_ns=None, header=None):
+def simulate(cycles, start, vdd, run, name, extra="", setup_ns=None, header=None, supply=None):
     """Run one program and return its waves. A run stopped by 'timestep too small' is run once more with
     tighter tolerances; any other ngspice error, or a second failure, raises. The header defaults to
     signoff's."""
@@ -260,13 +266,14 @@ def simulate(cycles, start, vdd, run, name, extra="", setup_ns=None, header=None
     log = folder / f"{name}.log"
     output.unlink(missing_ok=True)
     flat = drawn_core(netlist)
-    source.write_text(deck(cycles, start, vdd, header, netlist, output.name, extra, setup_ns, flat))
+    source.write_text(deck(cycles, start, vdd, header, netlist, output.name, extra, setup_ns, flat, supply))
     problem = run_ngspice(folder, source, log, run)
     run.cycles += len(cycles) + 1
     if problem and "timestep too small" in problem.lower():
         source.rename(folder / f"{name}.first.sp")
         log.rename(folder / f"{name}.first.log")
-        source.write_text(deck(cycles, start, vdd, header, netlist, output.name, f"{extra}\n{RETRY_OPTIONS}", setup_ns, flat))
+        source.write_text(deck(cycles, start, vdd, header, netlist, output.name, f"{extra}\n{RETRY_OPTIONS}", setup_ns, flat,
+                           supply))
         problem = run_ngspice(folder, source, log, run)
         run.cycles += len(cycles) + 1
     if problem:
