@@ -446,8 +446,13 @@ Store timing bench: bisections at their bracket ends
 When the store bench was split, its setup, resolution and ERR-window bisections went to `make
 store-timing`. Its first run there (ss, commit abd5211, schematic store) ended both bisections at an end
 of their brackets: store_setup_ps = 200, the late end, and err_window_ps = -200, the early end. These
-figures therefore locate no boundary. No row reads them, the combined deck was not rerun before the split
-to see whether it gave the same, and the cause is not traced yet (listed).
+figures therefore located no boundary. The M bracket reached only 200 ps ahead of the falling edge, while
+M's setup at ss is near 400 ps on the present store, and nothing checked that a bracket held a change.
+
+The bench was rewritten for the store of commit df72005. Each search now runs both ends of its bracket
+first and prints no figure unless the early end passes and the late end fails, and `make store-timing`
+fails when a figure is missing. The brackets are wider (-500 to 2500 ps for M, -1000 to 1000 ps for the
+captures). Every search found its boundary at all five corners (Store timing and crossings).
 
 Balance bench: RBL above the supply from the initial conditions
 ---------------------------------------------------------------
@@ -457,3 +462,39 @@ precharge off. In one of its M-bisection runs at ss (commit 69798c4, the deck re
 stood at 1.17 V after the first step against a 0.9 V supply and at 1.03 V at the first edge, so its critical
 read discharges from above the supply and ends later than the port's would. The same fix as the slow start's (an operating point with the
 states held) applies but was not made or run yet (listed).
+
+Whole-port runs on colcore's schematic: flat probe names
+--------------------------------------------------------
+
+`signoff sim ... --schematic` gives the command benches a netlist that holds colcore's schematic, which
+keeps its hierarchy (xstore.md). The benches took every netlist that defines colcore as the extracted
+core and probed the flat names (xstore_md), so the first run of each whole-port bench on the schematic
+stopped with "no such vector" (the sag bench at tt, commit df72005). A netlist's colcore now counts as
+drawn only when it does not instance the store.
+
+Store: SO pulled low before HOLD opens
+--------------------------------------
+
+With the store of commit df72005 and colcore from its schematic, a critical 0-read whose M_D fires in
+time returns DOUT 1 with ERR low. In the sag bench's stretched reissue at ff, 1.32 V (commit d829551,
+unsagged), PCB falls 0.27 ns after the source's falling edge and precharge takes RBL from 0.07 V to
+0.95 V within 60 ps. HOLD follows PCB through the NAND and the inverter and is still at 1.21 V when RBL
+is at 0.95 V, so the sense pull-down is closed with RBL high. SO falls from 1.44 V to 0.42 V while HOLD
+falls, crossing half the supply about 90 ps after PCB, and the DOUT capture takes SO as low while F is
+set. The same happens
+at ss, 1.0 V, where SO ends near 0.2 V, and the detect bench on the schematic counts these reads as missed
+detections at tt and ff at every step of its sweep and at 2 T_ff (Supply sag at 0.6 of the fault-free
+period).
+The store bench cannot see it, because its fixture drives SO from a source. HOLD must open the
+pull-down before precharge lifts RBL past the sense nMOS's threshold. The store is not changed yet
+(listed under supply-sag).
+
+Whole port: ERR late at the controller's edge at tt
+---------------------------------------------------
+
+At tt, 1.2 V, on the same schematic, the fault-free period falls to 1.579 ns, so 0.6 T_ff leaves 0.47 ns
+from the source edge that closes the window to the controller's edge. The store's CLK rises 0.21 ns after
+the source edge, and ERR of a late 0-read passes 0.8 VDD 0.30 ns after that, 31 ps after the controller's
+edge, where it stands at 0.81 V. The controller takes it as low, precharge never runs, and the 1-read
+after it returns a mid-rail DOUT that is accepted. The detect bench's output_valid_share is 0.069 at
+0.6 T_ff there, against 0.15.

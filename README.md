@@ -175,8 +175,8 @@ in the design notes.
 Outside CI:
 
 - The store bench at the crossings that the ranges allow (ss at 1.32 V and -40 C, ff and fs at 0.9 V and
-  125 C, sf at 1.32 V and -40 C; `signoff sim ... store --at vdd=...`, schematic, commit 7fc0b62): every
-  row holds. The decoder and column benches were run at the crossings on commit c51da66 and have not
+  125 C, sf at 1.32 V and -40 C; `signoff sim ... store --at vdd=...`, schematic, store of commit df72005):
+  every row holds (Store timing and crossings). The decoder and column benches were run at the crossings on commit c51da66 and have not
   changed since. The only passives are the estimated wire capacitors, so the passive-against-transistor
   crossing has no kit passive to move.
 - `make err-skew` gave 0 capture errors at ff and ss (commit 7fc0b62). `make powerup`, its decks with steps
@@ -191,8 +191,12 @@ Outside CI:
   detection sequences' boundary, bisected to about 2 ps (2.134 ns at tt, 6.774 ns at ss, 1.725 ns at ff,
   5.206 ns at sf, 1.951 ns at fs): 25 to 29 timing faults at each corner, all detected, and no missed
   detection, no false error and no precharge on a faulting read.
-- `make store-timing` at ss (commit abd5211, schematic store): both bisections ended at an end of their
-  brackets (store_setup_ps = 200, err_window_ps = -200), so they locate no boundary; listed, with the note.
+- `make store-timing` (commit d829551, schematic store of commit df72005): every search found its boundary
+  at all five corners. The ERR capture takes an SO that crosses 11 to 62 ps after the closing edge, and M
+  needs SO 92 ps (ff) to 395 ps (ss) ahead of the falling edge (Store timing and crossings).
+- `make sag` (commit d829551, schematic colcore): no clean level at tt, ff or ss at 1.0 V, because the
+  unsagged supply already misses two detections at 0.6 T_ff at each (listed; Supply sag at 0.6 of the
+  fault-free period).
 - `make sweep CORNER=slow VDD=0.9 PERIODS=3n:12n TRIALS=1000` is recorded in doc/sweep_slow_0p9V.txt
   (commit eea1ad0, the present store; model, from block runs on the extracted colcore).
 
@@ -246,7 +250,8 @@ Other targets:
 | make tff-sweep | 2 ps steps across the fault-free period at every corner (long) |
 | make powerup | the power-up transient with and without the RE-low cycle |
 | make err-skew | ERR captured by a kit flop whose clock is skewed by -0.3 to +0.3 ns, at ff and ss |
-| make store-timing | the store alone at every corner: the latest SO that still gives M_D, M's resolution there and the latest SO that still raises ERR (bisections; see the design notes) |
+| make store-timing | the store alone at every corner: the latest SO that still gives M_D, M's resolution there, and the latest SO that the ERR and DOUT captures still take (bisections that check their brackets first) |
+| make sag | the lowest supply, held over the reads, that keeps zero missed detections at 0.6 of the unsagged fault-free period, at tt, ff and ss at 1.0 V (schematic colcore until the layout is redrawn; SAG_VIEW= for the extracted one) |
 | make detect-late-address | detect with A and RE at their latest arrival |
 | make sweep CORNER=slow VDD=0.9 PERIODS=3n:12n TRIALS=1000 | the model bench at the corner (slow, typical or fast) and supply, then the model's timing-fault, false-error and missed-detection rates at each period |
 | make plot | doc/detect_sweep.png from the last finished signoff run (RUN, by default build/signoff/nowmask) |
@@ -263,7 +268,8 @@ fault-free period by a bracketed bisection on the slow start and applies the rep
 command, the co-simulation and the waves bench for the datasheet). The read-time model and its bench live in model/
 (doc/model.rst). Every bench but power_blocks simulates colcore as extracted from its layout, so the decks
 name colcore's inner nets in the extracted, flat form (xdut.xcol.xstore_md) and do not run with
-`--schematic`. The two power decks take the top from spice/nowmask.sp with each block on a supply of its own
+`--schematic`. The detect and sag benches probe whichever form the netlist
+brings, so they run with `--schematic` too. The two power decks take the top from spice/nowmask.sp with each block on a supply of its own
 (nowmask/supplies.py) and print each block's energy a cycle and its share beside the total. The extracted
 colcore has one supply, so power_blocks builds colcore from the schematic blocks of spice/colcore.sp, under
 the name colcore_blocks, for the shares of the store, precharge, sense and cells. The replay controller is
@@ -271,4 +277,5 @@ SystemVerilog in rtl/, with its testbench, reset test and port model in benches/
 doc/replay_controller.rst; flow/ and nowmask/flow.py take it through the kit's stock OpenROAD flow
 (doc/flow.rst). doc/datasheet.md is written by `make datasheet` from a signoff run.
 doc/notes.rst keeps the design failures met so far, and doc/design_review.rst the review cases with the
-run that covers each.
+run that covers each. The notes Store timing and crossings, and Supply sag at 0.6 of the fault-free
+period, hold the results of `make store-timing`, the store's crossings and `make sag`.
