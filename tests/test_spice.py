@@ -1,28 +1,26 @@
-from nowmask.spice import drawn_core
+from pathlib import Path
 
-EXTRACTED = """.subckt colcore RBL RWL0 CLK SO VDD VSS
-xstore_xtail xstore_st CLKB VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-.ends
-"""
-SCHEMATIC = """.subckt colcore RBL RWL0 CLK SO VDD VSS
-xpre RBL pcb SO VDD precharge
-xstore CLK CLKB SO pcb hold DOUT ERR VDD VSS store
-.ends colcore
-.subckt store CLK CLKB SO PCB HOLD DOUT ERR VDD VSS
-.ends store
-"""
+import pytest
+
+from nowmask.spice import drawn_core, probes
+
+CASES = Path(__file__).parent / "cases"
 
 
-def test_drawn_core_tells_extraction_from_schematic(tmp_path):
-    cases = {"extracted.spice": (EXTRACTED, True), "schematic.spice": (SCHEMATIC, False),
-             "none.spice": (".subckt decoder A Y\n.ends\n", False)}
-    for name, (text, expected) in cases.items():
-        path = tmp_path / name
-        path.write_text(text)
-        assert drawn_core(path) is expected, name
+def test_extracted_core_is_probed_flat():
+    assert drawn_core(CASES / "colcore_extracted.spice")
+    assert probes(True)["md"] == "v(xdut.xcol.xstore_md)"
 
 
-def test_drawn_core_needs_its_netlist(tmp_path):
-    import pytest
-    with pytest.raises(FileNotFoundError):
-        drawn_core(tmp_path / "missing.spice")
+def test_schematic_core_keeps_its_hierarchy():
+    assert not drawn_core(CASES / "colcore_schematic.spice")
+    assert probes(False)["md"] == "v(xdut.xcol.xstore.md)"
+
+
+def test_netlist_without_colcore_is_not_drawn():
+    assert not drawn_core(CASES / "supplies_top.sp")
+
+
+def test_colcore_without_its_end_fails():
+    with pytest.raises(ValueError):
+        drawn_core(CASES / "colcore_no_ends.spice")
