@@ -102,10 +102,10 @@ xfda fxa VSS ft VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=
 xfka fxa fclk ft VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keeps a side on the tail
 xfkb fxb fclk ft VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keeps a side on the tail
 xft ft fclk VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u ; tail
-xfip f fa VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; trip below the common mode, so F is low while the latch hovers
-xfin f fa VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; trip below the common mode, so F is low while the latch hovers
-xfjp fbn fb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; matches F's inverter
-xfjn fbn fb VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; matches F's inverter
+xfip f fa VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; trip below the common mode, so F is low while the latch hovers
+xfin f fa VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; trip below the common mode, so F is low while the latch hovers
+xfjp fbn fb VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; matches F's inverter
+xfjn fbn fb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; matches F's inverter
 
 * CAPTURE INPUT
 * The captures take SO through one inverter, because SO is held only dynamically after an in-time
@@ -131,22 +131,22 @@ xeif exb f et VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.
 xeka exa CLK et VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; keeps a side on the tail
 xekb exb CLK et VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; keeps a side on the tail
 xet et CLK VSS VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u ; tail
-xesp es ea VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; set, trip below the common mode
-xesn es ea VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; set, trip below the common mode
-xerp er eb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; reset, trip below the common mode
-xern er eb VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; reset, trip below the common mode
+xesp es ea VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; set, trip below the common mode
+xesn es ea VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; set, trip below the common mode
+xerp er eb VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset, trip below the common mode
+xern er eb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; reset, trip below the common mode
 
 * ERR HOLD
 * NAND latch set and reset straight from the sense nodes, so ERR rises one gate after the decision.
 * Both sense nodes stay high while the latch is reset or hovers, and ERR holds.
 xeq1 ERR ea VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; sets ERR fast into the controller's register
 xeq2 ERR errb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; holds ERR high
-xeq3 ERR ea eqn VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; clears ERR within the hold
-xeq4 eqn errb VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; clears ERR within the hold
+xeq3 ERR errb eqn VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; clears ERR within the hold
+xeq4 eqn ea VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; clears ERR within the hold
 xeb1 errb eb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; internal node
 xeb2 errb ERR VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; internal node
-xeb3 errb eb ebn VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; internal node
-xeb4 ebn ERR VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; internal node
+xeb3 errb ERR ebn VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; internal node
+xeb4 ebn eb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; internal node
 
 * DOUT CAPTURE
 * As ERR's with soc against a narrower offset, so DOUT = not SO, and a late SO that DOUT sees as
@@ -165,19 +165,19 @@ xddb dxb VSS dt VSS sg13_lv_nmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps
 xdka dxa CLK dt VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; keeps a side on the tail
 xdkb dxb CLK dt VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; keeps a side on the tail
 xdt dt CLK VSS VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u ; tail
-xdsp ds da VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; set, trip below the common mode
-xdsn ds da VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; set, trip below the common mode
-xdrp dr db VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; reset, trip below the common mode
-xdrn dr db VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; reset, trip below the common mode
+xdsp ds da VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; set, trip below the common mode
+xdsn ds da VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; set, trip below the common mode
+xdrp dr db VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset, trip below the common mode
+xdrn dr db VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; reset, trip below the common mode
 
 * DOUT HOLD
 xdq1 DOUT da VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; sets DOUT fast into the controller's register
 xdq2 DOUT doutb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; holds DOUT high
-xdq3 DOUT da dqn VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; clears DOUT within the hold
-xdq4 dqn doutb VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; clears DOUT within the hold
+xdq3 DOUT doutb dqn VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; clears DOUT within the hold
+xdq4 dqn da VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; clears DOUT within the hold
 xdb1 doutb db VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; internal node
 xdb2 doutb DOUT VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; internal node
-xdb3 doutb db dbn VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; internal node
-xdb4 dbn DOUT VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; internal node
+xdb3 doutb DOUT dbn VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; internal node
+xdb4 dbn db VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; internal node
 
 .ends store
