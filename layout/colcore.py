@@ -325,6 +325,248 @@ class Latch(Row):
         self.channel = vdd_rail + 0.4 + 0.6
 
 
+class Tracks:
+    """Metal3 tracks of a block at the heights of its Metal2 buses, for the jumpers."""
+
+    def __init__(self, name, top, reach):
+        self.name = name
+        self.top = top
+        self.reach = reach            # the jumpers a track may run to, so it stays clear of a neighbour
+        self.pins = []
+        self.tracks = {}
+        self.spans = {}
+
+    def add(self, net, x, y):
+        via2(x, y)
+        self.pins.append((net, x, y))
+        self.tracks[net] = y
+        self.spans[net] = [x, x]
+
+    finish = Row.finish
+
+
+class Block:
+    """Sense latches as columns: a pMOS tier under the VDD rail and nMOS tiers down to the VSS rail.
+
+    Every device takes its gate and strips into the gap above or below it (dirs gives left strip,
+    gate and right strip, u or d), where each net runs on Metal2 at its own slot. Nets that never
+    meet in x share a slot. A strip line goes on to the first gap that holds its net, so it can
+    pass an empty place in a tier.
+    """
+
+    PITCH = 1.7                # keeps 0.31 um between the pSD of the 0.25 um loads
+    SLOT = 0.55
+    MARGIN = 0.6
+
+    def __init__(self, name, x, y, columns, gaps, external, reach=math.inf):
+        self.name = name
+        self.metal1 = []
+        self.buses = {}
+        tiers = len(columns[0])
+        heights = [max([self.height(column[t]) for column in columns if column[t]] + [0.3])
+                   for t in range(tiers)]
+        slot_of = {}
+
+        # heights, bottom up
+        self.vss_rail = y
+        cursor = y + 0.4
+        bottoms = [0.0] * tiers
+        for t in reversed(range(tiers)):
+            slots = gaps[t]
+            gap_top = cursor + 2 * self.MARGIN + self.SLOT * max(len(slots) - 1, 0)
+            for k, nets in enumerate(slots):
+                for net in nets:
+                    slot_of[(t, net)] = gap_top - self.MARGIN - k * self.SLOT
+            bottoms[t] = gap_top
+            cursor = gap_top + heights[t]
+        self.vdd_rail = cursor + 0.45
+        self.top = self.vdd_rail + 0.4
+        self.slot_of = slot_of
+        self.tiers = tiers
+        self.right = x + len(columns) * self.PITCH
+
+        def find(net, tier, up):
+            """The gap level a line from this tier reaches, or a rail."""
+            gap = tier - 1 if up else tier
+            while 0 <= gap < tiers:
+                if (gap, net) in slot_of:
+                    return gap, slot_of[(gap, net)]
+                gap += -1 if up else 1
+            rail = "VDD" if up else "VSS"
+            if net != rail:
+                raise SystemExit(f"block {name}: no slot for {net} {'above' if up else 'below'} tier {tier}")
+            return None, self.vdd_rail if up else self.vss_rail + 0.4
+
+        def line(net, xs, edge, tier, up):
+            gap, level = find(net, tier, up)
+            if gap is None:
+                box = (xs - 0.15, edge - 0.05, xs + 0.15, level + 0.05) if up else \
+                      (xs - 0.15, level - 0.05, xs + 0.15, edge + 0.05)
+            else:
+                box = (xs - 0.15, edge - 0.05, xs + 0.15, level + 0.16) if up else \
+                      (xs - 0.15, level - 0.16, xs + 0.15, edge + 0.05)
+                self.via(gap, net, xs, level)
+            self.draw(net, *box)
+
+        beside = {}                   # right strips that join the next column's left strip on Metal1
+        for index, column in enumerate(columns):
+            x_poly = x + index * self.PITCH + 0.34
+            for t, entry in enumerate(column):
+                if entry is None:
+                    continue
+                kind = "pmos" if t == 0 else "nmos"
+                yb = bottoms[t]
+                if entry[0] in ("ntap", "ptap"):
+                    tap(entry[0], "VDD" if t == 0 else "VSS", x_poly - 0.34, yb)
+                    self.metal1.append(((x_poly - 0.34, yb, x_poly + 0.44, yb + 0.78), "VDD" if t == 0 else "VSS"))
+                    for way in entry[1]:
+                        line("VDD" if t == 0 else "VSS", x_poly + 0.05, yb + 0.39, t, way == "u")
+                    continue
+                if entry[0] == "dummy":
+                    self.dummy(kind, entry[1], x_poly, yb, entry[2] == "u", find, t)
+                    continue
+                device, left, gate, right, dirs = entry
+                poly, left_strip, right_strip = self.device(kind, device, x_poly, yb)
+                self.metal1 += [((left_strip.left, left_strip.bottom, left_strip.right, left_strip.top), left),
+                                ((right_strip.left, right_strip.bottom, right_strip.right, right_strip.top), right)]
+                for net, strip, way in ((left, left_strip, dirs[0]), (right, right_strip, dirs[2])):
+                    if way == "s":
+                        continue
+                    up = way == "u"
+                    line(net, (strip.left + strip.right) / 2, strip.top if up else strip.bottom, t, up)
+                if dirs[0] == "s":
+                    net, strip = beside.pop((t, index - 1))
+                    if net != left:
+                        raise SystemExit(f"block {name}: {device} meets {net} beside it")
+                    self.draw(net, strip.left, max(strip.bottom, left_strip.bottom), left_strip.right,
+                              min(strip.top, left_strip.top))
+                if dirs[2] == "s":
+                    beside[(t, index)] = (right, right_strip)
+
+                # gate pad beside the strip that leaves the other way
+                up = dirs[1] == "u"
+                on_right = dirs[0] == dirs[1]
+                if on_right and dirs[2] == dirs[1]:
+                    raise SystemExit(f"block {name}: {device} has no room for its gate")
+                gap, level = find(gate, t, up)
+                if gap is None:
+                    level = level - 0.4 if up else level + 0.4
+                xc = poly.right + 0.19 if on_right else poly.left - 0.19
+                if up:
+                    rect(GATPOLY, poly.left, poly.top - 0.01, poly.right, level + 0.15)
+                else:
+                    rect(GATPOLY, poly.left, level - 0.15, poly.right, poly.bottom + 0.01)
+                rect(GATPOLY, min(xc - 0.15, poly.left), level - 0.15, max(xc + 0.15, poly.right), level + 0.15)
+                square(CONT, xc, level, 0.16)
+                if gap is None and up:
+                    self.draw(gate, xc - 0.15, level - 0.16, xc + 0.15, self.vdd_rail + 0.05)
+                elif gap is None:
+                    self.draw(gate, xc - 0.15, self.vss_rail + 0.35, xc + 0.15, level + 0.16)
+                else:
+                    self.draw(gate, xc - 0.15, level - 0.16, xc + 0.15, level + 0.16)
+                    self.via(gap, gate, xc, level)
+
+        # buses
+        for (gap, net), xs in self.buses.items():
+            level = slot_of[(gap, net)]
+            x0, x1 = min(xs) - 0.15, max(xs) + 0.15
+            if x1 - x0 < 0.8:
+                x0, x1 = (x0 + x1) / 2 - 0.4, (x0 + x1) / 2 + 0.4
+            rect(METAL2, x0, level - 0.1, x1, level + 0.1)
+
+        # rails and well
+        left, right = x - 0.2, self.right
+        self.draw("VSS", left, self.vss_rail, right, self.vss_rail + 0.4)
+        self.draw("VDD", left, self.vdd_rail, right, self.vdd_rail + 0.4)
+        rect(NWELL, x - 0.31, bottoms[0] - 0.31, self.right - self.PITCH + 1.2, bottoms[0] + heights[0] + 0.31)
+        self.check()
+
+        # tracks for the jumpers
+        self.rows = []
+        rails = Tracks(name + ".rails", self.top, reach)
+        for net, yr in (("VSS", self.vss_rail + 0.2), ("VDD", self.vdd_rail + 0.2)):
+            xr = x + 0.4
+            via1(xr, yr)
+            rect(METAL2, xr - 0.4, yr - 0.1, xr + 0.4, yr + 0.1)
+            rails.add(net, xr, yr)
+        self.rows.append(rails)
+        for gap in range(tiers):
+            tracks = Tracks(f"{name}.gap{gap}", self.top, reach)
+            for (g, net), xs in self.buses.items():
+                if g == gap and net in external:
+                    xs = sorted(xs)
+                    tracks.add(net, xs[len(xs) // 2], slot_of[(g, net)])
+                    tracks.pins += [(net, xb, slot_of[(g, net)]) for xb in xs]
+            if tracks.tracks:
+                self.rows.append(tracks)
+
+    @staticmethod
+    def height(entry):
+        if entry[0] in ("ntap", "ptap"):
+            return 0.78
+        w = SIZES[entry[1] if entry[0] == "dummy" else entry[0]][0]
+        return max(w, 0.3)
+
+    def via(self, gap, net, x, level):
+        """Via1 onto the bus, unless a device beside it in the column has put one there already."""
+        xs = self.buses.setdefault((gap, net), [])
+        if all(abs(x - other) > 0.45 for other in xs):
+            via1(x, level)
+            xs.append(x)
+
+    def draw(self, net, x0, y0, x1, y1):
+        rect(METAL1, x0, y0, x1, y1)
+        self.metal1.append(((x0, y0, x1, y1), net))
+
+    def device(self, kind, name, x_poly, y):
+        w, l = SIZES[name]
+        pcell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": 1})
+        x0 = x_poly - layer_box(pcell, GATPOLY).left
+        target[0].insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x0, y)))
+        strips = sorted(pya.Region(pcell.begin_shapes_rec(layout.layer(*METAL1))).merged().each(),
+                        key=lambda p: p.bbox().left)
+        moved = lambda box: box.moved(x0, y)
+        return (moved(layer_box(pcell, GATPOLY)), moved(strips[0].bbox().to_dtype(layout.dbu)),
+                moved(strips[-1].bbox().to_dtype(layout.dbu)))
+
+    def dummy(self, kind, like, x_poly, y, up, find, tier):
+        """Gate, source and drain on the rail under one Metal1 piece."""
+        rail = "VDD" if kind == "pmos" else "VSS"
+        poly, left_strip, right_strip = self.device(kind, like, x_poly, y)
+        gc = poly.center().x
+        if up:
+            edge = max(poly.top, left_strip.top)
+            rect(GATPOLY, poly.left, poly.top - 0.01, poly.right, edge + 0.50)
+            rect(GATPOLY, gc - 0.15, edge + 0.20, gc + 0.15, edge + 0.50)
+            square(CONT, gc, edge + 0.35, 0.16)
+        else:
+            edge = min(poly.bottom, left_strip.bottom)
+            rect(GATPOLY, poly.left, edge - 0.50, poly.right, poly.bottom + 0.01)
+            rect(GATPOLY, gc - 0.15, edge - 0.50, gc + 0.15, edge - 0.20)
+            square(CONT, gc, edge - 0.35, 0.16)
+        gap, level = find(rail, tier, up)
+        if up:
+            box = (left_strip.left, left_strip.top - 0.05, right_strip.right,
+                   level + (0.16 if gap is not None else 0.05))
+        else:
+            box = (left_strip.left, level - (0.16 if gap is not None else 0.05), right_strip.right,
+                   left_strip.bottom + 0.05)
+        self.draw(rail, *box)
+        if gap is not None:
+            self.via(gap, rail, (left_strip.left + right_strip.right) / 2, level)
+
+    def check(self):
+        """Metal1 of different nets closer than the 0.18 um spacing."""
+        shapes = self.metal1
+        for i, (a, net_a) in enumerate(shapes):
+            for b, net_b in shapes[i + 1:]:
+                if net_a == net_b:
+                    continue
+                if a[0] < b[2] + 0.18 and b[0] < a[2] + 0.18 and a[1] < b[3] + 0.18 and b[1] < a[3] + 0.18:
+                    raise SystemExit(f"block {self.name}: Metal1 of {net_a} and {net_b} meet near "
+                                     f"({max(a[0], b[0]):.2f}, {max(a[1], b[1]):.2f})")
+
+
 # BITCELL ROWS
 def bitcell(prefix, wwl, rwl):
     return [
@@ -425,10 +667,19 @@ LATCH = [
 LATCH_TRACKS = ["VDD", "md", "mn"]
 
 
-def record_delay():
-    parts = [stage([f"xd{k}q", f"xd{k}p", f"xd{k}n", f"xd{k}m"], gate, f"d{k}")
-             for k, gate in ((1, "CLKB"), (2, "d1"), (3, "d2"))]
-    return row_of(*parts, inverter("xd4p", "xd4n", "d3", "fclk"))
+def delay_columns():
+    """Stacked pairs for the record delay: the outer devices share a column, the inner ones the next."""
+    columns = NTAP_SHORT[:]
+    for k, gate in ((1, "CLKB"), (2, "d1"), (3, "d2")):
+        out = f"d{k}"
+        columns += [(("store.x" + out + "p", "VDD", gate, out + "s", "uds"), ("store.x" + out + "m", "VSS", gate, out + "t", "dus")),
+                    (("store.x" + out + "q", out + "s", gate, out, "sdd"), ("store.x" + out + "n", out + "t", gate, out, "suu"))]
+    columns += [(("store.xd4p", "VDD", "d3", "fclk", "udd"), ("store.xd4n", "VSS", "d3", "fclk", "duu")),
+                (None, ("ptap", "d"))]
+    return columns
+
+
+DELAY_SLOTS = [[["CLKB"], ["fclk"], ["d1", "d3"], ["d2"]], []]
 
 
 def hold_gate():
@@ -445,56 +696,75 @@ def gates():
                   hold_gate())
 
 
-def sense_latch(p, clock, outputs, side_a, side_b):
-    """F, ERR and DOUT: resets, self-gated loads and output inverters around the matched nMOS."""
+def sense_columns(p, clock, outputs, side_a, side_b, hold=None):
+    """Columns of pMOS, upper nMOS and lower nMOS for F, ERR or DOUT, with its NAND hold latch."""
     a, b, xa, xb, tail = p + "a", p + "b", p + "xa", p + "xb", p + "t"
     (out_a, inv_a), (out_b, inv_b) = outputs
-    side = lambda devices, drain: [("nmos", "store.x" + n, tail, gate, drain) for n, gate in devices]
-    return (
-        [("ntap", "VDD")]
-        + [("pmos", f"store.x{p}{reset}", "VDD", clock, net)
-           for reset, net in (("ra", a), ("rb", b), ("rxa", xa), ("rxb", xb))]
-        + [("pmos", f"store.x{p}la", "VDD", out_a, a), ("pmos", f"store.x{p}lb", "VDD", out_b, b)]
-        + [("pmos", f"store.x{inv_a}p", "VDD", a, out_a), ("pmos", f"store.x{inv_b}p", "VDD", b, out_b)]
-        + [("ptap", "VSS")]
-        + matched([("nmos", f"store.x{p}na", xa, b, a)], [("nmos", f"store.x{p}nb", xb, a, b)])
-        + matched(side(side_a, xa), side(side_b, xb))
-        + [("ptap", "VSS"), ("nmos", f"store.x{p}t", "VSS", clock, tail)]
-        + [("nmos", f"store.x{inv_a}n", "VSS", a, out_a), ("nmos", f"store.x{inv_b}n", "VSS", b, out_b)]
-    )
+    pmos = lambda name, gate, drain: ("store.x" + name, "VDD", gate, drain, "udd")
+    nmos = lambda name, source, gate, drain: ("store.x" + name, source, gate, drain, "duu")
+    inputs = ([("store.x" + n, xa, gate, tail, "udd") for n, gate in side_a]
+              + [("store.x" + n, xb, gate, tail, "udd") for n, gate in side_b])
+    # side a ends under the cross-coupled device of a, and a short side a leaves room for the tail
+    matched = [("dummy", inputs[len(side_a) - 1][0], "d")] + inputs + [("dummy", inputs[len(side_a)][0], "d")]
+    tail_device = ("store.x" + p + "t", "VSS", clock, tail, "udd")
+    if len(side_a) < 3:
+        lower = [None] * (2 - len(side_a)) + [tail_device] + matched + [("ptap", "ud")]
+    else:
+        lower = matched + [tail_device, ("ptap", "ud")]
+    upper = [
+        (pmos(p + "rxa", clock, xa), None),
+        (pmos(inv_a + "p", a, out_a), nmos(inv_a + "n", "VSS", a, out_a)),
+        (pmos(p + "ra", clock, a), ("dummy", f"store.x{p}na", "d")),
+        (pmos(p + "la", out_a, a), nmos(p + "na", xa, b, a)),
+        (pmos(p + "lb", out_b, b), nmos(p + "nb", xb, a, b)),
+        (pmos(p + "rb", clock, b), ("dummy", f"store.x{p}nb", "d")),
+        (pmos(inv_b + "p", b, out_b), nmos(inv_b + "n", "VSS", b, out_b)),
+        (pmos(p + "rxb", clock, xb), None),
+    ]
+    first = []
+    if hold:
+        out, out_n = hold
+        q, r = p + "q", p + "b"
+        first = [(pmos(q + "1", a, out), nmos(q + "3", q + "n", a, out)),
+                 (pmos(q + "2", out_n, out), ("store.x" + q + "4", "VSS", out_n, q + "n", "dud"))]
+        upper += [(pmos(r + "2", out, out_n), ("store.x" + r + "4", "VSS", out, r + "n", "dud")),
+                  (pmos(r + "1", b, out_n), nmos(r + "3", r + "n", b, out_n))]
+    upper = first + upper
+    upper += [(None, None)] * max(0, len(first) + len(lower) - len(upper))
+    lower = [None] * len(first) + lower
+    lower += [None] * (len(upper) - len(lower))
+    return [column + (below,) for column, below in zip(upper, lower)]
 
 
-F_OUTPUTS = (("f", "fi"), ("fbn", "fj"))
-ERR_OUTPUTS = (("es", "es"), ("er", "er"))
-DOUT_OUTPUTS = (("ds", "ds"), ("dr", "dr"))
-F_LATCH = sense_latch("f", "fclk", F_OUTPUTS,
-                      [("fia", "md"), ("fda", "VSS"), ("fka", "fclk")],
-                      [("fib", "mn"), ("fio", "VDD"), ("fkb", "fclk")])
-ERR_LATCH = sense_latch("e", "CLK", ERR_OUTPUTS,
-                        [("eio", "VDD"), ("eda", "VSS"), ("eka", "CLK")],
-                        [("eia", "soc"), ("eif", "f"), ("ekb", "CLK")])
-DOUT_LATCH = sense_latch("d", "CLK", DOUT_OUTPUTS,
-                         [("dia", "soc"), ("dka", "CLK")],
-                         [("dio", "VDD"), ("ddb", "VSS"), ("dkb", "CLK")])
+NTAP = [(("ntap", "u"), None, None)]
+NTAP_SHORT = [(("ntap", "u"), None)]
+SOC = [(("store.xsocp", "VDD", "SO", "soc", "udd"), ("store.xsocn", "VSS", "SO", "soc", "dud"), None)]
+CAPTURES = (NTAP
+            + sense_columns("e", "CLK", (("es", "es"), ("er", "er")),
+                            [("eio", "VDD"), ("eda", "VSS"), ("eka", "CLK")],
+                            [("eia", "soc"), ("eif", "f"), ("ekb", "CLK")], ("ERR", "errb"))
+            + SOC + NTAP
+            + sense_columns("d", "CLK", (("ds", "ds"), ("dr", "dr")),
+                            [("dia", "soc"), ("dka", "CLK")],
+                            [("dio", "VDD"), ("ddb", "VSS"), ("dkb", "CLK")], ("DOUT", "doutb"))
+            + NTAP)
+RECORD = NTAP + sense_columns("f", "fclk", (("f", "fi"), ("fbn", "fj")),
+                              [("fia", "md"), ("fda", "VSS"), ("fka", "fclk")],
+                              [("fib", "mn"), ("fio", "VDD"), ("fkb", "fclk")])
 
-
-def hold_latch(p, out, out_b, sense_a, sense_b):
-    """NAND latch set and reset by the sense nodes themselves."""
-    names = lambda group: [f"x{p}{group}{k}" for k in (1, 2, 3, 4)]
-    q_p, q_n = nand(names("q"), sense_a, out_b, out)
-    b_p, b_n = nand(names("b"), sense_b, out, out_b)
-    return q_p + b_p, q_n + b_n
-
-
-# The matched nodes of a sense latch get tracks between quiet neighbours. A clock or tail track
-# beside one side only kicks that side at the edge, and the drawn latch then decides wrongly.
-def sense_tracks(p, outputs):
-    (out_a, _), (out_b, _) = outputs
-    return [out_a, p + "xa", "VDD", p + "a", p + "b", "VSS", p + "xb", out_b]
-
-
-HOLDS = row_of(inverter("xsocp", "xsocn", "SO", "soc"), hold_latch("e", "ERR", "errb", "ea", "eb"),
-               hold_latch("d", "DOUT", "doutb", "da", "db"))
+# Slots top down in the gaps under the pMOS, the upper and the lower nMOS. The loads' gates cross
+# the other side's gate in one column, so es sits above eb and er above ea. Nets with Metal3 tracks
+# keep a slot to themselves, because their tracks run on to the jumpers.
+CAPTURE_SLOTS = [
+    [["SO"], ["ERR", "DOUT"], ["errb", "doutb"], ["CLK"], ["es", "er", "ds", "dr"], ["ea", "da"], ["eb", "db"]],
+    [["eqn", "ebn", "dqn", "dbn"], ["VSS"], ["exa", "exb", "dxa", "dxb"]],
+    [["et", "dt"], ["soc"], ["f"], ["VDD"], ["CLK"]],
+]
+RECORD_SLOTS = [
+    [["fclk"], ["f"], ["fbn"], ["fa"], ["fb"]],
+    [["VSS"], ["fxa", "fxb"]],
+    [["ft"], ["md"], ["mn"], ["VDD"], ["fclk"]],
+]
 PORTS = ["RBL", "RWL0", "RWL1", "WWL0", "WWL1", "WBL", "WBLB", "CLK", "CLKB", "SO", "DOUT", "ERR", "VDD", "VSS"]
 
 
@@ -514,15 +784,9 @@ def ordered(row, first):
 
 
 rows = []
-y = 0.0
-for name, items, first in (("holds", HOLDS, []),
-                           ("dout", DOUT_LATCH, sense_tracks("d", DOUT_OUTPUTS)),
-                           ("err", ERR_LATCH, sense_tracks("e", ERR_OUTPUTS)),
-                           ("f", F_LATCH, sense_tracks("f", F_OUTPUTS))):
-    row = Row(name, y, 0.5, items)
-    row.route(ordered(row, first))
-    rows.append(row)
-    y = row.top + 1.0
+captures = Block("captures", 0.5, 0.0, CAPTURES, CAPTURE_SLOTS, {"SO", "ERR", "DOUT", "CLK", "f", "VDD"})
+rows += captures.rows
+y = captures.top + 1.0
 
 input_row = Row("input", y, 0.5, store_input())
 latch_x = [x for net, x, _ in input_row.pins if net == "sod"][-1] - 2.0
@@ -531,9 +795,17 @@ input_row.route(ordered(input_row, ["sod", "xd", "VSS", "xn", "sob"]))
 latch.route(LATCH_TRACKS)
 rows += [input_row, latch]
 
+# F sits beside M, under the record delay that clocks it.
+record = Block("record", 0.5, input_row.top + 1.0, RECORD, RECORD_SLOTS, {"fclk", "f", "md", "mn", "VDD"},
+               reach=latch_x - 2.7)
+if record.right > latch_x - 2.5:
+    raise SystemExit("record block runs into the latch")
+rows += record.rows
+
 # The latch's xd, xn, CLKB and VSS drop on Metal4 straight onto the tracks of the input row,
 # because Metal2 there would cross the input row's stubs.
 metal4 = []
+pads = []
 for net, x, y in latch.down:
     yt = input_row.tracks[net]
     if (x, y) not in latch.jogged:
@@ -541,6 +813,7 @@ for net, x, y in latch.down:
     rect(METAL2, x - 0.1, y - 0.375, x + 0.1, y + 0.375)
     via2(x, y)
     rect(METAL3, x - 0.1, y - 0.375, x + 0.1, y + 0.375)
+    pads.append((net, x - 0.1, y - 0.375, x + 0.1, y + 0.375))
     via3(x, y)
     rect(METAL4, x - 0.1, yt - 0.15, x + 0.1, y + 0.15)
     via3(x, yt)
@@ -548,12 +821,13 @@ for net, x, y in latch.down:
     span = input_row.spans[net]
     input_row.spans[net] = [min(span[0], x), max(span[1], x)]
 
-y = latch.top + 1.0
-for name, items in (("delay", record_delay()), ("gates", gates())):
-    row = Row(name, y, 0.5, items)
-    row.route()
-    rows.append(row)
-    y = row.top + 1.0
+delay = Block("delay", 0.5, record.top + 1.0, delay_columns(), DELAY_SLOTS, {"CLKB", "fclk"})
+rows += delay.rows
+y = max(latch.top, delay.top) + 1.0
+gates_row = Row("gates", y, 0.5, gates())
+gates_row.route()
+rows.append(gates_row)
+y = gates_row.top + 1.0
 
 # RBL runs as one straight Metal2 line at X_RBL from the upper cell's read access device down to
 # the precharge drain; the periphery and cell rows are shifted to put those pins on it.
@@ -605,14 +879,27 @@ for net in sorted(rows_of, key=lambda n: (n not in ("VDD", "VSS"), -len(rows_of[
     y0, y1 = min(ys) - 0.25, max(ys) + 0.25
     y1 = max(y1, y0 + 2.0)
     xs = sorted(x for row in rows_of[net] for pin, x, _ in row.pins if pin == net)
-    for centre in (xs[0], xs[-1]) if net in ("VDD", "VSS") else (xs[len(xs) // 2],):
-        x = min((s for s in slots if free(s, y0, y1)), key=lambda s: abs(s - centre))
+    rails = net in ("VDD", "VSS")
+    reach = min(getattr(row, "reach", math.inf) for row in rows_of[net])
+    for centre in (xs[0], xs[-1]) if rails else (xs[len(xs) // 2],):
+        x = min((s for s in slots if free(s, y0, y1) and (rails or s <= reach)), key=lambda s: abs(s - centre))
         for row in rows_of[net]:
+            if x > getattr(row, "reach", math.inf):
+                continue
             row.spans[net] = [min(row.spans[net][0], x), max(row.spans[net][1], x)]
             via3(x, row.tracks[net])
         rect(METAL4, x - 0.1, y0, x + 0.1, y1)
         metal4.append((x, y0, y1))
         ends[net] = (x, y0, y1)
+tracks = [(net, row.tracks[net], *row.spans[net]) for row in rows for net in row.tracks]
+for i, (net_a, y_a, a0, a1) in enumerate(tracks):
+    for net_b, y_b, b0, b1 in tracks[i + 1:]:
+        if net_a != net_b and abs(y_a - y_b) < 0.45 and a0 < b1 + 0.8 and b0 < a1 + 0.8:
+            raise SystemExit(f"Metal3 tracks of {net_a} and {net_b} meet at y = {y_a:.2f}")
+for net_a, y_a, a0, a1 in tracks:
+    for net_b, x0, y0, x1, y1 in pads:
+        if net_a != net_b and y0 - 0.35 < y_a < y1 + 0.35 and a0 - 0.5 < x1 and x0 < a1 + 0.5:
+            raise SystemExit(f"Metal3 track of {net_a} runs over the drop of {net_b} at x = {x0:.2f}")
 for row in rows:
     row.finish()
 
