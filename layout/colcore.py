@@ -331,7 +331,7 @@ class Tracks:
     def __init__(self, name, top, reach):
         self.name = name
         self.top = top
-        self.reach = reach            # the jumpers a track may run to, so it stays clear of a neighbour
+        self.reach = reach            # x range of the jumpers a track may run to, clear of a neighbour
         self.pins = []
         self.tracks = {}
         self.spans = {}
@@ -345,6 +345,9 @@ class Tracks:
     finish = Row.finish
 
 
+PITCH = 1.7                   # keeps 0.31 um between the pSD of the 0.25 um loads
+
+
 class Block:
     """Sense latches as columns: a pMOS tier under the VDD rail and nMOS tiers down to the VSS rail.
 
@@ -354,12 +357,12 @@ class Block:
     pass an empty place in a tier.
     """
 
-    PITCH = 1.7                # keeps 0.31 um between the pSD of the 0.25 um loads
     SLOT = 0.55
     MARGIN = 0.6
 
-    def __init__(self, name, x, y, columns, gaps, external, reach=math.inf):
+    def __init__(self, name, x, y, columns, gaps, external, reach=(-math.inf, math.inf), pitch=PITCH):
         self.name = name
+        self.pitch = pitch
         self.metal1 = []
         self.buses = {}
         tiers = len(columns[0])
@@ -383,7 +386,7 @@ class Block:
         self.top = self.vdd_rail + 0.4
         self.slot_of = slot_of
         self.tiers = tiers
-        self.right = x + len(columns) * self.PITCH
+        self.right = x + len(columns) * self.pitch
 
         def find(net, tier, up):
             """The gap level a line from this tier reaches, or a rail."""
@@ -410,7 +413,7 @@ class Block:
 
         beside = {}                   # right strips that join the next column's left strip on Metal1
         for index, column in enumerate(columns):
-            x_poly = x + index * self.PITCH + 0.34
+            x_poly = x + index * self.pitch + 0.34
             for t, entry in enumerate(column):
                 if entry is None:
                     continue
@@ -478,7 +481,7 @@ class Block:
         left, right = x - 0.2, self.right
         self.draw("VSS", left, self.vss_rail, right, self.vss_rail + 0.4)
         self.draw("VDD", left, self.vdd_rail, right, self.vdd_rail + 0.4)
-        rect(NWELL, x - 0.31, bottoms[0] - 0.31, self.right - self.PITCH + 1.2, bottoms[0] + heights[0] + 0.31)
+        rect(NWELL, x - 0.31, bottoms[0] - 0.31, self.right - self.pitch + 1.2, bottoms[0] + heights[0] + 0.31)
         self.check()
 
         # tracks for the jumpers
@@ -625,21 +628,6 @@ def inverter(p_name, n_name, gate, out):
     return [("pmos", "store." + p_name, "VDD", gate, out)], [("nmos", "store." + n_name, "VSS", gate, out)]
 
 
-def nand(names, a, b, out):
-    """Names in the order pMOS on a, pMOS on b, nMOS on a, nMOS on b; a is next to the output."""
-    pa, pb, na, nb = ["store." + n for n in names]
-    tail = names[2][1:-1] + "t"
-    return ([("pmos", pa, "VDD", a, out), ("pmos", pb, "VDD", b, out)],
-            [("nmos", na, tail, a, out), ("nmos", nb, "VSS", b, tail)])
-
-
-def row_of(*parts):
-    """ntap and the pMOS of every part, then ptap and their nMOS."""
-    pmos = [item for part in parts for item in part[0]]
-    nmos = [item for part in parts for item in part[1]]
-    return [("ntap", "VDD")] + pmos + [("ptap", "VSS")] + nmos
-
-
 def store_input():
     lb_p, lb_n = stage(["xlb2p", "xlb1p", "xlb1n", "xlb2n"], "SO", "lb1")
     lb3_p, lb3_n = inverter("xlb3p", "xlb3n", "lb1", "sod")
@@ -682,18 +670,23 @@ def delay_columns():
 DELAY_SLOTS = [[["CLKB"], ["fclk"], ["d1", "d3"], ["d2"]], []]
 
 
-def hold_gate():
-    """HOLD = not (pcbb or hs or md and CLKB), a NOR with the precharge gate's stack beside it."""
-    return ([("pmos", "store.xhna", "VDD", "pcbb", "holdn"), ("pmos", "store.xhnb", "holdn", "hs", "hold")],
-            [("nmos", "store.xhnc", "VSS", "pcbb", "hold"), ("nmos", "store.xhnd", "VSS", "hs", "hold"),
-             ("nmos", "store.xhne", "hne", "md", "hold"), ("nmos", "store.xhnf", "VSS", "CLKB", "hne")])
+def gate_columns():
+    """Precharge gate and the HOLD gate with its pcbb inverter and slow hs stage."""
+    return NTAP_SHORT + [
+        (("store.xpga", "VDD", "CLKB", "pcb", "udd"), ("store.xpgd", "VSS", "CLKB", "pgt", "dus")),
+        (("store.xpgb", "VDD", "md", "pcb", "udd"), ("store.xpgc", "pgt", "md", "pcb", "suu")),
+        (None, ("store.xhnf", "VSS", "CLKB", "hne", "dus")),
+        (None, ("store.xhne", "hne", "md", "hold", "suu")),
+        (("store.xhna", "VDD", "pcbb", "holdn", "uds"), ("store.xhnc", "VSS", "pcbb", "hold", "duu")),
+        (("store.xhnb", "holdn", "hs", "hold", "sdd"), ("store.xhnd", "VSS", "hs", "hold", "duu")),
+        (("store.xhip", "VDD", "pcb", "pcbb", "udd"), ("store.xhin", "VSS", "pcb", "pcbb", "duu")),
+        (("store.xhsp", "VDD", "pcb", "hss", "uds"), ("store.xhsm", "VSS", "pcb", "hst", "dus")),
+        (("store.xhsq", "hss", "pcb", "hs", "sdd"), ("store.xhsn", "hst", "pcb", "hs", "suu")),
+        (None, ("ptap", "d")),
+    ]
 
 
-def gates():
-    return row_of(nand(["xpgb", "xpga", "xpgc", "xpgd"], "md", "CLKB", "pcb"),
-                  inverter("xhip", "xhin", "pcb", "pcbb"),
-                  stage(["xhsq", "xhsp", "xhsn", "xhsm"], "pcb", "hs"),
-                  hold_gate())
+GATE_SLOTS = [[["pcb"], ["CLKB"], ["md"], ["hold"], ["pcbb"], ["hs"]], []]
 
 
 def sense_columns(p, clock, outputs, side_a, side_b, hold=None):
@@ -797,7 +790,7 @@ rows += [input_row, latch]
 
 # F sits beside M, under the record delay that clocks it.
 record = Block("record", 0.5, input_row.top + 1.0, RECORD, RECORD_SLOTS, {"fclk", "f", "md", "mn", "VDD"},
-               reach=latch_x - 2.7)
+               reach=(-math.inf, latch_x - 2.7))
 if record.right > latch_x - 2.5:
     raise SystemExit("record block runs into the latch")
 rows += record.rows
@@ -821,13 +814,15 @@ for net, x, y in latch.down:
     span = input_row.spans[net]
     input_row.spans[net] = [min(span[0], x), max(span[1], x)]
 
-delay = Block("delay", 0.5, record.top + 1.0, delay_columns(), DELAY_SLOTS, {"CLKB", "fclk"})
-rows += delay.rows
-y = max(latch.top, delay.top) + 1.0
-gates_row = Row("gates", y, 0.5, gates())
-gates_row.route()
-rows.append(gates_row)
-y = gates_row.top + 1.0
+# The record delay sits over F, and the gates beside it over M. The 0.5 um devices of the hs stage
+# need the wider pitch for their pSD. Their CLKB tracks meet on a jumper in the space between them.
+delay_x = 0.5 + len(delay_columns()) * PITCH + 1.6
+gates = Block("gates", delay_x, max(latch.top, record.top) + 1.0, gate_columns(), GATE_SLOTS,
+              {"CLKB", "md", "pcb", "hold"}, reach=(delay_x - 1.3, math.inf), pitch=2.0)
+delay = Block("delay", 0.5, record.top + 1.0, delay_columns(), DELAY_SLOTS, {"CLKB", "fclk"},
+              reach=(-math.inf, delay_x - 0.3))
+rows += delay.rows + gates.rows
+y = max(delay.top, gates.top) + 1.0
 
 # RBL runs as one straight Metal2 line at X_RBL from the upper cell's read access device down to
 # the precharge drain; the periphery and cell rows are shifted to put those pins on it.
@@ -880,11 +875,12 @@ for net in sorted(rows_of, key=lambda n: (n not in ("VDD", "VSS"), -len(rows_of[
     y1 = max(y1, y0 + 2.0)
     xs = sorted(x for row in rows_of[net] for pin, x, _ in row.pins if pin == net)
     rails = net in ("VDD", "VSS")
-    reach = min(getattr(row, "reach", math.inf) for row in rows_of[net])
+    reach = lambda row, x: row.reach[0] <= x <= row.reach[1] if isinstance(row, Tracks) else True
     for centre in (xs[0], xs[-1]) if rails else (xs[len(xs) // 2],):
-        x = min((s for s in slots if free(s, y0, y1) and (rails or s <= reach)), key=lambda s: abs(s - centre))
+        x = min((s for s in slots if free(s, y0, y1) and (rails or all(reach(row, s) for row in rows_of[net]))),
+                key=lambda s: abs(s - centre))
         for row in rows_of[net]:
-            if x > getattr(row, "reach", math.inf):
+            if not reach(row, x):
                 continue
             row.spans[net] = [min(row.spans[net][0], x), max(row.spans[net][1], x)]
             via3(x, row.tracks[net])
