@@ -349,12 +349,13 @@ PITCH = 1.7                   # keeps 0.31 um between the pSD of the 0.25 um loa
 
 
 class Block:
-    """Sense latches as columns: a pMOS tier under the VDD rail and nMOS tiers down to the VSS rail.
+    """Devices in columns: a pMOS tier under the VDD rail and nMOS tiers down to the VSS rail.
 
     Every device takes its gate and strips into the gap above or below it (dirs gives left strip,
     gate and right strip, u or d), where each net runs on Metal2 at its own slot. Nets that never
     meet in x share a slot. A strip line goes on to the first gap that holds its net, so it can
-    pass an empty place in a tier.
+    pass an empty place in a tier. A strip marked s joins the facing strip of the next column on
+    Metal1, for the inner node of a stacked pair.
     """
 
     SLOT = 0.55
@@ -384,8 +385,6 @@ class Block:
             cursor = gap_top + heights[t]
         self.vdd_rail = cursor + 0.45
         self.top = self.vdd_rail + 0.4
-        self.slot_of = slot_of
-        self.tiers = tiers
         self.right = x + len(columns) * self.pitch
 
         def find(net, tier, up):
@@ -430,8 +429,8 @@ class Block:
                     continue
                 device, left, gate, right, dirs = entry
                 poly, left_strip, right_strip = self.device(kind, device, x_poly, yb)
-                self.metal1 += [((left_strip.left, left_strip.bottom, left_strip.right, left_strip.top), left),
-                                ((right_strip.left, right_strip.bottom, right_strip.right, right_strip.top), right)]
+                for strip, net in ((left_strip, left), (right_strip, right)):
+                    self.metal1.append(((strip.left, strip.bottom, strip.right, strip.top), net))
                 for net, strip, way in ((left, left_strip, dirs[0]), (right, right_strip, dirs[2])):
                     if way == "s":
                         continue
@@ -660,8 +659,9 @@ def delay_columns():
     columns = NTAP_SHORT[:]
     for k, gate in ((1, "CLKB"), (2, "d1"), (3, "d2")):
         out = f"d{k}"
-        columns += [(("store.x" + out + "p", "VDD", gate, out + "s", "uds"), ("store.x" + out + "m", "VSS", gate, out + "t", "dus")),
-                    (("store.x" + out + "q", out + "s", gate, out, "sdd"), ("store.x" + out + "n", out + "t", gate, out, "suu"))]
+        name = lambda suffix: "store.x" + out + suffix
+        columns += [((name("p"), "VDD", gate, out + "s", "uds"), (name("m"), "VSS", gate, out + "t", "dus")),
+                    ((name("q"), out + "s", gate, out, "sdd"), (name("n"), out + "t", gate, out, "suu"))]
     columns += [(("store.xd4p", "VDD", "d3", "fclk", "udd"), ("store.xd4n", "VSS", "d3", "fclk", "duu")),
                 (None, ("ptap", "d"))]
     return columns
@@ -698,12 +698,12 @@ def sense_columns(p, clock, outputs, side_a, side_b, hold=None):
     inputs = ([("store.x" + n, xa, gate, tail, "udd") for n, gate in side_a]
               + [("store.x" + n, xb, gate, tail, "udd") for n, gate in side_b])
     # side a ends under the cross-coupled device of a, and a short side a leaves room for the tail
-    matched = [("dummy", inputs[len(side_a) - 1][0], "d")] + inputs + [("dummy", inputs[len(side_a)][0], "d")]
+    pairs = [("dummy", inputs[len(side_a) - 1][0], "d")] + inputs + [("dummy", inputs[len(side_a)][0], "d")]
     tail_device = ("store.x" + p + "t", "VSS", clock, tail, "udd")
     if len(side_a) < 3:
-        lower = [None] * (2 - len(side_a)) + [tail_device] + matched + [("ptap", "ud")]
+        lower = [None] * (2 - len(side_a)) + [tail_device] + pairs + [("ptap", "ud")]
     else:
-        lower = matched + [tail_device, ("ptap", "ud")]
+        lower = pairs + [tail_device, ("ptap", "ud")]
     upper = [
         (pmos(p + "rxa", clock, xa), None),
         (pmos(inv_a + "p", a, out_a), nmos(inv_a + "n", "VSS", a, out_a)),
@@ -852,7 +852,7 @@ for row in (cell0, cell1):
 # JUMPERS AND TRACKS
 # Nets shared by rows, and every port, run on vertical Metal4 lines that pass over the rows and drop
 # a Via3 onto the net's track in each row. Each line takes the free slot nearest its net's pins;
-# the rails get one at either end.
+# the rails get one at either end. A block's tracks run only to the lines within its reach.
 SLOT = 0.6
 rows_of = {}
 for row in rows:
@@ -887,6 +887,7 @@ for net in sorted(rows_of, key=lambda n: (n not in ("VDD", "VSS"), -len(rows_of[
         rect(METAL4, x - 0.1, y0, x + 0.1, y1)
         metal4.append((x, y0, y1))
         ends[net] = (x, y0, y1)
+# Metal3 tracks clear of each other and of the latch's drops
 tracks = [(net, row.tracks[net], *row.spans[net]) for row in rows for net in row.tracks]
 for i, (net_a, y_a, a0, a1) in enumerate(tracks):
     for net_b, y_b, b0, b1 in tracks[i + 1:]:
