@@ -718,10 +718,11 @@ def sense_columns(p, clock, outputs, side_a, side_b, hold=None):
     if hold:
         out, out_n = hold
         q, r = p + "q", p + "b"
-        first = [(pmos(q + "1", a, out), nmos(q + "3", q + "n", a, out)),
-                 (pmos(q + "2", out_n, out), ("store.x" + q + "4", "VSS", out_n, q + "n", "dud"))]
-        upper += [(pmos(r + "2", out, out_n), ("store.x" + r + "4", "VSS", out, r + "n", "dud")),
-                  (pmos(r + "1", b, out_n), nmos(r + "3", r + "n", b, out_n))]
+        # the sense node drives the bottom nMOS of each NAND, so its load does not depend on the latch state
+        first = [(pmos(q + "1", a, out), ("store.x" + q + "4", "VSS", a, q + "n", "dud")),
+                 (pmos(q + "2", out_n, out), nmos(q + "3", q + "n", out_n, out))]
+        upper += [(pmos(r + "2", out, out_n), nmos(r + "3", r + "n", out, out_n)),
+                  (pmos(r + "1", b, out_n), ("store.x" + r + "4", "VSS", b, r + "n", "dud"))]
     upper = first + upper
     upper += [(None, None)] * max(0, len(first) + len(lower) - len(upper))
     lower = [None] * len(first) + lower
