@@ -1,14 +1,13 @@
 .subckt store CLK CLKB SO PCB HOLD DOUT ERR VDD VSS
 
 * LOOK-BACK DELAY
-* M takes SO two stages late, so a read must end that much earlier to count as in time, while the
-* captures take SO itself. The stages are gates like the sense and decoder, so they track the read.
-xlb1p lb1s SO VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked pair, slow edge
-xlb2p lb1 SO lb1s VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked pair, slow edge
-xlb1n lb1 SO lb1t VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked pair, slow edge
-xlb2n lb1t SO VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked pair, slow edge
-xlb3p sod lb1 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u ; drives the input pair
-xlb3n sod lb1 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u ; drives the input pair
+* M takes SO through the captures' inverter and a stacked stage, so a read must end that much earlier
+* to count as in time, while the captures take soc at once. The stages are gates like the sense and
+* decoder, so they track the read.
+xlb1p lb1s soc VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked pair, slow edge
+xlb2p sod soc lb1s VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked pair, slow edge
+xlb1n sod soc lb1t VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked pair, slow edge
+xlb2n lb1t soc VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked pair, slow edge
 xsobp sob sod VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; skews trip above mid-rail
 xsobn sob sod VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u ; minimum drive
 
@@ -108,10 +107,11 @@ xfjp fbn fb VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps
 xfjn fbn fb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; matches F's inverter
 
 * CAPTURE INPUT
-* The captures take SO through one inverter, because SO is held only dynamically after an in-time
-* 0-read and their tails would kick it down as CLK rises.
-xsocp soc SO VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; drives both captures, fast edge
-xsocn soc SO VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; drives both captures, fast edge
+* The captures and the look-back delay take SO through one inverter beside the sense, because SO is
+* held only dynamically after an in-time 0-read, their tails would kick it down as CLK rises, and
+* a long SO wire slows the read.
+xsocp soc SO VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives the captures and the look-back delay over the core
+xsocn soc SO VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; drives the captures and the look-back delay over the core
 
 * ERR CAPTURE
 * A sense latch like F's on CLK. An offset device held on must beat soc and F together, so
