@@ -138,15 +138,20 @@ def tap(kind, net, x, y):
 
 
 class Row:
-    """One row of devices with its routing channel of Metal3 tracks above."""
+    """One row of devices with its routing channel of Metal3 tracks above.
 
-    def __init__(self, name, y, x, items, anchor=None):
+    The channel may pass over the devices named in beneath, so a tall device does not lengthen
+    the stubs of its neighbours.
+    """
+
+    def __init__(self, name, y, x, items, anchor=None, beneath=()):
         self.name = name
         self.pins = []
         self.jogged = set()
         self.nwell = []
         right = x
         height = 0.0
+        clear = 0.0
         gap = 0.0
         run = None
         for item in items:
@@ -169,9 +174,12 @@ class Row:
                 self.anchor = [p for p in pins if p[0] == anchor[1]][-1]
             self.pins += pins
             height = max(height, item_top - y + 0.64)
+            if item[1] not in beneath:
+                clear = max(clear, item_top - y + 0.64)
         for x0, x1, y1 in self.nwell:
             rect(NWELL, x0 - 0.31, y - 0.31, x1 + 0.31, y1 + 0.31)
-        self.channel = y + height + 0.6
+        self.channel = y + clear + 0.6
+        self.ceiling = y + height
         self.nets = list(dict.fromkeys(p[0] for p in self.pins))
 
     def route(self, tracks=None, skip=()):
@@ -203,7 +211,7 @@ class Row:
         missing = {p[0] for p in self.pins} - set(tracks) - set(skip)
         if missing:
             raise SystemExit(f"row {self.name}: no track for {sorted(missing)}")
-        self.top = self.channel + len(tracks) * TRACK_PITCH
+        self.top = max(self.channel + len(tracks) * TRACK_PITCH, self.ceiling + 0.6)
 
     def finish(self):
         for net, yt in self.tracks.items():
@@ -322,7 +330,8 @@ class Latch(Row):
         self.pins.append(("VDD", right + 0.9, vdd_rail + 0.2))
         self.down.append(("VSS", x - 1.1, vss_rail - 0.2))
 
-        self.channel = vdd_rail + 0.4 + 0.6
+        self.ceiling = vdd_rail + 0.4
+        self.channel = self.ceiling + 0.6
 
 
 class Tracks:
@@ -589,16 +598,20 @@ def bitcell_tracks(prefix, wwl, rwl):
     return ["VSS", "WBL", wwl, prefix + "q", prefix + "qb", prefix + "rs", rwl, "WBLB", "VDD"]
 
 
+# The soc inverter sits between the sense devices and SO takes the lowest track, because every
+# femtofarad on SO slows the read. soc carries the long route to the captures and the look-back stage.
 PERIPHERY = [
     ("ptap", "VSS"),
     ("nmos", "sense.xhold", "VSS", "hold", "foot"),
     ("nmos", "sense.xdown", "foot", "RBL", "SO"),
+    ("nmos", "store.xsocn", "VSS", "SO", "soc"),
     ("ntap", "VDD"),
+    ("pmos", "store.xsocp", "soc", "SO", "VDD"),
     ("pmos", "sense.xup", "VDD", "RBL", "SO"),
     ("pmos", "precharge.xkeep", "VDD", "SO", "RBL"),
     ("pmos", "precharge.xpch", "VDD", "pcb", "RBL"),
 ]
-PERIPHERY_TRACKS = ["VSS", "foot", "hold", "pcb", "SO", "VDD", "RBL"]
+PERIPHERY_TRACKS = ["SO", "VSS", "foot", "hold", "pcb", "soc", "VDD", "RBL"]
 
 
 
@@ -616,11 +629,11 @@ def matched(side_a, side_b):
     return [dummy(kind, side_a[-1][1])] + side_a + side_b + [dummy(kind, side_b[0][1])]
 
 
-def stage(names, gate, out, vdd="VDD", vss="VSS"):
+def stage(names, gate, inner, out, vdd="VDD", vss="VSS"):
     """Stacked pair of pMOS and of nMOS, names in the order upper and lower, for a slow edge."""
     p_upper, p_lower, n_upper, n_lower = ["store." + n for n in names]
-    return ([("pmos", p_lower, vdd, gate, out + "s"), ("pmos", p_upper, out + "s", gate, out)],
-            [("nmos", n_upper, out + "t", gate, out), ("nmos", n_lower, vss, gate, out + "t")])
+    return ([("pmos", p_lower, vdd, gate, inner + "s"), ("pmos", p_upper, inner + "s", gate, out)],
+            [("nmos", n_upper, inner + "t", gate, out), ("nmos", n_lower, vss, gate, inner + "t")])
 
 
 def inverter(p_name, n_name, gate, out):
@@ -628,14 +641,13 @@ def inverter(p_name, n_name, gate, out):
 
 
 def store_input():
-    lb_p, lb_n = stage(["xlb2p", "xlb1p", "xlb1n", "xlb2n"], "SO", "lb1")
-    lb3_p, lb3_n = inverter("xlb3p", "xlb3n", "lb1", "sod")
+    lb_p, lb_n = stage(["xlb2p", "xlb1p", "xlb1n", "xlb2n"], "soc", "lb1", "sod")
     sob_p, sob_n = inverter("xsobp", "xsobn", "sod", "sob")
     pair = matched([("nmos", "store.xind", "st", "sod", "xd")], [("nmos", "store.xinn", "st", "sob", "xn")])
     return (
-        [("ntap", "VDD")] + lb_p + lb3_p + sob_p
+        [("ntap", "VDD")] + lb_p + sob_p
         + [("pmos", "store.xrxd", "VDD", "CLKB", "xd"), ("pmos", "store.xrxn", "VDD", "CLKB", "xn")]
-        + [("ptap", "VSS")] + lb_n + lb3_n + sob_n + pair + [("ptap", "VSS")]
+        + [("ptap", "VSS")] + lb_n + sob_n + pair + [("ptap", "VSS")]
         + [("nmos", "store.xtail", "stc", "CLKB", "st"), ("nmos", "store.xcut", "VSS", "VDD", "stc"),
            ("nmos", "store.xkpd", "st", "CLKB", "xd"), ("nmos", "store.xkpn", "st", "CLKB", "xn")]
     )
@@ -732,12 +744,11 @@ def sense_columns(p, clock, outputs, side_a, side_b, hold=None):
 
 NTAP = [(("ntap", "u"), None, None)]
 NTAP_SHORT = [(("ntap", "u"), None)]
-SOC = [(("store.xsocp", "VDD", "SO", "soc", "udd"), ("store.xsocn", "VSS", "SO", "soc", "dud"), None)]
 CAPTURES = (NTAP
             + sense_columns("e", "CLK", (("es", "es"), ("er", "er")),
                             [("eio", "VDD"), ("eda", "VSS"), ("eka", "CLK")],
                             [("eia", "soc"), ("eif", "f"), ("ekb", "CLK")], ("ERR", "errb"))
-            + SOC + NTAP
+            + NTAP
             + sense_columns("d", "CLK", (("ds", "ds"), ("dr", "dr")),
                             [("dia", "soc"), ("dka", "CLK")],
                             [("dio", "VDD"), ("ddb", "VSS"), ("dkb", "CLK")], ("DOUT", "doutb"))
@@ -750,7 +761,7 @@ RECORD = NTAP + sense_columns("f", "fclk", (("f", "fi"), ("fbn", "fj")),
 # the other side's gate in one column, so es sits above eb and er above ea. Nets with Metal3 tracks
 # keep a slot to themselves, because their tracks run on to the jumpers.
 CAPTURE_SLOTS = [
-    [["SO"], ["ERR", "DOUT"], ["errb", "doutb"], ["CLK"], ["es", "er", "ds", "dr"], ["ea", "da"], ["eb", "db"]],
+    [["ERR", "DOUT"], ["errb", "doutb"], ["CLK"], ["es", "er", "ds", "dr"], ["ea", "da"], ["eb", "db"]],
     [["eqn", "ebn", "dqn", "dbn"], ["VSS"], ["exa", "exb", "dxa", "dxb"]],
     [["et", "dt"], ["soc"], ["f"], ["VDD"], ["CLK"]],
 ]
@@ -778,7 +789,7 @@ def ordered(row, first):
 
 
 rows = []
-captures = Block("captures", 0.5, 0.0, CAPTURES, CAPTURE_SLOTS, {"SO", "ERR", "DOUT", "CLK", "f", "VDD"})
+captures = Block("captures", 0.5, 0.0, CAPTURES, CAPTURE_SLOTS, {"soc", "ERR", "DOUT", "CLK", "f", "VDD"})
 rows += captures.rows
 y = captures.top + 1.0
 
@@ -831,7 +842,7 @@ cell_anchor = anchor_x(bitcell("", "WWL0", "RWL0"), "cell8t.xra")
 periphery_anchor = anchor_x(PERIPHERY, "precharge.xpch")
 X_RBL = max(cell_anchor, periphery_anchor) + 0.5
 
-periphery = Row("periphery", y + 0.2, X_RBL - periphery_anchor, PERIPHERY)
+periphery = Row("periphery", y + 0.2, X_RBL - periphery_anchor, PERIPHERY, beneath=("precharge.xpch",))
 periphery.route(PERIPHERY_TRACKS)
 
 cell0 = Row("cell0", periphery.top + 1.2, X_RBL - cell_anchor, bitcell("c0_", "WWL0", "RWL0"))
