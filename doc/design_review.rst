@@ -393,3 +393,73 @@ the circuits.
        plus an operating point of about a fifth of a step's iterations, and the power-up run adds 5 cycles
        a corner. The self-test and mtbf benches and the drawn array are not in yet, and the budget is
        already over (E3).
+
+Fifth round: the lean store
+---------------------------
+
+The fourth round's review of the port also found that every decision after the main sample was a kit
+cell that barely regenerates at ss, that the store took more energy than the rest of the column, and
+that a supply that sags while the clock stays put gives silent wrong reads. The store was redesigned
+with timing elements and latches of its own (design notes, Lean store). The results below come from
+single-bench runs of the lean store's last commit before CI (schematic store unless written otherwise);
+the CI run's figures are in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 20 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - result
+   * - E2
+     - serious
+     - Read power 0.0961 mW against 0.1 mW on the extracted core. On separate supplies the store took
+       0.36 pJ of 0.79 pJ a cycle, and its kit delay cells and flops alone about 0.21 pJ.
+     - A store of its own devices only: stacked-gate delay stages, sense latches for F and the captures,
+       an own precharge gate and a sense hold that does not switch on a 1-read.
+     - power (extracted, row read_power_budget at 0.08 mW beside the locked 0.1 mW); power_blocks
+       (store_energy at 0.15 pJ).
+     - power at tt on the extracted core: 0.0792 mW (0.792 pJ a cycle). power_blocks at tt: store
+       0.163 pJ, clock buffer 0.178, decoder 0.117, precharge 0.120, sense 0.006 pJ; the port on the
+       schematic 0.584 pJ. The store misses its 0.15 pJ by 9% (listed).
+   * - E7
+     - serious
+     - F was a kit latch and DOUT and ERR kit flops, with τ of about 2.5 ns at ss; a read parked on F's
+       balance left ERR moving at the controller's edge, and no row saw it.
+     - F and both captures are sense latches precharged high whose loads stay on while a node is high,
+       so the nMOS regenerate at a common mode near VDD. F judges md against mn with an offset device, so
+       an unresolved M gives F low.
+     - mtbf at ss and sf (rows mtbf_tau_f, mtbf_tau_err, mtbf_tau_dout and mtbf_years).
+     - τ at ss: F 76 ps, ERR capture 115 ps and DOUT capture 117 ps with the input arrived (the method of
+       Metastability of the error path), against 3.7 ns for the kit flop. The captures miss 0.1 ns and the
+       MTBF misses 1.5e7 years by many orders (listed with their attempts).
+   * - E8
+     - serious
+     - A sagging supply left reads whose SO crossed half the supply 0.06 to 0.12 ns before the window's
+       close uncaught, because the capture's setup (an inverter, a gate and a kit flop) took most of the
+       0.3 ns that a read at 0.6 T_ff keeps at ss.
+     - The captures take SO through one inverter into a sense latch on CLK.
+     - make store-timing at five corners; make sag at tt, ff and ss 1.0 V.
+     - Capture setup from -110 ps (ss) to -18 ps (ff): an SO that crosses half the supply up to that long
+       after the closing edge is still seen (doc/store_timing.rst). make sag on colcore's schematic stopped
+       at the unsagged supply, which already missed detections with an earlier commit of the store (Supply
+       sag at 0.6 of the fault-free period; listed).
+   * - W3
+     - serious
+     - With τ of nanoseconds, a rate for uniform arrival over the period is both unreachable and wrong when
+       a clock tuned by error counts parks the read on F's balance.
+     - The rate is computed at the controller's register for the parked case, with the read path's
+       jitter, from τ and T_W of every decision.
+     - mtbf at ss and sf.
+     - The bench and its formula stand (doc/mtbf.rst). The chain reaches about 1e-7 years at 0.6 of the
+       earlier fault-free periods, short by about 26 time constants: one more resolving stage of the
+       port's own latches ahead of the controller is needed and is not designed yet.
+   * - W5
+     - serious
+     - The store's kit cells alone took about 0.21 pJ a cycle, so a 0.15 pJ store could not keep them.
+     - As E2.
+     - power_blocks.
+     - As E2.

@@ -61,6 +61,31 @@ def bench_figures(run, bench, corner):
     raise FileNotFoundError(f"no log of bench {bench} at {corner} under {run}")
 
 
+METASTABILITY_CORNERS = ("ss_0p90V_m40C", "sf_0p90V_m40C")
+DECISIONS = (("F's latch", "f"), ("ERR capture", "err"), ("DOUT capture", "dout"),
+             ("controller's register (kit flop)", "register"))
+
+
+def metastability(run):
+    """τ, T_W and the split-decision MTBF of the mtbf bench at ss and sf, as a Markdown table."""
+    found = {corner: figures(Path(run) / "spec" / "mtbf" / corner / "command.log") for corner in METASTABILITY_CORNERS}
+    for corner, numbers in found.items():
+        needed = [f"tau_{key}_ns" for _, key in DECISIONS] + [f"window_{key}_ps" for _, key in DECISIONS]
+        missing = [name for name in needed + ["mtbf_years", "period_ns"] if name not in numbers]
+        if missing:
+            raise ValueError(f"the mtbf log at {corner} lacks {missing}")
+    header = "| decision | " + " | ".join(f"τ at {c} (ps) | T_W at {c} (ps)" for c in METASTABILITY_CORNERS) + " |"
+    lines = [header, "|---" * (1 + 2 * len(METASTABILITY_CORNERS)) + "|"]
+    for label, key in DECISIONS:
+        cells = []
+        for corner in METASTABILITY_CORNERS:
+            cells += [f"{found[corner][f'tau_{key}_ns'] * 1e3:.0f}", f"{found[corner][f'window_{key}_ps']:.3g}"]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    mtbf = " and ".join(f"{found[c]['mtbf_years']:.3g} years at {c} ({found[c]['period_ns']:.2f} ns)"
+                        for c in METASTABILITY_CORNERS)
+    return "\n".join(lines), mtbf
+
+
 def values(run):
     """Rows of signoff's values table: {(row, corner): (value, netlist)}."""
     path = Path(run) / "spec" / "values.csv"
@@ -242,11 +267,11 @@ CHANGES = """| change from the 45 nm original | reason |
 | the new wordline waits for CLK high | an early wordline gave false errors at long periods |
 | a keeper on RBL gated by SO | RBL floats over runs of 1-reads |
 | DOUT and ERR taken from SO at the window's close, with a timing record F of the main sample | no output may wait on the main sample's resolution, which can take nanoseconds at 0.9 V and -40 C |
-| the main sample takes SO a delay cell late | the fault-free period grows by two delay cells, so a read at 0.6 of it still ends well inside the window |
+| the main sample takes SO two gate stages late | the fault-free period grows by twice that, so a read at 0.6 of it still ends well inside the window |
 | the controller acts on ERR one period later, squashes two reads and reissues in a stretched cycle | its path stays one period long at 0.6 of the fault-free period, and a replay at the same period would fail again |"""
 
 
-def document(run_name, specs, table, status, verdict, tff, model, wave_tff):
+def document(run_name, specs, table, status, verdict, tff, model, wave_tff, meta):
     tff_rows = "\n".join(f"| {corner} | {tff[corner]:.3f} | {model[corner]['access_ns']:.3f} | "
                          f"{model[corner]['model_access_ns']:.3f} |" for corner in CORNERS)
     return f"""# nowmask read port
@@ -299,6 +324,20 @@ A caught late read at tt (waveforms from the extracted colcore at 0.8 of a fault
 
 ![caught late read](datasheet_late_read.png)
 
+## Metastability of the error path
+
+F's latch, the DOUT and ERR captures and a kit flop standing for the controller's register were stepped
+towards their balance at reltol 1e-6 by the mtbf bench of the same run (schematic store). τ is the
+regeneration time constant and T_W the window, counted from each element's own clock.
+
+{meta[0]}
+
+For one read a cycle parked on F's balance, with the read path's jitter taken as 1 ps, the mean time
+between split decisions at the controller's register is {meta[1]}, against 1.5e7 years (a 15-year life
+times 10^6). The chain misses it, and the figure stands as unmet: the controller's register resolves
+for a whole period but regenerates with τ of a few nanoseconds at ss, so it adds almost nothing, and the
+fix is one more resolving stage of the port's own latches ahead of the controller.
+
 The drawn column core:
 
 ![colcore layout](colcore_layout.png)
@@ -330,7 +369,8 @@ def main(argv=None):
     plot_rates(run, out / "datasheet_rates.png")
     tff, model = plot_corners(run, out / "datasheet_corners.png")
     wave_tff = plot_waves(waves[0], out / "datasheet_late_read.png")
-    (out / "datasheet.md").write_text(document(options.name, specs, table, status, verdict, tff, model, wave_tff))
+    meta = metastability(run)
+    (out / "datasheet.md").write_text(document(options.name, specs, table, status, verdict, tff, model, wave_tff, meta))
     print(f"wrote {out / 'datasheet.md'}")
 
 

@@ -88,3 +88,44 @@ def test_samples_collapse_and_stretch_rows_are_judged_here():
     text = results_table(specs, table, {"mc": "fail"})
     assert "| 0 to 2 (4 samples) |" in text and "| schematic | met (stretch) |" in text
     assert "| leak2 |" in text and "| schematic | missed (stretch) |" in text
+
+
+def _mtbf_log(folder, corner, text):
+    path = folder / "spec" / "mtbf" / corner / "command.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+
+
+MTBF_LOG = """tau_f_ns = 0.0755
+window_f_ps = 2.1e+05
+tau_err_ns = 0.115
+window_err_ps = 5366.7
+tau_dout_ns = 0.102
+window_dout_ps = 7302.7
+tau_register_ns = 3.725
+window_register_ps = 4.6169
+mtbf_years = 1.7e-07
+period_ns = 4.1
+"""
+
+
+def test_metastability_table(tmp_path):
+    from nowmask.datasheet import metastability
+    _mtbf_log(tmp_path, "ss_0p90V_m40C", MTBF_LOG)
+    _mtbf_log(tmp_path, "sf_0p90V_m40C", MTBF_LOG.replace("tau_f_ns = 0.0755", "tau_f_ns = 0.0612"))
+    table, mtbf = metastability(tmp_path)
+    lines = table.split("\n")
+    assert lines[2].startswith("| F's latch | 76 | 2.1e+05 | 61 | 2.1e+05 |")
+    assert "| ERR capture | 115 |" in table
+    assert "1.7e-07 years at ss_0p90V_m40C (4.10 ns)" in mtbf
+
+
+def test_metastability_missing_figure_fails(tmp_path):
+    import pytest
+    from nowmask.datasheet import metastability
+    _mtbf_log(tmp_path, "ss_0p90V_m40C", MTBF_LOG)
+    _mtbf_log(tmp_path, "sf_0p90V_m40C", MTBF_LOG.replace("mtbf_years = 1.7e-07\n", ""))
+    with pytest.raises(ValueError):
+        metastability(tmp_path)
+    with pytest.raises(FileNotFoundError):
+        metastability(tmp_path / "none")

@@ -6,15 +6,20 @@ can run it near its real delay and replay a failed read instead of guard-banding
 figure is zero missed timing faults.
 
 The read bitline (RBL) evaluates in the high half of CLK. At the falling edge a dual-rail main sample M
-takes the sense output (SO) as it was a delay cell earlier, and a firm M_D starts precharge. The low half
-is both the precharge phase and the detection window. When M fires M_N, or has not resolved, precharge stays off, a half-cycle hold
-latch ORed into the wordline driver keeps the read's wordline on, and a late discharge still raises SO
-inside the window. A timing record F is set only if M_D was firm within a fixed delay after the falling
-edge. At the rising edge that closes the window, kit flops take ERR = SO and not F, and DOUT = not (SO or
-F), and hold both for one period. No output waits on M's own resolution, which can take nanoseconds at
-0.9 V and -40 C, so a hovering M gives ERR with the right DOUT. Because M looks a delay cell into the
-past while the output flops take SO itself, a read at 0.6 of the fault-free period ends well inside the
-window.
+takes the sense output (SO) as it was two gate stages earlier, and a firm M_D starts precharge. The low
+half is both the precharge phase and the detection window. When M fires M_N, or has not resolved,
+precharge stays off, a half-cycle hold latch ORed into the wordline driver keeps the read's wordline on,
+and a late discharge still raises SO inside the window. A timing record F is set only if M_D was near
+the rail a fixed delay after the falling edge. At the rising edge that closes the window, two sense
+latches take ERR = SO and not F, and DOUT = not SO, and NAND latches hold both for one period. No output
+waits on M's own resolution, which can take nanoseconds at 0.9 V and -40 C, so a hovering M gives ERR
+with the right DOUT. Because M looks two stages into the past while the captures take SO itself, a read
+at 0.6 of the fault-free period ends well inside the window.
+
+The store contains no kit cell. F and both captures are sense latches precharged high whose pMOS loads
+stay on while a node is high, so they regenerate with nMOS at a common mode near VDD (time constants of
+75 to 115 ps at ss, 0.9 V, -40 C, where a kit flop takes 3.7 ns), and switch off as a node falls, so a
+decided latch draws no current.
 
 A replay controller in SystemVerilog (rtl/) registers DOUT and ERR, squashes and reissues reads, and keeps
 reads and writes of one word in program order. A rate model in Python (model/) predicts the read time and
@@ -42,7 +47,7 @@ rates against the clock period.
 | clkbuf | spice/clkbuf.sp | local clock buffer, CLK and an early CLKB |
 | precharge | spice/precharge.sp | precharge pMOS on the gated PCB and a keeper gated by SO |
 | sense | spice/sense.sp | dynamic sense inverter with its hold nMOS on HOLD |
-| store | spice/store.sp | dual-rail main sample M on CLKB taking SO through a delay cell, precharge gate, sense hold, timing record F (kit latch after three delay cells), DOUT and ERR kit flops on CLK |
+| store | spice/store.sp | dual-rail main sample M on CLKB taking SO through two gate stages, precharge gate, sense hold, timing record F (a sense latch four stacked stages after the falling edge), DOUT and ERR sense latches on CLK with NAND hold latches; the project's own devices only |
 | colcore | spice/colcore.sp | the drawn column core: two cells, precharge, sense, store (layout/colcore.py) |
 | nowmask | spice/nowmask.sp | the top: clock buffer, decoder, colcore and array |
 
@@ -56,7 +61,7 @@ the periphery belong to the drawn column core.
 | CLK | in | 50% duty, through the port's own buffer |
 | RE, A[3:0] | in | change at the earliest 0.1 ns after the falling edge of the previous read; latest 0.8 ns before the rising edge at ss, 0.9 V, -40 C (decoder bench) |
 | WWL[15:0], WBL, WBLB | in | write port, driven by the bench |
-| DOUT | out | not (SO or F), taken at the rising edge that closes the window and static for one period; settled at least 0.15 T before the next falling edge at 0.6 of the fault-free period, where the controller registers it |
+| DOUT | out | not SO, taken at the rising edge that closes the window and static for one period; settled at least 0.15 T before the next falling edge at 0.6 of the fault-free period, where the controller registers it |
 | ERR | out | SO and not F, taken and held as DOUT |
 
 After reset, one cycle with RE low must come before the first read. The controller registers DOUT and
