@@ -526,3 +526,45 @@ the source edge, and ERR of a late 0-read passes 0.8 VDD 0.30 ns after that, 31 
 edge, where it stands at 0.81 V. The controller takes it as low, precharge never runs, and the 1-read
 after it returns a mid-rail DOUT that is accepted. The detect bench's output_valid_share is 0.069 at
 0.6 T_ff there, against 0.15.
+
+Lean store: a hold latch that favoured its last state
+-----------------------------------------------------
+
+The first NAND hold latches took their set and reset straight from the sense nodes (ea, eb) on the device
+next to the output. That device's channel forms only when the latch's other input holds the lower device
+on, so the sense node that had set the latch last carried more gate capacitance, and the capture leaned
+towards its previous decision. At fs, 0.9 V, 125 C the ERR capture then kept ERR high on an in-time 0-read
+whose F was set (store bench at that crossing). Each NAND now has its sense node on the bottom device,
+whose source is at VSS in either state. The crossing runs of the final store are clean (Store timing and
+crossings).
+
+Lean store: the drawn sense latches five to ten times slower
+------------------------------------------------------------
+
+The first drawing of the lean store put each sense latch in a 56 um row with Metal2 tracks across it and
+its hold latch in another row. Extraction gave 30 to 32 fF on ea, eb, da and db and 19 to 20 fF on fa and
+fb, against 2 to 4 fF of devices, and at ss the captures took about 3 ns to decide, so the colcore read
+bench missed DOUT at ss (signoff run of colcore). The latches are now drawn as columns like M's latch,
+each capture with its hold latch beside it, and the same nodes carry 2.4 to 4.7 fF.
+
+Lean store: a long SO
+---------------------
+
+With the captures' inverter in the capture block and the look-back stage in M's input row, SO ran over
+the core and carried 19.6 fF. The extracted read was then 50% slower than the schematic (CLK to SO 0.98 ns
+against 0.64 ns at tt, detect bench). The inverter (soc) now sits beside the sense devices, drives both
+captures and the look-back stage, and SO carries 5.8 fF (RWL to SO at tt from 0.64 to 0.52 ns, colcore
+read bench).
+
+Lean store: capture time constants with the input arrived
+---------------------------------------------------------
+
+Held at its balance with the input level also at balance, the ERR capture regenerated with τ of 63 to 79
+ps at ss and sf. The mtbf bench steps the input edge through the balance, and there the latch hovers
+with the input already at its rail, the soc device off and its side reaching the tail only through its
+keep device. That side is then degenerated, and τ was 147 ps at ss with keep devices of 0.15 um. Wider
+keep devices lower it (115 ps at 0.5 um, 103 ps at 0.8 um) but take a common current that dilutes the
+offset, and at 0.8 um the late discharge at ss was no longer caught (store bench). With keep devices of
+1.0 um (ERR) and 0.8 um (DOUT) and offsets of 0.3 um, τ is 93 and 90 ps at ss and 77 and 81 ps at sf, and
+every store row holds at five corners and four crossings. The store's energy rose from 0.148 to 0.155 pJ
+a cycle with it (listed).
