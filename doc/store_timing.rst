@@ -1,10 +1,12 @@
 Store timing and crossings
 ==========================
 
-The store samples SO three times. M, a StrongARM on CLKB, takes SO through a look-back delay of two
-stages at the falling edge. The DOUT and ERR captures are sense latches on CLK that take SO itself at the
-rising edge that closes the window, each followed by a NOR hold latch. Every figure here comes from the schematic store of commit df72005 in its block fixture, where SO is
-driven from a PWL source through a kit buffer and CLK comes through the port's clock buffer.
+The store samples SO three times. M, a StrongARM on CLKB, takes SO through a look-back delay of soc and
+a stacked stage at the falling edge. The DOUT and ERR captures are sense latches on CLK that take SO itself at the
+rising edge that closes the window through one inverter (soc), each followed by a NAND hold latch. Every
+figure here comes from the schematic store of the lean store's last commit before CI, in its block
+fixture, where SO is driven from a PWL source through a kit buffer and CLK comes through the port's clock
+buffer.
 
 Setup and resolution
 --------------------
@@ -39,7 +41,7 @@ end must pass and the late end fail. Otherwise the search prints no figure and `
 so a boundary outside the bracket is never reported as one. The reported lead is the one simulated at the
 last passing step.
 
-Results of `make store-timing` (commit d829551, schematic store of commit df72005):
+Results of `make store-timing` (the same commit):
 
 .. list-table::
    :header-rows: 1
@@ -50,44 +52,43 @@ Results of `make store-timing` (commit d829551, schematic store of commit df7200
      - err_capture_setup_ps
      - dout_capture_setup_ps
    * - tt_1p20V_27C
-     - 124.4
-     - 195.7
-     - -13.5
-     - 5.9
+     - 162.9
+     - 194.4
+     - -27.6
+     - -24.5
    * - ss_0p90V_m40C
-     - 395.4
-     - 4608
-     - -45.9
-     - 6.5
+     - 544.4
+     - 4549
+     - -70.3
+     - -54.4
    * - ff_1p32V_125C
-     - 92.1
-     - 102.8
-     - -16.1
-     - 0.5
+     - 107.3
+     - 108.0
+     - -19.5
+     - -19.0
    * - sf_0p90V_m40C
-     - 267.1
-     - 2254
-     - -62.2
-     - -23.5
+     - 324.0
+     - 2377
+     - -59.4
+     - -50.0
    * - fs_1p32V_125C
-     - 111.8
-     - 134.7
-     - -11.1
-     - 7.9
+     - 140.6
+     - 137.5
+     - -23.3
+     - -20.9
 
-The ERR capture still sees an SO that crosses 11 to 62 ps after the closing edge, so its setup costs the
-read nothing at any corner. It takes a later SO than the DOUT capture at every corner. An SO that arrives
-between the two therefore gives ERR with DOUT 1, and the read is replayed. Within 0.2 ps of M's
-balance, M takes 4.61 ns to decide at ss, 60 ps short of the end of the fixture's 4.67 ns low half, and
-2.25 ns at sf. A read there leaves F low, which is the fail-safe outcome that the architecture relies on.
+The ERR capture still sees an SO that crosses 20 to 70 ps after the closing edge, so its setup costs the
+read nothing at any corner, and it takes a later SO than the DOUT capture at every corner. An SO that
+arrives between the two gives ERR with DOUT 1, and the read is replayed. M's setup includes soc and the
+look-back stage. Within 0.2 ps of M's balance, M takes 4.55 ns to decide at ss and 2.38 ns at sf. A read
+there leaves F low, which is the fail-safe outcome that the architecture relies on.
 
 Crossings
 ---------
 
 The store bench was run once at each crossing that the supply and temperature ranges allow, with
-`signoff sim signoff/nowmask.toml store --corner CORNER --at vdd=VDD` (store bench and schematic store of
-commit df72005).
-Every row of the store holds at every crossing.
+`signoff sim signoff/nowmask.toml store --corner CORNER --at vdd=VDD` (the same commit). Every row of the
+store holds at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -103,32 +104,32 @@ Every row of the store holds at every crossing.
      - pass
      - 0
      - 0
-     - 0.215
-     - 0.221
-     - 306
+     - 0.257
+     - 0.169
+     - 238
    * - ff at 0.9 V, 125 C
      - pass
      - 0
      - 0
-     - 0.321
-     - 0.346
-     - 465
+     - 0.413
+     - 0.314
+     - 427
    * - fs at 0.9 V, 125 C
      - pass
      - 0
      - 0
-     - 0.445
-     - 0.456
-     - 628
+     - 0.534
+     - 0.393
+     - 530
    * - sf at 1.32 V, -40 C
      - pass
      - 0
      - 0
-     - 0.178
-     - 0.183
-     - 251
+     - 0.223
+     - 0.145
+     - 201
 
-Note that the fixture drives SO from a source, so these runs do not see how the store's HOLD interacts
-with the sense and precharge devices. On colcore's schematic that interaction fails at tt, ff and ss at 1.0 V: HOLD
-opens the sense pull-down only after precharge has restored RBL, and SO falls before the capture (the
-design notes, Store: SO pulled low before HOLD opens).
+An earlier state of the lean store failed at fs, 0.9 V, 125 C: its ERR capture kept ERR high on an in-time
+0-read (design notes, Lean store: a hold latch that favoured its last state). The fixture drives SO from
+a source, so these runs do not see how HOLD interacts with the sense and precharge devices; the port's
+benches do.
