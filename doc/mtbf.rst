@@ -108,37 +108,39 @@ times 10^6.
 Results
 -------
 
-``signoff sim signoff/nowmask.toml mtbf`` at commit 4ccfb28, schematic store of commit df72005. The
-periods are 0.6 of the datasheet's T_ff, rounded down.
+``signoff sim signoff/nowmask.toml mtbf`` at ss and sf on the schematic store of commit 49f18e8. The
+periods are 0.6 of the fault-free periods of the fail-safe store that came before the lean store (6.9 and
+5.3 ns), rounded down. The lean store's own fault-free periods are longer (8.69 ns at ss in the detect
+bench at commit e22312a), so these periods give the chain less time than the port has at 0.6 T_ff.
 
 .. list-table::
    :header-rows: 1
 
    * - element
      - τ at ss (ps)
-     - T_W at ss, early / late (ps)
+     - T_W at ss (ps)
      - τ at sf (ps)
-     - T_W at sf, early / late (ps)
+     - T_W at sf (ps)
    * - F's latch
-     - 63.5
-     - 3.59e5 / 4.56e5
-     - 69.0
-     - 2.08e4 / 2.59e4
+     - 72
+     - 2.94e5
+     - 69
+     - 2.20e4
    * - ERR capture
-     - 66.8
-     - 3.27e4 / 7.30e4
-     - 79.6
-     - 3.98e3 / 1.45e4
+     - 93
+     - 1.33e4
+     - 83
+     - 3.81e3
    * - DOUT capture
-     - 63.3
-     - 6.34e4 / 7.34e4
-     - 69.7
-     - 7.44e3 / 1.03e4
-   * - controller's register
+     - 101
+     - 6.55e3
+     - 91
+     - 1.54e3
+   * - controller's register (kit flop)
      - 3725
-     - 4.62 (early only)
+     - 4.62
      - 557
-     - 30.8 (early only)
+     - 30.8
 
 .. list-table::
    :header-rows: 1
@@ -150,26 +152,32 @@ periods are 0.6 of the datasheet's T_ff, rounded down.
      - 4.1 ns
      - 3.1 ns
    * - Δ
-     - 0.695 ns
-     - 0.466 ns
-   * - s_E, d_E, s_R
-     - −80, 315, 336 ps
-     - −80, 210, 258 ps
+     - 0.673 ns
+     - 0.504 ns
    * - t_F, t_E, t_R
-     - 1.355, 1.400, 4.1 ns
-     - 1.084, 1.082, 3.1 ns
+     - 1.377, 1.664, 4.1 ns
+     - 1.046, 1.240, 3.1 ns
    * - MTBF
-     - 1.2e-5 years (about 390 s)
-     - 3.6e-8 years (about 1.1 s)
+     - 6.0e-7 years
+     - 2.4e-7 years
    * - shortest period for 1.5e7 years
-     - 5.86 ns (0.84 T_ff)
-     - 5.26 ns (0.99 T_ff)
+     - 6.52 ns
+     - 5.17 ns
    * - runs, CPU
-     - 98, 48 s
-     - 101, 45 s
+     - 99, 86 s
+     - 101, 79 s
 
-The three sense latches meet their τ rows (at most 0.1 ns) at both corners, but the chain misses the
-MTBF by 12 orders of magnitude at ss and 15 at sf. F's latch and the ERR capture each take 0.3 to 0.5 ns
-from their clock to a clean output (t0 of the fits), which leaves them only 8 to 14 τ of their half
-periods, and the register adds almost nothing at ss, where its τ is close to the period. One more resolving stage ahead of the
-controller is needed. Until then the row stands on the pending list.
+F and the ERR capture meet their τ rows at both corners. The DOUT capture misses by 1% at ss (listed).
+The chain misses the MTBF by 13 orders of magnitude. The store's elements each keep about 15 to 18 τ of
+their half periods, and the register adds almost nothing at ss, where its τ is close to the period,
+against about 53 τ that the parked case needs at 0.6 T_ff. The runs that came before are kept as the
+recorded attempts:
+
+- first lean store (commit df72005): τ 64, 67 and 63 ps at ss, MTBF 1.2e-5 years at ss and 3.6e-8 at sf
+- captures taking SO through an inverter, NAND hold latches (commit 2c938ff era): τ of the captures 147
+  ps at ss with the input arrived, MTBF 2e-9 and 1.3e-9 years
+- keep devices of the captures widened to 0.5, 0.8 and 1.0 um: τ of the ERR capture 115, 103 and 93 ps
+  at ss, MTBF 6e-7 years at ss
+
+One more resolving stage of the port's own latches ahead of the controller, with one more squashed read,
+is the fix that the plan foresees. It is not designed yet, and the row stands on the pending list.

@@ -4,8 +4,7 @@ Store timing and crossings
 The store samples SO three times. M, a StrongARM on CLKB, takes SO through a look-back delay of soc and
 a stacked stage at the falling edge. The DOUT and ERR captures are sense latches on CLK that take SO itself at the
 rising edge that closes the window through one inverter (soc), each followed by a NAND hold latch. Every
-figure here comes from the schematic store of the lean store's last commit before CI, in its block
-fixture, where SO is driven from a PWL source through a kit buffer and CLK comes through the port's clock
+figure here comes from the schematic store of the commit named with it, in its block fixture, where SO is driven from a PWL source through a kit buffer and CLK comes through the port's clock
 buffer.
 
 Setup and resolution
@@ -41,7 +40,7 @@ end must pass and the late end fail. Otherwise the search prints no figure and `
 so a boundary outside the bracket is never reported as one. The reported lead is the one simulated at the
 last passing step.
 
-Results of `make store-timing` (the same commit):
+Results of `make store-timing` (commit 49f18e8):
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +86,7 @@ Crossings
 ---------
 
 The store bench was run once at each crossing that the supply and temperature ranges allow, with
-`signoff sim signoff/nowmask.toml store --corner CORNER --at vdd=VDD` (the same commit). Every row of the
+`signoff sim signoff/nowmask.toml store --corner CORNER --at vdd=VDD` (commit 6de7328). Every row of the
 store holds at every crossing.
 
 .. list-table::
