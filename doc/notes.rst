@@ -568,3 +568,67 @@ offset, and at 0.8 um the late discharge at ss was no longer caught (store bench
 1.0 um (ERR) and 0.8 um (DOUT) and offsets of 0.3 um, τ is 93 and 90 ps at ss and 77 and 81 ps at sf, and
 every store row holds at five corners and four crossings. The store's energy rose from 0.148 to 0.155 pJ
 a cycle with it (listed).
+
+Lean store: a longer fault-free period
+--------------------------------------
+
+On the extracted core the lean store's fault-free period is 2.639 ns at tt, 2.105 ns at ff and 8.685 ns
+at ss (detect bench, commit e22312a), against 2.170, 1.756 and 6.945 ns for the fail-safe store, and
+above the plan's 7 ns at ss. F now takes md only when it is near the rail (balance at 0.89 VDD) where the
+kit latch took it at its own trip near mid-rail, so the critical read must give M more time, and M's
+setup behind soc and the look-back stage is 163 ps at tt and 544 ps at ss (store timing bench). 100 MHz
+still keeps a margin of 13% at ss, and the pattern bench reads its 32 words at ss without error (commit
+e22312a). Listed against the plan's budget.
+
+How the look-back delay and Δ track the read
+--------------------------------------------
+
+Both delays are stacked-gate stages of the same kind as the sense and the decoder, so they follow the read
+across the corners. Store bench (commit 6de7328) and detect estimate on the extracted core (commit
+e22312a):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - look-back, SO to sod (ns)
+     - Δ, falling edge to fclk (ns)
+     - CLK to SO of the critical read (ns)
+     - look-back over read
+   * - tt_1p20V_27C
+     - 0.112
+     - 0.283
+     - 0.828
+     - 0.135
+   * - ss_0p90V_m40C
+     - 0.341
+     - 0.682
+     - 2.573
+     - 0.133
+   * - ff_1p32V_125C
+     - 0.085
+     - 0.239
+     - 0.694
+     - 0.122
+   * - sf_0p90V_m40C
+     - 0.224
+     - 0.512
+     - not run
+     -
+   * - fs_1p32V_125C
+     - 0.105
+     - 0.279
+     - not run
+     -
+
+The look-back delay stays at 12 to 14% of the read where both were measured, and Δ stays 2.3 to 2.9
+times the 0.8 VDD point of md for a clean SO (store bench). At the crossings Δ is 0.22 to 0.53 ns
+(Store timing and crossings).
+
+Clock buffer: a cut for the read power budget
+---------------------------------------------
+
+With the captures' keep devices widened for their time constant, the extracted port drew 0.0800 mW at tt
+against its own budget of 0.08 mW (power bench, commit 49f18e8). The store's lighter clock load lets the
+CLK driver of the clock buffer shrink from 7/3 um to 6/2.6 um, which brings the port to 0.0793 mW (power
+bench, commit 6de7328) and leaves CLK to RWL at 0.614 ns at ss against 0.8 ns (decoder bench).
