@@ -422,9 +422,10 @@ the CI run's figures are in the datasheet.
        an own precharge gate and a sense hold that does not switch on a 1-read.
      - power (extracted, row read_power_budget at 0.08 mW beside the locked 0.1 mW); power_blocks
        (store_energy at 0.15 pJ).
-     - power at tt on the extracted core: 0.0792 mW (0.792 pJ a cycle). power_blocks at tt: store
-       0.163 pJ, clock buffer 0.178, decoder 0.117, precharge 0.120, sense 0.006 pJ; the port on the
-       schematic 0.584 pJ. The store misses its 0.15 pJ by 9% (listed).
+     - power at tt on the extracted core: 0.0793 mW (0.793 pJ a cycle, commit 6de7328), with the clock
+       buffer's CLK driver cut from 7/3 to 6/2.6 um (design notes). power_blocks at tt: store 0.159 pJ,
+       clock buffer 0.173, decoder 0.118, precharge 0.120, sense 0.006 pJ; the port on the schematic
+       0.575 pJ. The store misses its 0.15 pJ by 6% (listed).
    * - E7
      - serious
      - F was a kit latch and DOUT and ERR kit flops, with τ of about 2.5 ns at ss; a read parked on F's
@@ -433,9 +434,10 @@ the CI run's figures are in the datasheet.
        so the nMOS regenerate at a common mode near VDD. F judges md against mn with an offset device, so
        an unresolved M gives F low.
      - mtbf at ss and sf (rows mtbf_tau_f, mtbf_tau_err, mtbf_tau_dout and mtbf_years).
-     - τ at ss: F 76 ps, ERR capture 115 ps and DOUT capture 117 ps with the input arrived (the method of
-       Metastability of the error path), against 3.7 ns for the kit flop. The captures miss 0.1 ns and the
-       MTBF misses 1.5e7 years by many orders (listed with their attempts).
+     - τ at ss: F 72 ps, ERR capture 93 ps and DOUT capture 101 ps with the input arrived (the method of
+       Metastability of the error path, commit 49f18e8), against 3.7 ns for the kit flop; 69, 83 and 91 ps
+       at sf. The DOUT capture misses 0.1 ns by 1% at ss, and the MTBF misses 1.5e7 years by many orders
+       (both listed with their attempts).
    * - E8
      - serious
      - A sagging supply left reads whose SO crossed half the supply 0.06 to 0.12 ns before the window's
@@ -443,8 +445,8 @@ the CI run's figures are in the datasheet.
        0.3 ns that a read at 0.6 T_ff keeps at ss.
      - The captures take SO through one inverter into a sense latch on CLK.
      - make store-timing at five corners; make sag at tt, ff and ss 1.0 V.
-     - Capture setup from -110 ps (ss) to -18 ps (ff): an SO that crosses half the supply up to that long
-       after the closing edge is still seen (doc/store_timing.rst). make sag on colcore's schematic stopped
+     - Capture setup from -70 ps (ss) to -19 ps (ff): an SO that crosses half the supply up to that long
+       after the closing edge is still seen (make store-timing, commit 49f18e8). make sag on colcore's schematic stopped
        at the unsagged supply, which already missed detections with an earlier commit of the store (Supply
        sag at 0.6 of the fault-free period; listed).
    * - W3
@@ -454,8 +456,8 @@ the CI run's figures are in the datasheet.
      - The rate is computed at the controller's register for the parked case, with the read path's
        jitter, from τ and T_W of every decision.
      - mtbf at ss and sf.
-     - The bench and its formula stand (doc/mtbf.rst). The chain reaches about 1e-7 years at 0.6 of the
-       earlier fault-free periods, short by about 26 time constants: one more resolving stage of the
+     - The bench and its formula stand (Metastability of the error path). The chain reaches 6.0e-7 years
+       at ss and 2.4e-7 at sf at 0.6 of the earlier fault-free periods, short by about 26 time constants: one more resolving stage of the
        port's own latches ahead of the controller is needed and is not designed yet.
    * - W5
      - serious
