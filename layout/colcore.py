@@ -641,13 +641,14 @@ def inverter(p_name, n_name, gate, out):
 
 
 def store_input():
-    lb_p, lb_n = stage(["xlb2p", "xlb1p", "xlb1n", "xlb2n"], "soc", "lb1", "sod")
-    sob_p, sob_n = inverter("xsobp", "xsobn", "sod", "sob")
+    lb_p, lb_n = stage(["xlb2p", "xlb1p", "xlb1n", "xlb2n"], "soc", "lb1", "lb1")
+    lb3_p, lb3_n = inverter("xlb3p", "xlb3n", "lb1", "sob")
+    sob_p, sob_n = inverter("xsobp", "xsobn", "sob", "sod")
     pair = matched([("nmos", "store.xind", "st", "sod", "xd")], [("nmos", "store.xinn", "st", "sob", "xn")])
     return (
-        [("ntap", "VDD")] + lb_p + sob_p
+        [("ntap", "VDD")] + lb_p + lb3_p + sob_p
         + [("pmos", "store.xrxd", "VDD", "CLKB", "xd"), ("pmos", "store.xrxn", "VDD", "CLKB", "xn")]
-        + [("ptap", "VSS")] + lb_n + sob_n + pair + [("ptap", "VSS")]
+        + [("ptap", "VSS")] + lb_n + lb3_n + sob_n + pair + [("ptap", "VSS")]
         + [("nmos", "store.xtail", "stc", "CLKB", "st"), ("nmos", "store.xcut", "VSS", "VDD", "stc"),
            ("nmos", "store.xkpd", "st", "CLKB", "xd"), ("nmos", "store.xkpn", "st", "CLKB", "xn")]
     )

@@ -1,15 +1,18 @@
 .subckt store CLK CLKB SO PCB HOLD DOUT ERR VDD VSS
 
 * LOOK-BACK DELAY
-* M takes SO through the captures' inverter and a stacked stage, so a read must end that much earlier
-* to count as in time, while the captures take soc at once. The stages are gates like the sense and
-* decoder, so they track the read.
-xlb1p lb1s soc VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked pair, slow edge
-xlb2p sod soc lb1s VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked pair, slow edge
-xlb1n sod soc lb1t VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked pair, slow edge
-xlb2n lb1t soc VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked pair, slow edge
-xsobp sob sod VDD VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u ; skews trip above mid-rail
-xsobn sob sod VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum drive
+* M takes SO through the captures' inverter, a stacked stage and two inverters, so a read must end that
+* much earlier to count as in time, while the captures take soc at once. The stages are gates like the
+* sense and decoder, so they track the read. The stacked stage drives one small gate only, because its
+* weak edge would otherwise stretch with the wire to M.
+xlb1p lb1s soc VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; stacked pair, slow edge
+xlb2p lb1 soc lb1s VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; stacked pair, slow edge
+xlb1n lb1 soc lb1t VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked pair, slow edge
+xlb2n lb1t soc VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked pair, slow edge
+xlb3p sob lb1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; drives the input pair and sod's inverter, a small load for the stacked stage
+xlb3n sob lb1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives the input pair and sod's inverter, a small load for the stacked stage
+xsobp sod sob VDD VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u ; skews trip below mid-rail, so sod rises only for a firm sob fall
+xsobn sod sob VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives the input pair
 
 * SAMPLE LATCH
 xtail st CLKB stc VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u ; fast common-mode discharge at ss
