@@ -646,9 +646,11 @@ def store_input():
     sob_p, sob_n = inverter("xsobp", "xsobn", "sob", "sod")
     pair = matched([("nmos", "store.xind", "st", "sod", "xd")], [("nmos", "store.xinn", "st", "sob", "xn")])
     return (
-        [("ntap", "VDD")] + lb_p + lb3_p + sob_p
+        # the stacked stage and the inverter it drives sit together, because lb1 is weakly driven
+        [("ntap", "VDD")] + lb_p + lb3_p + [("ptap", "VSS")] + lb_n + lb3_n
+        + [("ntap", "VDD")] + sob_p
         + [("pmos", "store.xrxd", "VDD", "CLKB", "xd"), ("pmos", "store.xrxn", "VDD", "CLKB", "xn")]
-        + [("ptap", "VSS")] + lb_n + lb3_n + sob_n + pair + [("ptap", "VSS")]
+        + [("ptap", "VSS")] + sob_n + pair + [("ptap", "VSS")]
         + [("nmos", "store.xtail", "stc", "CLKB", "st"), ("nmos", "store.xcut", "VSS", "VDD", "stc"),
            ("nmos", "store.xkpd", "st", "CLKB", "xd"), ("nmos", "store.xkpn", "st", "CLKB", "xn")]
     )

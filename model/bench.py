@@ -26,7 +26,7 @@ FIRM = 0.8  # share of VDD above which F and ERR count as high, as the detection
 # run into the window's close.
 M_PERIOD_SHARE = 2.0
 CLOSE_PERIOD_SHARE = 1.4
-M_BRACKET_NS = (-1.5, 0.5)  # SO at 50% against CLKB's rise at colcore; M takes SO a delay cell late (0.6 ns at ss)
+M_BRACKET_NS = (-3.0, 0.5)  # SO at 50% against CLKB's rise at colcore; M takes SO about 1.8 ns late at ss on the drawn core
 M_STEPS = 8
 CLOSE_AFTER_SAMPLE_NS = 0.3  # earliest SO of the closing bisection after CLKB's rise, past M's aperture
 CLOSE_LATE_NS = 0.3  # latest SO of the closing bisection after CLK's rise that closes the window

@@ -267,7 +267,7 @@ CHANGES = """| change from the 45 nm original | reason |
 | the new wordline waits for CLK high | an early wordline gave false errors at long periods |
 | a keeper on RBL gated by SO | RBL floats over runs of 1-reads |
 | DOUT and ERR taken from SO at the window's close, with a timing record F of the main sample | no output may wait on the main sample's resolution, which can take nanoseconds at 0.9 V and -40 C |
-| the main sample takes SO two gate stages late | the fault-free period grows by twice that, so a read at 0.6 of it still ends well inside the window |
+| the main sample takes SO four gate stages late | the fault-free period grows by twice that, so a read at 0.6 of it still ends well inside the window |
 | the controller acts on ERR one period later, squashes two reads and reissues in a stretched cycle | its path stays one period long at 0.6 of the fault-free period, and a replay at the same period would fail again |"""
 
 

@@ -6,14 +6,14 @@ can run it near its real delay and replay a failed read instead of guard-banding
 figure is zero missed timing faults.
 
 The read bitline (RBL) evaluates in the high half of CLK. At the falling edge a dual-rail main sample M
-takes the sense output (SO) as it was two gate stages earlier, and a firm M_D starts precharge. The low
+takes the sense output (SO) as it was four gate stages earlier, and a firm M_D starts precharge. The low
 half is both the precharge phase and the detection window. When M fires M_N, or has not resolved,
 precharge stays off, a half-cycle hold latch ORed into the wordline driver keeps the read's wordline on,
 and a late discharge still raises SO inside the window. A timing record F is set only if M_D was near
 the rail a fixed delay after the falling edge. At the rising edge that closes the window, two sense
 latches take ERR = SO and not F, and DOUT = not SO, and NAND latches hold both for one period. No output
 waits on M's own resolution, which can take nanoseconds at 0.9 V and -40 C, so a hovering M gives ERR
-with the right DOUT. Because M looks two stages into the past while the captures take SO itself, a read
+with the right DOUT. Because M looks four stages into the past while the captures take SO one inverter later, a read
 at 0.6 of the fault-free period ends well inside the window.
 
 The store contains no kit cell. F and both captures are sense latches precharged high whose pMOS loads
@@ -47,7 +47,7 @@ rates against the clock period.
 | clkbuf | spice/clkbuf.sp | local clock buffer, CLK and an early CLKB |
 | precharge | spice/precharge.sp | precharge pMOS on the gated PCB and a keeper gated by SO |
 | sense | spice/sense.sp | dynamic sense inverter with its hold nMOS on HOLD |
-| store | spice/store.sp | dual-rail main sample M on CLKB taking SO through two gate stages, precharge gate, sense hold, timing record F (a sense latch four stacked stages after the falling edge), DOUT and ERR sense latches on CLK with NAND hold latches; the project's own devices only |
+| store | spice/store.sp | dual-rail main sample M on CLKB taking SO through four gate stages, precharge gate, sense hold, timing record F (a sense latch four stacked stages after the falling edge), DOUT and ERR sense latches on CLK with NAND hold latches; the project's own devices only |
 | colcore | spice/colcore.sp | the drawn column core: two cells, precharge, sense, store (layout/colcore.py) |
 | nowmask | spice/nowmask.sp | the top: clock buffer, decoder, colcore and array |
 
