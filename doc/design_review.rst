@@ -422,10 +422,10 @@ the CI run's figures are in the datasheet.
        an own precharge gate and a sense hold that does not switch on a 1-read.
      - power (extracted, row read_power_budget at 0.08 mW beside the locked 0.1 mW); power_blocks
        (store_energy at 0.15 pJ).
-     - power at tt on the extracted core: 0.0793 mW (0.793 pJ a cycle, commit 6de7328), with the clock
-       buffer's CLK driver cut from 7/3 to 6/2.6 um (design notes). power_blocks at tt: store 0.159 pJ,
-       clock buffer 0.173, decoder 0.118, precharge 0.120, sense 0.006 pJ; the port on the schematic
-       0.575 pJ. The store misses its 0.15 pJ by 6% (listed).
+     - power at tt on the extracted core: 0.0798 mW (0.798 pJ a cycle, commit c610df2), with the clock
+       buffer's CLK driver cut from 7/3 to 5.5/2.4 um (design notes). power_blocks at tt: store 0.163 pJ,
+       clock buffer 0.169, decoder 0.118, precharge 0.120, sense 0.006 pJ; the port on the schematic
+       0.577 pJ. The store misses its 0.15 pJ by 9% (listed).
    * - E7
      - serious
      - F was a kit latch and DOUT and ERR kit flops, with τ of about 2.5 ns at ss; a read parked on F's

@@ -572,20 +572,19 @@ a cycle with it (listed).
 Lean store: a longer fault-free period
 --------------------------------------
 
-On the extracted core the lean store's fault-free period is 2.639 ns at tt, 2.105 ns at ff and 8.685 ns
-at ss (detect bench, commit e22312a), against 2.170, 1.756 and 6.945 ns for the fail-safe store, and
-above the plan's 7 ns at ss. F now takes md only when it is near the rail (balance at 0.89 VDD) where the
+On the extracted core the lean store's fault-free period is 2.808 ns at tt and 8.971 ns at ss (detect
+bench, commit a4008ff), against 2.170 and 6.945 ns for the fail-safe store, and above the plan's 7 ns at ss. F now takes md only when it is near the rail (balance at 0.89 VDD) where the
 kit latch took it at its own trip near mid-rail, so the critical read must give M more time, and M's
-setup behind soc and the look-back stage is 163 ps at tt and 544 ps at ss (store timing bench). 100 MHz
-still keeps a margin of 13% at ss, and the pattern bench reads its 32 words at ss without error (commit
-e22312a). Listed against the plan's budget.
+setup behind soc and the look-back stage is 163 ps at tt and 544 ps at ss on the schematic (store timing
+bench), more on the drawn core (below). 100 MHz still keeps a margin of 10% at ss, and the pattern bench
+read its 32 words at ss without error (commit e22312a). Listed against the plan's budget.
 
 How the look-back delay and Δ track the read
 --------------------------------------------
 
-Both delays are stacked-gate stages of the same kind as the sense and the decoder, so they follow the read
-across the corners. Store bench (commit 6de7328) and detect estimate on the extracted core (commit
-e22312a):
+Both delays are gate stages of the same kind as the sense and the decoder, so they follow the read across
+the corners. Store bench on the schematic store (commit c610df2) and the detect bench's estimate on the
+extracted core (commit e22312a):
 
 .. list-table::
    :header-rows: 1
@@ -596,39 +595,53 @@ e22312a):
      - CLK to SO of the critical read (ns)
      - look-back over read
    * - tt_1p20V_27C
-     - 0.112
-     - 0.283
+     - 0.169
+     - 0.287
      - 0.828
-     - 0.135
+     - 0.20
    * - ss_0p90V_m40C
-     - 0.341
-     - 0.682
+     - 0.527
+     - 0.696
      - 2.573
-     - 0.133
+     - 0.20
    * - ff_1p32V_125C
-     - 0.085
-     - 0.239
+     - 0.124
+     - 0.241
      - 0.694
-     - 0.122
+     - 0.18
    * - sf_0p90V_m40C
-     - 0.224
-     - 0.512
+     - 0.372
+     - 0.519
      - not run
      -
    * - fs_1p32V_125C
-     - 0.105
-     - 0.279
+     - 0.152
+     - 0.282
      - not run
      -
 
-The look-back delay stays at 12 to 14% of the read where both were measured, and Δ stays 2.3 to 2.9
-times the 0.8 VDD point of md for a clean SO (store bench). At the crossings Δ is 0.22 to 0.53 ns
-(Store timing and crossings).
+On the schematic the look-back delay stays at 18 to 20% of the read where both were measured, and Δ stays
+2.3 to 2.5 times the 0.8 VDD point of md for a clean SO. On the drawn core the wires of soc, lb1, sob and
+sod stretch the look-back to about 1.8 ns at ss (SO to sod in the model bench's setup run, commit c610df2),
+which lengthens the fault-free period. At the crossings Δ is 0.22 to 0.53 ns (Store timing and
+crossings).
+
+Lean store: the look-back stage on a long wire
+----------------------------------------------
+
+When the look-back stage took soc and drove sod itself, the stacked stage charged M's input and the wire
+to it, and on the drawn core sod rose 1.2 to 1.5 ns after soc at ss. The model bench's setup search then
+found F unset with SO even 1.6 ns ahead of CLKB (ss, commit e22312a). The stacked stage now drives one
+inverter beside it, which drives sob, and a second inverter drives sod. SO to sod is still about 1.8 ns
+at ss on the drawn core, because every stage there drives 4 to 19 fF of wire at 0.9 V and -40 C, so the
+model bench's bracket for M's setup now reaches 3 ns ahead of CLKB. Shorter wires in the store's input
+row are the way to a shorter fault-free period.
 
 Clock buffer: a cut for the read power budget
 ---------------------------------------------
 
 With the captures' keep devices widened for their time constant, the extracted port drew 0.0800 mW at tt
-against its own budget of 0.08 mW (power bench, commit 49f18e8). The store's lighter clock load lets the
-CLK driver of the clock buffer shrink from 7/3 um to 6/2.6 um, which brings the port to 0.0793 mW (power
-bench, commit 6de7328) and leaves CLK to RWL at 0.614 ns at ss against 0.8 ns (decoder bench).
+against its own budget of 0.08 mW (power bench, commit 49f18e8), and 0.0810 mW once the look-back gained
+its inverter. The store's lighter clock load lets the CLK driver of the clock buffer shrink from 7/3 um to
+5.5/2.4 um, which saves about 0.011 pJ a cycle and brings the port to 0.0798 mW (power bench, commit c610df2),
+with CLK to RWL at 0.614 ns at ss against 0.8 ns (decoder bench).

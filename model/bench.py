@@ -20,16 +20,16 @@ LEAK_SETTLE_NS = 5.0  # idle cells are averaged from this long after the ramp's 
 FIRM = 0.8  # share of VDD above which F and ERR count as high, as the detection benches take them
 
 # STORE SETUP
-# Bisection periods over the port's CLK to SO time. M's setup is taken near the fault-free period (about twice
-# that time), where timing faults set in; F's delay chain also needs a high half of about 1.6 ns at ss to fall
-# back before the next sample. The closing setup is taken near 0.7 of the fault-free period, where late reads
-# run into the window's close.
-M_PERIOD_SHARE = 2.0
-CLOSE_PERIOD_SHARE = 1.4
+# Bisection periods over the port's CLK to SO time. M's setup is taken near the fault-free period (about 3.5
+# times that time on the drawn core), where timing faults set in; F is sampled about 1.5 ns after the falling
+# edge at ss there and must have decided before the window closes. The closing setup is taken near 0.7 of the
+# fault-free period, where late reads run into the window's close.
+M_PERIOD_SHARE = 3.5
+CLOSE_PERIOD_SHARE = 2.4
 M_BRACKET_NS = (-3.0, 0.5)  # SO at 50% against CLKB's rise at colcore; M takes SO about 1.8 ns late at ss on the drawn core
 M_STEPS = 8
 CLOSE_AFTER_SAMPLE_NS = 0.3  # earliest SO of the closing bisection after CLKB's rise, past M's aperture
-CLOSE_LATE_NS = 0.3  # latest SO of the closing bisection after CLK's rise that closes the window
+CLOSE_LATE_NS = 0.8  # latest SO of the closing bisection after CLK's rise that closes the window; the sense latches take SO for a while after it at ss
 CLOSE_STEPS = 8
 EARLIEST_RWL_NS = 0.5  # wordline source edges start after the drivers have settled from uic
 LIMITS = ROOT / "signoff/nowmask.limits.toml"
