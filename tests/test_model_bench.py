@@ -259,7 +259,7 @@ def test_setup_at_the_window_close_is_found_against_clk(close):
 
 
 def test_setup_outside_the_bracket_fails():
-    setup = setup_bench(FakeStore(sample=1.8, close=0.9))
+    setup = setup_bench(FakeStore(sample=3.3, close=0.9))
     with pytest.raises(RuntimeError):
         setup.sample()
 
