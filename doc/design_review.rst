@@ -446,9 +446,9 @@ the CI run's figures are in the datasheet.
      - The captures take SO through one inverter into a sense latch on CLK.
      - make store-timing at five corners; make sag at tt, ff and ss 1.0 V.
      - Capture setup from -70 ps (ss) to -19 ps (ff): an SO that crosses half the supply up to that long
-       after the closing edge is still seen (make store-timing, commit 49f18e8). make sag on colcore's schematic stopped
-       at the unsagged supply, which already missed detections with an earlier commit of the store (Supply
-       sag at 0.6 of the fault-free period; listed).
+       after the closing edge is still seen (make store-timing, commit 49f18e8). make sag on the extracted core (commit c72b955):
+       zero missed detections at 0.6 T_ff down to a supply held 4.7% low at ss 1.0 V, 8.2% at tt and 10.9%
+       at ff; below that the count ends on a replay limit and is listed.
    * - W3
      - serious
      - With τ of nanoseconds, a rate for uniform arrival over the period is both unreachable and wrong when

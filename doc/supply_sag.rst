@@ -53,9 +53,8 @@ at ss.
 Results
 -------
 
-`make sag` on commit d829551 (store of commit df72005, colcore from its schematic, because its layout is
-being redrawn) found no clean level at any of the three corners. The unsagged supply already misses
-detections at 0.6 T_ff, so the bench stops after its first level.
+The sag bench on the extracted core, commit c72b955, one corner after the other (`signoff sim
+signoff/nowmask.toml sag`, the ss run with `--at vdd=1.0`):
 
 .. list-table::
    :header-rows: 1
@@ -63,51 +62,39 @@ detections at 0.6 T_ff, so the bench stops after its first level.
    * - corner
      - T_ff, ns
      - 0.6 T_ff, ns
-     - missed, unsagged
+     - lowest clean level
      - largest clean sag
-     - cause
+     - first level not clean
    * - tt, 1.2 V, 27 C
-     - 1.579
-     - 0.947
-     - 2
-     - none
-     - ERR late at the controller's edge
+     - 2.673
+     - 1.604
+     - 1.1016 V
+     - 8.2%
+     - 1.0969 V
    * - ff, 1.32 V, 125 C
-     - 1.323
-     - 0.794
-     - 2
-     - none
-     - SO pulled low before HOLD opens
+     - 2.065
+     - 1.239
+     - 1.1756 V
+     - 10.9%
+     - 1.1691 V
    * - ss, 1.0 V, -40 C
-     - 3.326
-     - 1.996
-     - 2
-     - none
-     - SO pulled low before HOLD opens
+     - 5.752
+     - 3.451
+     - 0.9531 V
+     - 4.7%
+     - 0.9516 V
 
-At tt the late 0-read sets ERR, but ERR has reached only 0.81 V (0.67 VDD) at the controller's edge,
-0.47 ns after the source edge that closes the window and 0.26 ns after the store's own CLK, and it passes
-0.8 VDD 31 ps later. The controller takes it as low and accepts the read, whose DOUT 0 is right.
-Precharge never ran, so the 1-read after it starts on a discharged RBL, M_D fires and DOUT is 0.81 V at
-the controller's edge, which is counted as missed. Both 0-reads of the program do the same.
-
-At ff and ss the late 0-read is caught, but its stretched reissue is not. M_D fires in time, PCB falls
-and precharge restores RBL within about 60 ps at ff, while HOLD follows PCB through two gates and crosses
-half the supply about 90 ps after it. For that time the sense pull-down is closed with RBL high, and SO
-falls from 1.44 V to 0.42 V at ff (to about 0.2 V at ss) before HOLD opens it. The DOUT capture then
-takes SO as low and gives DOUT 1 with F set and ERR low, a silent wrong read, on both reissues.
-
-The detect bench on the same schematic (commit d829551) shows the race on every in-time critical 0-read,
-at tt as well. At ff it counts 2 missed detections at each step from T_ff down to 0.6 T_ff, 2 at 2 T_ff
-where no read faults, and 1 in the power-up run, 21 in all, with output_valid_share 0.023. At tt it
-counts 2 at each step from T_ff down to 0.6 T_ff and 2 at 2 T_ff. It then stops, because no 0-read at
-0.6 T_ff ends in time, which leaves it no read to time SO's fall on.
+Every level down to the clean one ran to the end of its replays with no missed detection. At every lower
+level that was run (the bisection's and 0.9 V) the sag made the program's reads late enough that an ERR
+was still not replayed after the bench's four passes. No missed detection was seen in the passes that
+ran, but the count was not completed there, so those levels are not counted as clean. The earlier store
+gave silent wrong reads from 1.02 V at tt and 0.96 V at ss, 1.0 V (design review, E8).
 
 Rule for the clock
 ------------------
 
-With the store of commit df72005 no sag margin can be stated at 0.6 T_ff, because the port misses
-detections there without any sag. No clock rule protects it either, since in-time 0-reads are missed at
-2 T_ff as well. The store bench drives SO from a source, so it cannot see the HOLD race, and the store's
-rows pass at every corner and crossing (Store timing and crossings). The sag rule for integrators must
-come from `make sag` run again on a fixed store.
+At 0.6 T_ff of the unsagged supply the port keeps zero missed detections for a supply held at most 4.7%
+low at ss, 1.0 V, and at least 8% low at tt and ff. An integrator who runs the clock near 0.6 T_ff must
+keep the supply within 4.7% of the level where T_ff was found, or take T_ff at the lowest level that the
+supply can sag to. Between those levels and 0.9 V we have no completed count, so no statement is made
+there.
