@@ -12,12 +12,12 @@ from .reads import DECISION_LEAD_NS, Waves
 from .spice import RETRY_OPTIONS, ROOT, STORE_NOT_DISCHARGED, Run, core, drawn_core, read_wrdata, run_ngspice, transient
 
 LONG_PERIOD_NS = 10.0
-FAULT_FREE_BRACKET = (1.7, 2.8)  # shares of the CLK to SO time; the port's fault-free period lay at 2.3 to 2.5
+FAULT_FREE_BRACKET = (1.7, 4.5)  # shares of the CLK to SO time; the lean store's fault-free period lies at 3.0 to 3.5 on the drawn core
 FAULT_FREE_STEPS = 6
 STEP_UPS = 2  # the detection program may raise the slow start's period by this many last steps
 PERIOD_SHARE = 0.6  # of the fault-free period, the shortest period of the detection range
 STEPS = 12  # for each balance
-EARLY_SO_SHARE = 0.25  # early bracket end: SO of the 0-read crosses VDD/2 this share of the period after its edge
+EARLY_SO_SHARE = 0.05  # early bracket end: SO of the 0-read crosses VDD/2 this share of the period after its edge, early enough for M behind the drawn look-back
 SIDE_ROW = 15  # the side decoder raises the far row, as the port's critical read does
 CRITICAL_CELL, ONE_CELL = 0, 1  # colcore's cells: cell 0 holds 0, cell 1 holds 1
 STORED = {CRITICAL_CELL: 0, ONE_CELL: 1}
