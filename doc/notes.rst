@@ -645,3 +645,20 @@ against its own budget of 0.08 mW (power bench, commit 49f18e8), and 0.0810 mW o
 its inverter. The store's lighter clock load lets the CLK driver of the clock buffer shrink from 7/3 um to
 5.5/2.4 um, which saves about 0.011 pJ a cycle and brings the port to 0.0798 mW (power bench, commit c610df2),
 with CLK to RWL at 0.614 ns at ss against 0.8 ns (decoder bench).
+
+Benches: brackets set for the fail-safe store
+---------------------------------------------
+
+The first CI run of the lean store (commit c72b955) stopped in three benches whose searches were bracketed
+for the fail-safe store's shorter fault-free period and look-back. The balance bench's fault-free search
+ran from 1.7 to 2.8 times the read's CLK to SO time, while the lean store's period lies at 3.0 to 3.5
+times it, and its early end for M's balance put SO a quarter period after the read's edge, too late for M
+behind the drawn look-back; both are now wider (1.7 to 4.5 times, and 0.05 of the period). The model
+bench's setup searches took M's setup at twice the read time and the window's setup up to 0.3 ns past the
+closing edge; they now run at 3.5 times the read time, up to 3 ns ahead of CLKB and up to 0.8 ns past
+the closing edge. In the mismatch row two slow samples at 0.7 of the corner's period faulted on every
+critical 0-read of the alternate sequence, and their replays needed more than the four passes that the
+protocol allowed, so the row had no value for them; the protocol now allows eight. At ff the balance
+bench then found F still rising at the window's close at 0.6 of the period, because F's output inverter,
+skewed by a minimum pMOS, took most of the 0.27 ns left after Δ on the drawn core; its pMOS is now 0.3 um
+(balance at five corners, commit 2958d87, 0 unsafe steps of 36 each).
