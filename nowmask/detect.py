@@ -18,14 +18,14 @@ from .spice import (CRITICAL_ROW, DETECTION, LEVELS, ONE_ROW, ROOT, SLOW_START, 
                     simulate, without_mismatch)
 
 LONG_PERIOD_NS = 10.0  # 100 MHz, where no corner has a timing fault; the estimate run and the write cycles
-BRACKET = (1.05, 1.35)  # shares of the estimate, twice the slowest read time; the fault-free period
-                        # lay at 1.16 (ff) to 1.23 (ss) of it, because M takes SO a delay cell late
+BRACKET = (1.35, 1.8)  # shares of the estimate, twice the slowest read time; the fault-free period
+                       # lies at 1.49 (ff) to 1.66 (ss) of it on the drawn lean store, because M sees SO late
 SEARCH_STEPS = 4
 
 # The mismatch bench repeats the corner's search in every sample, so it gets a narrower bracket, fewer
 # steps, and a confirmation by the float run alone: the bisection has already run the alternate run's
 # reads up to its critical read at the period that it returns.
-MISMATCH_BRACKET = (1.15, 1.3)  # 1.23 at ss
+MISMATCH_BRACKET = (1.55, 1.75)  # 1.66 at ss
 MISMATCH_SEARCH_STEPS = 3
 MISMATCH_CONFIRM = ("float",)
 MAX_PASSES = 8  # planned replay, open loop, then one more for each replay that ERR asks for; a slow mismatch sample at 0.7 T_ff faults on every critical 0-read of the sequence

@@ -289,16 +289,17 @@ def test_refine_without_a_search_fails():
 
 
 def test_search_records_a_faulting_period_below_its_result(monkeypatch):
-    # estimate 4.0 ns; the short sequence faults below 4.4 ns, the detection sequences below 4.45 ns
+    # estimate 4.0 ns; the short sequence faults below 6.0 ns, the detection sequences below 6.05 ns
     bench = FakeBench(err=1.0)
     bench.long_run = lambda name: ([], None)
     monkeypatch.setattr(detect, "read_times", lambda cycles, waves, vdd: [2.0])
-    bench.passes = lambda period: period >= 4.4
-    bench.clean = lambda period, labels=None: period >= 4.45
+    bench.passes = lambda period: period >= 6.0
+    bench.clean = lambda period, labels=None: period >= 6.05
     tff = bench.fault_free()
     low, high = bench.found
-    assert high == tff and 4.45 <= tff < 4.45 + 2 * 1.2 / 16
-    assert low < 4.45 and tff - low == pytest.approx(1.2 / 16)
+    width = (detect.BRACKET[1] - detect.BRACKET[0]) * 4.0
+    assert high == tff and 6.05 <= tff < 6.05 + 2 * width / 16
+    assert low < 6.05 and tff - low == pytest.approx(width / 16)
 
 
 # SLOW START

@@ -76,139 +76,64 @@ colcore is drawn (layout/colcore.py, 56.11 by 101.35 um) and passes the kit's DR
 colcore as extracted by Magic from that layout, with the decoder, clock buffer and far cells as schematics
 with estimated wire loads; the block benches (decoder, column, store), the leakage bench and power_blocks,
 which builds colcore from its schematic blocks to split its energy, are schematics.
-All figures below come from one run of `bash .ci/run` on a clean clone of commit 61531e0 beside the locked
-limits, in ngspice 45 with the kit's sg13_lv models, unless another run is named. It took 79 minutes on 8
-cores with two benches at once and exit 0; its spec check passed every row (29 of 29), colcore ended in
-`SIGNOFF PASS`, and nowmask ended in `SIGNOFF OPEN` with exit 0: three of its four planted faults were
-caught, and the fourth stands in signoff/pending as a listed miss. Every figure of the specification's rows
-equals that of the earlier runs of commits 6fadeae, 6566c8e and eb6868c. doc/datasheet.md gives every row
-at every corner from the same run.
+All figures below come from one run of `bash .ci/run` on a clean clone of commit 2958d87 beside the locked
+limits, in ngspice 45 with the kit's sg13_lv models, unless another run is named (the CI run). doc/datasheet.md
+gives every row at every corner from the same run, and doc/design_review.rst, doc/mtbf.rst,
+doc/store_timing.rst and doc/supply_sag.rst the runs of the lean store outside CI.
 
 ![drawn column core](doc/colcore_layout.png)
 
-Rows of the specification (limits locked in signoff/nowmask.limits.toml):
+The fault-free period, the shortest at which neither the detection sequence nor the slow start has a
+timing fault, found by the detect bench on the extracted core:
 
-| row | limit | result | worst at | source | status |
-|---|---|---|---|---|---|
-| pattern at 100 MHz, typical | 0 bit errors | 0 | tt_1p20V_27C | extracted | met |
-| pattern at 100 MHz, every corner | 0 bit errors | 0 at all five corners | | extracted | met |
-| read access, RWL to SO | at most 4 ns | 2.427 ns | ss_0p90V_m40C, -40 C (2.152 ns at 125 C) | extracted | met |
-| missed detections, 1.0 to 0.6 of the fault-free period | 0 | 0 at all five corners | | extracted | met |
-| false errors at 1 and 2 times the fault-free period | 0 | 0 at all five corners | | extracted | met |
-| precharge with two wordlines held | at least 0.9 VDD | 0.954 VDD | fs_1p32V_125C | extracted | met |
-| missed detections at 0.7 of the corner's fault-free period, 40 samples | 0 | 0 in every sample | ss_0p90V_m40C | extracted | met |
-| read power, 100 MHz, alternating reads | at most 0.1 mW | 0.0961 mW | tt_1p20V_27C | extracted | met |
-| array leakage (stretch) | at most 10 uA | 2.36 uA | ff_1p32V_125C | schematic | met |
-| model: missed-detection period over timing-fault period, each at a rate of 0.001 | at most 0.7 at ss | 0.567 | ss_0p90V_m40C | model | met |
-| model against transistors on read access | at most 10% | 2.44% (1.08% to 2.44% over the corners) | ss_0p90V_m40C | model | met |
-| model: false-error rate at four times its fault-free period (stretch) | at most 0.001 | 0 | ff_1p32V_125C | model | met |
-| replay controller: failed checks of its testbench | 0 | 0 | | logic (Icarus) | met |
-| replay controller: outputs unknown after reset | 0 | 0 | | logic (Icarus) | met |
-| replay controller through the stock flow: route and DRC violations | 0 | 0 | | logic (OpenROAD) | met |
-| replay controller: setup slack, 5% derate | at least 0 ns | 0.037 ns; slow library 0.085 ns | fast library (1.32 V, -40 C) | logic (OpenROAD) | met |
-| replay controller: hold slack, 5% derate | at least 0 ns | 0.055 ns | fast library | logic (OpenROAD) | met |
+| corner | fault-free period | DOUT and ERR settled before the controller's edge at 0.6 of it |
+|---|---|---|
+| tt_1p20V_27C | 2.673 ns | 0.157 T |
+| ss_0p90V_m40C | 8.642 ns | 0.169 T |
+| ff_1p32V_125C | 2.065 ns | 0.166 T |
+| sf_0p90V_m40C | 6.241 ns | 0.156 T |
+| fs_1p32V_125C | 2.448 ns | 0.170 T |
 
-The plan's interface gave DOUT and ERR 0.1 T before the controller's falling edge (94 ps at 0.944 ns),
-less than the kit flop's setup and the derated clock paths need, and the flow missed setup by 0.011 ns.
-The port settles both 0.189 T (tt, ss) to 0.230 T (sf) before that edge at 0.6 of the fault-free period, so
-it promises 0.15 T, guarded by its own row output_valid at every corner, and the flow takes them there
-(doc/flow.rst).
+Every corner had no missed detection from 1.0 down to 0.6 of that period, no false error at 1 and 2 times
+it, and no ERR in the power-up run. The periods are 23 to 25% longer than the fail-safe store's (2.170 ns
+at tt, 6.945 ns at ss), because F now takes md only near the rail and M sees SO through soc and a look-back
+chain that the drawn wires stretch (design notes; the plan's 7 ns at ss is listed).
 
-The fault-free period is the shortest at which neither the detection sequence nor the slow start has a
-timing fault. The slow start is the critical 0-read as late as it can be: RBL settled at VDD on the keeper,
-from an operating point, and the other 14 cells holding 1. Every search bisects on it (detect, detect_mc,
-balance, the co-simulation) and confirms the result on the detection sequence. Found by the detect bench:
-2.170 ns at tt, 6.945 ns at ss, 1.756 ns at ff, 5.322 ns at sf and 2.002 ns at fs, 1 to 2% longer than
-the earlier searches gave from a drooped RBL (2.135, 6.865, 1.736, 5.226 and 1.973 ns, commit 6fadeae). At that period detect also
-runs the port from power-up, writes every word through the write port and reads a 1-word and then a
-0-word: both reads were right with ERR low at every corner, and an ERR there would count as a false
-error. The main sample takes SO through a delay cell, which puts the critical read at 0.6 of the period
-well inside the window (design notes). At 0.6 of the fault-free period DOUT and ERR settle at least 0.189 T
-before the controller's edge at every corner, and SO after an in-time 0-read is at 0 V at the next falling
-edge (detect). In the mismatch row every sample runs at 0.7 of 6.875 ns (ss, found without mismatch once
-in the same bench); the samples' own read times, from their critical read at that period, range from 2.26
-to 3.25 ns, and no sample misses.
+Rows of the lean store's own (mtbf bench at ss and sf, schematic store, periods of 0.6 of the earlier
+fault-free periods):
 
-![detection rates](doc/datasheet_rates.png)
+| row | limit | result |
+|---|---|---|
+| τ of F's latch | at most 0.1 ns | 72 ps at ss, 69 ps at sf |
+| τ of the ERR capture | at most 0.1 ns | 93 ps at ss, 83 ps at sf |
+| τ of the DOUT capture | at most 0.1 ns | 101 ps at ss (listed), 91 ps at sf |
+| mean time between split decisions, read parked on F's balance | at least 1.5e7 years | 5e-7 years at ss, 2e-7 at sf (listed) |
+| read power on the extracted core | at most 0.08 mW | 0.0798 mW |
+| store energy a cycle (power_blocks, schematic store) | at most 0.15 pJ | 0.163 pJ (listed) |
 
-The detect sweep at every corner is in doc/detect_sweep.png (`make plot`, from the same run).
+The kit flop that stands for the controller's register regenerates with τ of 3.7 ns at ss, so the chain
+needs one more resolving stage of the port's own latches, which is not designed yet.
 
-Rows of this design, from the block benches (schematic) and the balance bench (extracted colcore):
+Planted faults: the precharge pMOS drawn at 0.3 um fails the precharge row, the RBL via left out of the
+layout fails LVS (signoff/colcore.toml) and a squash count of one in the controller fails its testbench.
+The two slips that moved the model's detection margin on the earlier stores (the read stack's driver at
+1.5 um and the complement clock's pull-up at 0.5 um) no longer move it past its limit on the lean store,
+whose M sees SO late on the drawn core (0.345 without a fault, 0.452 with the complement clock slip, limit
+0.7); both stay in the run as listed misses.
 
-| row | limit | result | worst at |
-|---|---|---|---|
-| CLK to the far end of RWL | at most 0.8 ns at ss | 0.619 ns | ss_0p90V_m40C |
-| hold latch keeps the old row through the low half | pass | pass at all five corners | |
-| RE low raises no wordline and clears the latches | pass | pass at all five corners | |
-| precharge pMOS current over one read stack's at 0.1 VDD | at least 2 | 4.21 | fs_1p32V_125C |
-| keeper holds a floating RBL for 1 us | pass | pass at all five corners | |
-| write of 1 then 0 through the write port | pass | pass at all five corners | |
-| store: late discharge raises ERR, none after the edge, no precharge on M_N | pass | pass at all five corners | |
-| balance: unsafe steps through M's and F's balance | 0 | 0 of 36 at every corner | |
-| DOUT and ERR settled before the controller's edge at 0.6 of the fault-free period (extracted) | at least 0.15 T | 0.189 T | tt_1p20V_27C, ss_0p90V_m40C |
-| read power with colcore built from its schematic blocks, each block on a supply of its own (schematic) | at most 0.1 mW | 0.0790 mW | tt_1p20V_27C |
-| colcore alone: RWL to SO, and read errors | at most 4 ns, 0 | 1.692 ns at ss, 0 errors at every corner (signoff/colcore.toml, extracted) | ss_0p90V_m40C |
-| the controller's RTL (Icarus, d_cosim) drives the port over the detection sequence at 0.7 of the fault-free period: wrong reads delivered (extracted, with the RTL) | 0 | 0 of 11 reads, after 2 ERR events | ss_0p90V_m40C |
-| the same run: stretched reissues made by the controller (extracted, with the RTL) | at least 1 | 2 | ss_0p90V_m40C |
+Outside CI, on the lean store:
 
-Read energy by block at tt, 100 MHz, alternating 0- and 1-reads, each block on a supply of its own in the
-same run (power bench on the extracted colcore, power_blocks with colcore built from its schematic blocks):
+- `make store-timing` (commit 49f18e8, schematic store): the ERR capture still takes an SO that crosses 20
+  to 70 ps after the closing edge, later than the DOUT capture at every corner; M needs SO 107 ps (ff) to
+  544 ps (ss) ahead of the falling edge. The store bench at the four crossings (commit 6de7328): every row
+  holds (Store timing and crossings).
+- `make sag` on the extracted core (commit c72b955): zero missed detections at 0.6 T_ff for a supply held
+  4.7% low at ss 1.0 V, 8.2% at tt and 10.9% at ff; below that the bench's replay count is not completed
+  (Supply sag at 0.6 of the fault-free period; listed).
+- `make sweep`, `make tff-sweep`, `make powerup`, `make err-skew` and `make detect-late-address` were not
+  run again on the lean store; their records in the design notes belong to the fail-safe store.
 
-| block | extracted colcore, pJ a cycle | share | schematic colcore, pJ a cycle | share |
-|---|---|---|---|---|
-| clock buffer | 0.238 | 24.7% | 0.183 | 23.1% |
-| decoder and wordline drivers | 0.118 | 12.3% | 0.118 | 14.9% |
-| colcore | 0.605 | 63.0% | 0.489 | 61.9% |
-| of which the store | | | 0.361 | 45.6% |
-| of which precharge | | | 0.121 | 15.3% |
-| of which the sense | | | 0.008 | 1.0% |
-| far cells (array) | 0.000002 | 0% | 0.000001 | 0% |
-| the port | 0.961 | | 0.790 | |
-
-The extracted colcore is one flat block with one supply, so its split comes from the schematic run only.
-The clock buffer takes more with the extracted colcore, most likely for the drawn core's clock wiring,
-which the schematic lacks.
-
-Planted faults, each caught in the runs of eb6868c, 6fadeae and 61531e0: the precharge pMOS drawn at 0.3 um fails the precharge
-row, the RBL via left out of the layout fails LVS (signoff/colcore.toml), a squash count of one in the
-controller fails its testbench, and the complement clock's pull-up drawn at 0.5 um makes M sample late and
-moves the model's detection margin at ss to 0.771 against its limit of 0.7. The read stack's driver drawn
-at 1.5 um, which failed the model's detection margin on the earlier store, no longer moves a model figure
-past its limit (0.526 against 0.7 at ss); it stays in the run as a listed miss, with the other slips tried
-in the design notes.
-
-Outside CI:
-
-- The store bench at the crossings that the ranges allow (ss at 1.32 V and -40 C, ff and fs at 0.9 V and
-  125 C, sf at 1.32 V and -40 C; `signoff sim ... store --at vdd=...`, schematic, store of commit df72005):
-  every row holds (Store timing and crossings). The decoder and column benches were run at the crossings on commit c51da66 and have not
-  changed since. The only passives are the estimated wire capacitors, so the passive-against-transistor
-  crossing has no kit passive to move.
-- `make err-skew` gave 0 capture errors at ff and ss (commit 7fc0b62). `make powerup`, its decks with steps
-  of at most 100 ps (commit d86db23, extracted colcore): the RE-low deck reads
-  right at the second edge at all five corners, and the read-first deck returns 0 with ERR low at the first
-  edge and reads right at the second at all five corners, the case that the RE-low cycle after reset exists
-  for. With 500 ps steps the read-first deck had stopped at fs with 'timestep too small'.
-- `make detect-late-address` (commit 46016ba, all five corners, extracted colcore): from 1.0 down to 0.6 of
-  the fault-free period, 16 timing faults at every corner, all detected, no missed detection and no false
-  error; outputs settled at least 0.175 T before the controller's edge at 0.6.
-- `make tff-sweep` (commit e267386, all five corners, extracted colcore): 31 steps of 2 ps centred on the
-  detection sequences' boundary, bisected to about 2 ps (2.134 ns at tt, 6.774 ns at ss, 1.725 ns at ff,
-  5.206 ns at sf, 1.951 ns at fs): 25 to 29 timing faults at each corner, all detected, and no missed
-  detection, no false error and no precharge on a faulting read.
-- `make store-timing` (commit d829551, schematic store of commit df72005): every search found its boundary
-  at all five corners. The ERR capture takes an SO that crosses 11 to 62 ps after the closing edge, and M
-  needs SO 92 ps (ff) to 395 ps (ss) ahead of the falling edge (Store timing and crossings).
-- `make sag` (commit d829551, schematic colcore): no clean level at tt, ff or ss at 1.0 V, because the
-  unsagged supply already misses two detections at 0.6 T_ff at each (listed; Supply sag at 0.6 of the
-  fault-free period).
-- `make sweep CORNER=slow VDD=0.9 PERIODS=3n:12n TRIALS=1000` is recorded in doc/sweep_slow_0p9V.txt
-  (commit eea1ad0, the present store; model, from block runs on the extracted colcore).
-
-The CI run simulated 141.8 CPU-minutes, planted faults included, over the budget of 120, and took 79
-minutes, over the 30-minute aim (both listed). A second clean-clone run, of commit c990b3f with nothing
-beside it, passed the same checks and simulated 124.6 CPU-minutes in 67 minutes. doc/budget.rst has the count bench by bench. The pending
-list (signoff/pending) holds every row not met and every part not built, with its reason.
+The pending list (signoff/pending) holds every row not met and every part not built, with its reason.
 
 ## Tools
 
