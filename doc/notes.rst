@@ -662,3 +662,14 @@ protocol allowed, so the row had no value for them; the protocol now allows eigh
 bench then found F still rising at the window's close at 0.6 of the period, because F's output inverter,
 skewed by a minimum pMOS, took most of the 0.27 ns left after Δ on the drawn core; its pMOS is now 0.3 um
 (balance at five corners, commit 2958d87, 0 unsafe steps of 36 each).
+
+Benches: the fault-free search bracket
+--------------------------------------
+
+The second CI run of the lean store (commit 2958d87) stopped in the mismatch row: the corner's search
+without mismatch, run by the first samples, ran out of its bracket and its two widenings just below the
+fault-free period (between 8.631 and 9.757 ns at ss, where detect had found 8.642 ns). Both searches were
+bracketed at 1.05 to 1.35 (detect) and 1.15 to 1.3 (the mismatch row) times twice the read time, where the
+fail-safe store's period lay (1.16 to 1.23); the lean store's lies at 1.49 (ff) to 1.66 (ss). The brackets
+are now 1.35 to 1.8 and 1.55 to 1.75. The CI run was stopped there, and the new brackets were run only as
+written below, not through a whole CI run.
