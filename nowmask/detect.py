@@ -166,6 +166,12 @@ class Bench:
             last = attempt == MAX_PASSES - 1
             waves, reads = self.simulate(cycles, f"{name}_pass{attempt + 1}")
             wrong = protocol.unjustified_squashes(cycles, reads)
+            if wrong and not planned and not last:
+                # A reissue can change the history so that the ERR it answered does not come again; the
+                # replays are then found again from the open loop.
+                self.log.write(f"{name}: cycles {wrong} squashed without ERR before them, run again in open loop\n")
+                cycles = base
+                continue
             if wrong:
                 if not planned or last:
                     raise RuntimeError(f"{name}: cycles {wrong} squashed or reissued without ERR before them")
