@@ -673,3 +673,13 @@ bracketed at 1.05 to 1.35 (detect) and 1.15 to 1.3 (the mismatch row) times twic
 fail-safe store's period lay (1.16 to 1.23); the lean store's lies at 1.49 (ff) to 1.66 (ss). The brackets
 are now 1.35 to 1.8 and 1.55 to 1.75. The CI run was stopped there, and the new brackets were run only as
 written below, not through a whole CI run.
+
+Mismatch row: replays of a slow sample
+--------------------------------------
+
+With the brackets mended, 4 of the 40 mismatch samples at 0.7 of the corner's fault-free period still give
+no value (CI of commit 0a4cf5c). In these slow samples every critical 0-read of the alternate sequence
+faults, and a reissue changes the history ahead of a later read, so that an ERR that a pass answered does
+not come again in the next pass, or a new one comes after the last pass. Running such a pass again in open
+loop (commit cef607a) did not settle them within eight passes. The row stays failed until the protocol
+settles these samples; it is not listed as met.
