@@ -123,6 +123,22 @@ def mos(kind, name, left, gate, right, x, y):
     return [(left, xl, yp), (gate, xg, yg), (right, xr, yp)], x + active.right, y + active.top
 
 
+def place(kind, name, x0, y0, poly_left=None):
+    """One device of the kit's PCell at (x0, y0), or with its gate's left edge at poly_left: its gate and its
+    left and right Metal1 strips, in place."""
+    w, l = SIZES[name]
+    pcell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": 1})
+    if poly_left is not None:
+        # under 0.3 um the PCell widens its contact ends and moves the gate
+        x0 = poly_left - layer_box(pcell, GATPOLY).left
+    target[0].insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x0, y0)))
+    strips = sorted(pya.Region(pcell.begin_shapes_rec(layout.layer(*METAL1))).merged().each(),
+                    key=lambda p: p.bbox().left)
+    moved = lambda box: box.moved(x0, y0)
+    return (moved(layer_box(pcell, GATPOLY)), moved(strips[0].bbox().to_dtype(layout.dbu)),
+            moved(strips[-1].bbox().to_dtype(layout.dbu)))
+
+
 def tap(kind, net, x, y):
     if kind == "ptap":
         pcell = layout.create_cell("ptap1", "SG13_dev", {})
@@ -246,17 +262,7 @@ class Latch(Row):
         drains = {c[3] for c in columns}
 
         def device(kind, name, x0, y0, poly_left=None):
-            w, l = SIZES[name]
-            pcell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": 1})
-            if poly_left is not None:
-                # under 0.3 um the PCell widens its contact ends and moves the gate
-                x0 = poly_left - layer_box(pcell, GATPOLY).left
-            target[0].insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x0, y0)))
-            strips = sorted(pya.Region(pcell.begin_shapes_rec(layout.layer(*METAL1))).merged().each(),
-                            key=lambda p: p.bbox().left)
-            moved = lambda box: box.moved(x0, y0)
-            return (moved(layer_box(pcell, GATPOLY)), moved(strips[0].bbox().to_dtype(layout.dbu)),
-                    moved(strips[-1].bbox().to_dtype(layout.dbu)), w)
+            return (*place(kind, name, x0, y0, poly_left), SIZES[name][0])
 
         def gate_pad(poly, level):
             xc = poly.left - 0.19
@@ -530,15 +536,7 @@ class Block:
         self.metal1.append(((x0, y0, x1, y1), net))
 
     def device(self, kind, name, x_poly, y):
-        w, l = SIZES[name]
-        pcell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": 1})
-        x0 = x_poly - layer_box(pcell, GATPOLY).left
-        target[0].insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x0, y)))
-        strips = sorted(pya.Region(pcell.begin_shapes_rec(layout.layer(*METAL1))).merged().each(),
-                        key=lambda p: p.bbox().left)
-        moved = lambda box: box.moved(x0, y)
-        return (moved(layer_box(pcell, GATPOLY)), moved(strips[0].bbox().to_dtype(layout.dbu)),
-                moved(strips[-1].bbox().to_dtype(layout.dbu)))
+        return place(kind, name, 0.0, y, x_poly)
 
     def dummy(self, kind, like, x_poly, y, up, find, tier):
         """Gate, source and drain on the rail under one Metal1 piece."""
