@@ -10,7 +10,7 @@ import numpy as np
 
 from nowmask.balance import EDGE_SEARCH_NS, bisect
 from nowmask.program import edges
-from nowmask.spice import RETRY_OPTIONS, ROOT, Run, drawn_core, read_wrdata, run_ngspice
+from nowmask.spice import RETRY_OPTIONS, ROOT, Run, bench_command, drawn_core, read_wrdata, run_ngspice
 
 from . import decks, measure, rates
 from .parameters import FILE_NAME, save
@@ -391,4 +391,4 @@ def access_only(folder, vdd):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench_command(main))

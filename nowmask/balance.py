@@ -9,7 +9,7 @@ import numpy as np
 
 from .program import EDGE_NS, edges, idle, read
 from .reads import DECISION_LEAD_NS, Waves
-from .spice import RETRY_OPTIONS, ROOT, STORE_NOT_DISCHARGED, Run, core, drawn_core, read_wrdata, run_ngspice, transient
+from .spice import RETRY_OPTIONS, ROOT, bench_command, STORE_NOT_DISCHARGED, Run, core, drawn_core, read_wrdata, run_ngspice, transient
 
 LONG_PERIOD_NS = 10.0
 FAULT_FREE_BRACKET = (1.7, 4.5)  # shares of the CLK to SO time; the lean store's fault-free period lies at 3.0 to 3.5 on the drawn core
@@ -478,4 +478,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    bench_command(main)

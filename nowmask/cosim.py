@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from .detect import Bench, environment
-from .spice import (LEVELS, ROOT, Run, detection_states, drawn_core, drivers, initial_conditions, probes,
+from .spice import (LEVELS, ROOT, Run, bench_command, detection_states, drawn_core, drivers, initial_conditions, probes,
                     run_ngspice, top_instance, transient)
 
 SHARE = 0.7
@@ -117,4 +117,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench_command(main))

@@ -15,7 +15,7 @@ from .program import ROWS, edges, idle, read
 from .reads import count, crossing, log_line, output_lead, precharge_on_faults, sample, so_after_zero
 from .search import fault_free_period
 from .spice import (CRITICAL_ROW, DETECTION, LEVELS, ONE_ROW, ROOT, SLOW_START, STORE_NOT_DISCHARGED, Run, Start,
-                    simulate, without_mismatch)
+                    bench_command, simulate, without_mismatch)
 
 LONG_PERIOD_NS = 10.0  # 100 MHz, where no corner has a timing fault; the estimate run and the write cycles
 BRACKET = (1.35, 1.8)  # shares of the estimate, twice the slowest read time; the fault-free period
@@ -165,6 +165,10 @@ class Bench:
         for attempt in range(MAX_PASSES):
             last = attempt == MAX_PASSES - 1
             waves, reads = self.simulate(cycles, f"{name}_pass{attempt + 1}")
+            self.log.write(f"{name}_pass{attempt + 1}: {len(cycles)} cycles, ERR registered on cycles "
+                           f"{[r.index for r in reads if r.err_high]}, timing faults on "
+                           f"{[r.index for r in reads if r.timing_fault]}, replays of "
+                           f"{[c.replay_of for c in cycles if c.stretched]}\n")
             wrong = protocol.unjustified_squashes(cycles, reads)
             if wrong and not planned and not last:
                 # A reissue can change the history so that the ERR it answered does not come again; the
@@ -420,4 +424,4 @@ if __name__ == "__main__":
     commands = {"full": full, "mc": mismatch, "fine": fine, "late-address": lambda: full(A_SETUP_NS)}
     if len(sys.argv) != 2 or sys.argv[1] not in commands:
         raise SystemExit(f"usage: python3 -m nowmask.detect {{{'|'.join(commands)}}}")
-    commands[sys.argv[1]]()
+    bench_command(commands[sys.argv[1]])

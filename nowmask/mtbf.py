@@ -13,7 +13,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from .balance import crossing
-from .spice import ROOT, Run, read_wrdata, run_ngspice
+from .spice import ROOT, Run, bench_command, read_wrdata, run_ngspice
 
 STORE = ROOT / "spice/store.sp"
 RELTOL = ".option reltol=1e-6"
@@ -914,4 +914,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench_command(main))

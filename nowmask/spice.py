@@ -255,6 +255,17 @@ def run_ngspice(folder, source, log, run):
     return first
 
 
+def bench_command(main, *args):
+    """Runs a bench command. If it stops on an error, it first prints the CPU time of the ngspice runs that it
+    made, in the line that the budget's count reads, so that a failed bench still counts."""
+    try:
+        return main(*args)
+    except BaseException:
+        spent = os.times()
+        print(f"cpu_s = {spent.children_user + spent.children_system:.1f}", flush=True)
+        raise
+
+
 def simulate(cycles, start, vdd, run, name, extra="", setup_ns=None, header=None, supply=None):
     """Run one program and return its waves. A run stopped by 'timestep too small' is run once more with
     tighter tolerances; any other ngspice error, or a second failure, raises. The header defaults to
