@@ -49,25 +49,31 @@ def test_estimate_without_reads_fails():
 
 def test_bench_times_add_runs_per_bench():
     from nowmask.cputime import bench_times
-    assert bench_times(CASES / "cputime" / "spec") == [("detect", 1, 100.0), ("flow", 1, 200.0), ("pattern", 2, 19.75)]
+    untimed = []
+    assert bench_times(CASES / "cputime" / "spec", untimed) == [("detect", 1, 100.0), ("flow", 1, 200.0),
+                                                                 ("pattern", 2, 19.75)]
+    assert untimed == []
 
 
-def test_bench_time_missing_fails():
-    from nowmask.cputime import bench_times
-    with pytest.raises(ValueError):
-        bench_times(CASES / "cputime_missing" / "spec")
+def test_bench_time_missing_is_listed_and_fails(capsys):
+    from nowmask.cputime import bench_times, main
+    untimed = []
+    bench_times(CASES / "cputime_missing" / "spec", untimed)
+    assert len(untimed) == 1
+    assert main([str(CASES / "cputime_missing")]) == 1
+    assert "budget is not measured" in capsys.readouterr().out
 
 
 def test_run_times_add_each_faults_reruns():
     from nowmask.cputime import run_times
-    assert run_times(CASES / "cputime") == [("detect", 1, 100.0), ("flow", 1, 200.0), ("pattern", 2, 19.75),
+    assert run_times(CASES / "cputime", []) == [("detect", 1, 100.0), ("flow", 1, 200.0), ("pattern", 2, 19.75),
                                            ("fault precharge_width", 2, 6.5)]
 
 
 def test_run_times_of_a_folder_without_runs_fail(tmp_path):
     from nowmask.cputime import run_times
     with pytest.raises(FileNotFoundError):
-        run_times(tmp_path)
+        run_times(tmp_path, [])
 
 
 def test_budget_counts_every_folder(capsys):
