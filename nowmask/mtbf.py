@@ -384,12 +384,13 @@ class Element:
 # F's deck keeps md's loads (precharge gate) and f's (the ERR capture), and its own clock chain. M's latch is
 # replaced by sources on sd and sn, and the captures' F by a source on f.
 RECORD = Element("f", ("fa", "fb"), ("fa", "fb", "fxa", "fxb", "ft"), "f", "fbn",
-                 sections=("RAILS", "PRECHARGE GATE", "RECORD DELAY", "TIMING RECORD", "CAPTURE INPUT", "ERR CAPTURE"),
+                 sections=("RAILS", "PRECHARGE GATE", "RECORD DELAY", "TIMING RECORD", "CAPTURE INPUT",
+                           "CAPTURE KEEP CLOCK", "ERR CAPTURE"),
                  drivers=("fclk",), driven=("sd", "sn"))
 ERR_CAPTURE = Element("err", ("ea", "eb"), ("ea", "eb", "exa", "exb", "et"), "es", "er",
-                      sections=("CAPTURE INPUT", "ERR CAPTURE", "ERR HOLD"), driven=("f",))
+                      sections=("CAPTURE INPUT", "CAPTURE KEEP CLOCK", "ERR CAPTURE", "ERR HOLD"), driven=("f",))
 DOUT_CAPTURE = Element("dout", ("db", "da"), ("da", "db", "dxa", "dxb", "dt"), "dr", "ds",
-                       sections=("CAPTURE INPUT", "DOUT CAPTURE", "DOUT HOLD"))
+                       sections=("CAPTURE INPUT", "CAPTURE KEEP CLOCK", "DOUT CAPTURE", "DOUT HOLD"))
 REGISTER = Element("register", ("net4", "net6"), ("net4", "net6"), "q", None, instance="xff", top=("q",))
 
 

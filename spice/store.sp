@@ -88,7 +88,9 @@ xhnd HOLD hs VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps
 * A sense latch on fclk. md must beat mn together with an offset device held on, so md has to be
 * near the rail, and a hovering M (md and mn alike) always leaves F low. Its loads stay on while a
 * side is high, so it regenerates with the nMOS at a high common mode, and switch off as a side
-* falls, so a decided latch draws no current.
+* falls, so a decided latch draws no current. The keep devices join only on fkclk, two gates after
+* fclk, so the inputs alone start the decision: held on from the edge they added the same current to
+* both sides and left the pair's mismatch against a ratio of 1.5 instead of 2.
 xfra fa fclk VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset within the low half of fclk
 xfrb fb fclk VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset within the low half of fclk
 xfrxa fxa fclk VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; clears input memory
@@ -101,13 +103,17 @@ xfia fxa md ft VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1
 xfib fxb mn ft VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; mn side, matches md
 xfio fxb VDD ft VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; offset, md must pass about 0.8 VDD
 xfda fxa VSS ft VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; matches the offset's load on the md side
-xfka fxa fclk ft VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keeps a side on the tail
-xfkb fxb fclk ft VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keeps a side on the tail
+xfka fxa fkclk ft VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; carries the pair once the inputs have split it, and holds the winner
+xfkb fxb fkclk ft VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; carries the pair once the inputs have split it, and holds the winner
 xft ft fclk VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u ; tail
 xfip f fa VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; trip below the common mode, so F is low while the latch hovers
 xfin f fa VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; trip below the common mode, so F is low while the latch hovers
 xfjp fbn fb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; matches F's inverter
 xfjn fbn fb VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; matches F's inverter
+xfk1p fkb fclk VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keep clock, two gates after fclk
+xfk1n fkb fclk VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; keep clock, narrow: a small load on fclk
+xfk2p fkclk fkb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keep clock, drives two 0.3 um gates
+xfk2n fkclk fkb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; keep clock, falls with fclk's reset
 
 * CAPTURE INPUT
 * The captures and the look-back delay take SO through one inverter beside the sense, because SO is
@@ -115,10 +121,21 @@ xfjn fbn fb VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=
 * a long SO wire slows the read.
 xsocp soc SO VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives the captures and the look-back delay over the core
 xsocn soc SO VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; drives the captures and the look-back delay over the core
+xsopp sop soc VDD VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u ; SO high for the captures, so each side has its own input
+xsopn sop soc VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; SO high for the captures, so each side has its own input
+
+* CAPTURE KEEP CLOCK
+* CLK two gates later, for the captures' keep devices: until kclk rises the inputs alone split each
+* sense latch, and then the keeps carry the pair, so a decision never hangs on a weak input.
+xkc1p kcb CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; two gates, so kclk follows CLK by the decision's first part
+xkc1n kcb CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; narrow: a small load on CLK
+xkc2p kclk kcb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; drives four 1 um keep gates
+xkc2n kclk kcb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives four 1 um keep gates
 
 * ERR CAPTURE
-* A sense latch like F's on CLK. An offset device held on must beat soc and F together, so
-* ERR = SO and not F, and soc's trip for ERR lies above DOUT's.
+* A sense latch like F's on CLK whose sides never conduct together once SO and F have settled: the
+* error side takes sop and F's complement in series, the other side soc or F. So ERR = SO and not F
+* with no offset for the pair's mismatch to beat, and a hovering F (low) counts as not set.
 xera ea CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset within the low half
 xerb eb CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset within the low half
 xerxa exa CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; clears input memory
@@ -127,17 +144,19 @@ xela ea es VDD VDD sg13_lv_pmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=
 xelb eb er VDD VDD sg13_lv_pmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
 xena ea eb exa VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerating pair
 xenb eb ea exb VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerating pair
-xeio exa VDD et VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; offset, soc's trip for ERR above DOUT's
-xeda exa VSS et VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u ; equal load on both sides, so widths set the trip
-xeia exb soc et VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; soc side
-xeif exb f et VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; a set F wins with soc or alone
-xeka exa CLK et VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; keeps a side on the tail
-xekb exb CLK et VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; keeps a side on the tail
+xeis exa sop esx VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u ; error side, SO high; wide, as it is a stack
+xeib esx fbar et VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u ; and F not set; wide, as it is a stack
+xeic exb soc et VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; SO low, as strong as the stack
+xeif exb f et VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; F set, as strong as the stack
+xeka exa kclk et VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; carries the pair after kclk, for τ; holds the winner
+xekb exb kclk et VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; carries the pair after kclk, for τ; holds the winner
 xet et CLK VSS VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u ; tail
 xesp es ea VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; set, trip below the common mode
 xesn es ea VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; set, trip below the common mode
 xerp er eb VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset, trip below the common mode
 xern er eb VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; reset, trip below the common mode
+xfbp fbar f VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; F's complement, high while F is low or hovers
+xfbn fbar f VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; F's complement, narrow: a small load on F
 
 * ERR HOLD
 * NAND latch set and reset straight from the sense nodes, so ERR rises one gate after the decision.
@@ -152,8 +171,8 @@ xeb3 errb ERR ebn VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u p
 xeb4 ebn eb VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; internal node
 
 * DOUT CAPTURE
-* As ERR's with soc against a narrower offset, so DOUT = not SO, and a late SO that DOUT sees as
-* high has already passed ERR's trip. A set F means SO is held high.
+* As ERR's with soc against sop, so DOUT = not SO and the sides never conduct together once SO
+* has settled.
 xdra da CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset within the low half
 xdrb db CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset within the low half
 xdrxa dxa CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; clears input memory
@@ -162,11 +181,10 @@ xdla da ds VDD VDD sg13_lv_pmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=
 xdlb db dr VDD VDD sg13_lv_pmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; load, sets the common mode near VDD
 xdna da db dxa VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerating pair
 xdnb db da dxb VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerating pair
-xdia dxa soc dt VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u ; soc side
-xdio dxb VDD dt VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; offset, soc's trip for DOUT below ERR's
-xddb dxb VSS dt VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; equal load on both sides, so widths set the trip
-xdka dxa CLK dt VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; keeps a side on the tail
-xdkb dxb CLK dt VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; keeps a side on the tail
+xdia dxa soc dt VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u ; SO low, sets DOUT
+xdib dxb sop dt VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u ; SO high, matches dia
+xdka dxa kclk dt VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; carries the pair after kclk, for τ; holds the winner
+xdkb dxb kclk dt VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; carries the pair after kclk, for τ; holds the winner
 xdt dt CLK VSS VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u ; tail
 xdsp ds da VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; set, trip below the common mode
 xdsn ds da VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; set, trip below the common mode
