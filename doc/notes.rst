@@ -681,5 +681,33 @@ With the brackets mended, 4 of the 40 mismatch samples at 0.7 of the corner's fa
 no value (CI of commit 0a4cf5c). In these slow samples every critical 0-read of the alternate sequence
 faults, and a reissue changes the history ahead of a later read, so that an ERR that a pass answered does
 not come again in the next pass, or a new one comes after the last pass. Running such a pass again in open
-loop (commit cef607a) did not settle them within eight passes. The row stays failed until the protocol
-settles these samples; it is not listed as met.
+loop (commit cef607a) did not settle them within eight passes. The protocol was not the cause: these
+samples set ERR after every read (Captures and F split by mismatch).
+
+Captures and F split by mismatch
+--------------------------------
+
+The CI run of commit cef607a failed the mismatch row in 11 of its 40 samples at 0.7 of the corner's
+fault-free period, not only in the 4 that gave no value. In those 4 (samples 3, 11, 12 and 27) ERR was set
+after every read, at 0.7, 1.0 and 2.0 times the period alike, so the replays never ended. In 7 others
+(samples 9, 21, 24, 26, 29, 32 and 38) ERR never rose: the late critical 0-read went unflagged, the
+precharge gate stayed off after it because md was not firm, and the 1-read behind it found RBL low, took
+it as an in-time 0-read with F set, and gave a wrong DOUT without ERR.
+
+The cause was the keep devices, held on from the clock edge on both sides of each sense latch. They added
+the same current to both sides, so the ERR capture compared 1.3 against 1.6 um of conducting nMOS, DOUT
+1.1 against 0.8 and F 0.9 against 0.6, while the pair's own mismatch near threshold at ss, 0.9 V and
+-40 C moves the split by more than that. A deck of the capture devices alone, with the kit's mismatch
+models (run by hand and not kept), put the ERR capture wrong on a settled input in 14 of 40 seeds, DOUT
+in 6 and F in 1.
+
+The fix gives each latch a first phase in which the inputs alone split it. The keep devices now join on
+kclk and fkclk, CLK and fclk two gates later, and then carry the pair, so τ stays as short as before. DOUT
+takes soc against sop (soc through one more inverter), and ERR takes sop in series with F's complement
+against soc or F, so once SO and F have settled only one side of either capture conducts. The same deck
+then found no seed wrong in 400 at ss (captures and F, one F seed without an operating point in the
+deck) and none in 100 each at tt, ff, sf and fs. On the schematic, the mtbf bench at ss gives τ of 75 ps
+(F), 92 ps (ERR) and 95 ps (DOUT), and the mismatch bench at ss gives samples 3, 9, 11 and 21 no missed
+detection and no false error, each replayed in one pass (the corner's fault-free period 5.109 ns on the
+schematic, commit 244468f).
+
