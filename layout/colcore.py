@@ -703,20 +703,40 @@ GATE_SLOTS = [[["pcb"], ["CLKB"], ["md"], ["hold"], ["pcbb"], ["hs"]], []]
 
 
 def sense_columns(p, clock, outputs, side_a, side_b, hold=None):
-    """Columns of pMOS, upper nMOS and lower nMOS for F, ERR or DOUT, with its NAND hold latch."""
+    """Columns of pMOS, upper nMOS and lower nMOS for F, ERR or DOUT, with its NAND hold latch.
+
+    A side lists its input devices as (name, gate), or a stacked pair as (upper name, upper gate,
+    lower name, lower gate, inner node), which takes two columns joined on Metal1.
+    """
     a, b, xa, xb, tail = p + "a", p + "b", p + "xa", p + "xb", p + "t"
     (out_a, inv_a), (out_b, inv_b) = outputs
     pmos = lambda name, gate, drain: ("store.x" + name, "VDD", gate, drain, "udd")
     nmos = lambda name, source, gate, drain: ("store.x" + name, source, gate, drain, "duu")
-    inputs = ([("store.x" + n, xa, gate, tail, "udd") for n, gate in side_a]
-              + [("store.x" + n, xb, gate, tail, "udd") for n, gate in side_b])
+
+    def side(entries, drain):
+        devices = []
+        for entry in entries:
+            if len(entry) == 2:
+                devices.append(("store.x" + entry[0], drain, entry[1], tail, "udd"))
+            else:
+                upper, upper_gate, lower, lower_gate, inner = entry
+                devices += [("store.x" + upper, drain, upper_gate, inner, "uds"),
+                            ("store.x" + lower, inner, lower_gate, tail, "sdd")]
+        return devices
+
+    inputs_a, inputs_b = side(side_a, xa), side(side_b, xb)
     # side a ends under the cross-coupled device of a, and a short side a leaves room for the tail
-    pairs = [("dummy", inputs[len(side_a) - 1][0], "d")] + inputs + [("dummy", inputs[len(side_a)][0], "d")]
+    pairs = [("dummy", inputs_a[-1][0], "d")] + inputs_a + inputs_b + [("dummy", inputs_b[0][0], "d")]
     tail_device = ("store.x" + p + "t", "VSS", clock, tail, "udd")
-    if len(side_a) < 3:
-        lower = [None] * (2 - len(side_a)) + [tail_device] + pairs + [("ptap", "ud")]
+    if len(inputs_a) < 3:
+        lower = [None] * (2 - len(inputs_a)) + [tail_device] + pairs
     else:
-        lower = pairs + [tail_device, ("ptap", "ud")]
+        lower = pairs + [tail_device]
+    # The tap's line to the VSS slot would meet the drain of rxb, which runs down past the empty
+    # upper nMOS place, so the tap moves one column on.
+    if len(lower) == 7:
+        lower.append(None)
+    lower.append(("ptap", "ud"))
     upper = [
         (pmos(p + "rxa", clock, xa), None),
         (pmos(inv_a + "p", a, out_a), nmos(inv_a + "n", "VSS", a, out_a)),
@@ -745,18 +765,36 @@ def sense_columns(p, clock, outputs, side_a, side_b, hold=None):
 
 NTAP = [(("ntap", "u"), None, None)]
 NTAP_SHORT = [(("ntap", "u"), None)]
+
+
+def tall_inverter(p_name, n_name, gate, out):
+    """Inverter column for loads in the lower tier: the nMOS sits in the lower tier and the pMOS drain
+    and gate run down past the empty upper nMOS place to the gap below."""
+    # Where the input has no slot above the lower tier, the pMOS gate runs on over the nMOS gate, so
+    # both devices must have the same length.
+    return (("store.x" + p_name, "VDD", gate, out, "udd"), None, ("store.x" + n_name, "VSS", gate, out, "udd"))
+
+
+# F's complement sits at the ERR capture's end nearest its stacked pair. sop and the keep clock sit
+# between the captures, as each drives both.
 CAPTURES = (NTAP
+            + [tall_inverter("fbp", "fbn", "f", "fbar")]
             + sense_columns("e", "CLK", (("es", "es"), ("er", "er")),
-                            [("eio", "VDD"), ("eda", "VSS"), ("eka", "CLK")],
-                            [("eia", "soc"), ("eif", "f"), ("ekb", "CLK")], ("ERR", "errb"))
+                            [("eis", "sop", "eib", "fbar", "esx"), ("eka", "kclk")],
+                            [("eic", "soc"), ("eif", "f"), ("ekb", "kclk")], ("ERR", "errb"))
             + NTAP
+            + [tall_inverter("kc1p", "kc1n", "CLK", "kcb"), tall_inverter("kc2p", "kc2n", "kcb", "kclk"),
+               tall_inverter("sopp", "sopn", "soc", "sop")]
             + sense_columns("d", "CLK", (("ds", "ds"), ("dr", "dr")),
-                            [("dia", "soc"), ("dka", "CLK")],
-                            [("dio", "VDD"), ("ddb", "VSS"), ("dkb", "CLK")], ("DOUT", "doutb"))
+                            [("dia", "soc"), ("dka", "kclk")],
+                            [("dib", "sop"), ("dkb", "kclk")], ("DOUT", "doutb"))
             + NTAP)
-RECORD = NTAP + sense_columns("f", "fclk", (("f", "fi"), ("fbn", "fj")),
-                              [("fia", "md"), ("fda", "VSS"), ("fka", "fclk")],
-                              [("fib", "mn"), ("fio", "VDD"), ("fkb", "fclk")])
+RECORD = (NTAP
+          + sense_columns("f", "fclk", (("f", "fi"), ("fbn", "fj")),
+                          [("fia", "md"), ("fda", "VSS"), ("fka", "fkclk")],
+                          [("fib", "mn"), ("fio", "VDD"), ("fkb", "fkclk")])
+          + [tall_inverter("fk1p", "fk1n", "fclk", "fkb"), tall_inverter("fk2p", "fk2n", "fkb", "fkclk")]
+          + NTAP)
 
 # Slots top down in the gaps under the pMOS, the upper and the lower nMOS. The loads' gates cross
 # the other side's gate in one column, so es sits above eb and er above ea. Nets with Metal3 tracks
@@ -764,12 +802,12 @@ RECORD = NTAP + sense_columns("f", "fclk", (("f", "fi"), ("fbn", "fj")),
 CAPTURE_SLOTS = [
     [["ERR", "DOUT"], ["errb", "doutb"], ["CLK"], ["es", "er", "ds", "dr"], ["ea", "da"], ["eb", "db"]],
     [["eqn", "ebn", "dqn", "dbn"], ["VSS"], ["exa", "exb", "dxa", "dxb"]],
-    [["et", "dt"], ["soc"], ["f"], ["VDD"], ["CLK"]],
+    [["et", "dt"], ["soc"], ["f"], ["sop"], ["fbar", "kcb"], ["CLK"], ["kclk"]],
 ]
 RECORD_SLOTS = [
     [["fclk"], ["f"], ["fbn"], ["fa"], ["fb"]],
     [["VSS"], ["fxa", "fxb"]],
-    [["ft"], ["md"], ["mn"], ["VDD"], ["fclk"]],
+    [["ft", "fkb"], ["md"], ["mn"], ["VDD"], ["fkclk"], ["fclk"]],
 ]
 PORTS = ["RBL", "RWL0", "RWL1", "WWL0", "WWL1", "WBL", "WBLB", "CLK", "CLKB", "SO", "DOUT", "ERR", "VDD", "VSS"]
 
@@ -790,7 +828,7 @@ def ordered(row, first):
 
 
 rows = []
-captures = Block("captures", 0.5, 0.0, CAPTURES, CAPTURE_SLOTS, {"soc", "ERR", "DOUT", "CLK", "f", "VDD"})
+captures = Block("captures", 0.5, 0.0, CAPTURES, CAPTURE_SLOTS, {"soc", "ERR", "DOUT", "CLK", "f"})
 rows += captures.rows
 y = captures.top + 1.0
 
@@ -823,7 +861,7 @@ for net, x, y in latch.down:
     via3(x, y)
     rect(METAL4, x - 0.1, yt - 0.15, x + 0.1, y + 0.15)
     via3(x, yt)
-    metal4.append((x, yt - 0.15, y + 0.15))
+    metal4.append((x, yt - 0.15, y + 0.15, 0.0))
     span = input_row.spans[net]
     input_row.spans[net] = [min(span[0], x), max(span[1], x)]
 
@@ -866,7 +904,10 @@ for row in (cell0, cell1):
 # Nets shared by rows, and every port, run on vertical Metal4 lines that pass over the rows and drop
 # a Via3 onto the net's track in each row. Each line takes the free slot nearest its net's pins;
 # the rails get one at either end. A block's tracks run only to the lines within its reach.
+# soc runs the height of the core, and a clock line in the next slot would couple onto the captures'
+# input while they decide, so soc keeps an empty slot on either side.
 SLOT = 0.6
+QUIET = {"soc"}
 rows_of = {}
 for row in rows:
     for net in row.tracks:
@@ -875,8 +916,9 @@ width = max(max(x for _, x, _ in row.pins) for row in rows)
 slots = [SLOT * k for k in range(1, int(width / SLOT) + 2)]
 
 
-def free(x, y0, y1):
-    return all(abs(x - u) > SLOT - 0.01 or y1 + 0.3 < v0 or v1 + 0.3 < y0 for u, v0, v1 in metal4)
+def free(x, y0, y1, clear):
+    return all(abs(x - u) > max(clear, other) - 0.01 or y1 + 0.3 < v0 or v1 + 0.3 < y0
+               for u, v0, v1, other in metal4)
 
 
 ends = {}
@@ -888,9 +930,11 @@ for net in sorted(rows_of, key=lambda n: (n not in ("VDD", "VSS"), -len(rows_of[
     y1 = max(y1, y0 + 2.0)
     xs = sorted(x for row in rows_of[net] for pin, x, _ in row.pins if pin == net)
     rails = net in ("VDD", "VSS")
+    clear = 2 * SLOT if net in QUIET else SLOT
     reach = lambda row, x: row.reach[0] <= x <= row.reach[1] if isinstance(row, Tracks) else True
     for centre in (xs[0], xs[-1]) if rails else (xs[len(xs) // 2],):
-        x = min((s for s in slots if free(s, y0, y1) and (rails or all(reach(row, s) for row in rows_of[net]))),
+        x = min((s for s in slots
+                 if free(s, y0, y1, clear) and (rails or all(reach(row, s) for row in rows_of[net]))),
                 key=lambda s: abs(s - centre))
         for row in rows_of[net]:
             if not reach(row, x):
@@ -898,7 +942,7 @@ for net in sorted(rows_of, key=lambda n: (n not in ("VDD", "VSS"), -len(rows_of[
             row.spans[net] = [min(row.spans[net][0], x), max(row.spans[net][1], x)]
             via3(x, row.tracks[net])
         rect(METAL4, x - 0.1, y0, x + 0.1, y1)
-        metal4.append((x, y0, y1))
+        metal4.append((x, y0, y1, clear))
         ends[net] = (x, y0, y1)
 # Metal3 tracks clear of each other and of the latch's drops
 tracks = [(net, row.tracks[net], *row.spans[net]) for row in rows for net in row.tracks]
