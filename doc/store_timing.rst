@@ -2,8 +2,8 @@ Store timing and crossings
 ==========================
 
 The store samples SO three times. M, a StrongARM on CLKB, takes SO through a look-back delay of soc and
-a stacked stage at the falling edge. The DOUT and ERR captures are sense latches on CLK that take SO itself at the
-rising edge that closes the window through one inverter (soc), each followed by a NAND hold latch. Every
+a stacked stage at the falling edge. The DOUT and ERR captures are sense latches on CLK that take SO at the
+rising edge that closes the window, as soc and its complement sop, each followed by a NAND hold latch. Every
 figure here comes from the schematic store of the commit named with it, in its block fixture, where SO is driven from a PWL source through a kit buffer and CLK comes through the port's clock
 buffer.
 
@@ -40,7 +40,7 @@ end must pass and the late end fail. Otherwise the search prints no figure and `
 so a boundary outside the bracket is never reported as one. The reported lead is the one simulated at the
 last passing step.
 
-Results of `make store-timing` (commit 49f18e8):
+Results of `make store-timing` (commit 244468f):
 
 .. list-table::
    :header-rows: 1
@@ -51,43 +51,46 @@ Results of `make store-timing` (commit 49f18e8):
      - err_capture_setup_ps
      - dout_capture_setup_ps
    * - tt_1p20V_27C
-     - 162.9
-     - 194.4
-     - -27.6
-     - -24.5
+     - 169.3
+     - 205.6
+     - -11.6
+     - -9.2
    * - ss_0p90V_m40C
-     - 544.4
-     - 4549
-     - -70.3
-     - -54.4
+     - 533.6
+     - 4693
+     - -33.2
+     - -23.0
    * - ff_1p32V_125C
-     - 107.3
-     - 108.0
-     - -19.5
-     - -19.0
+     - 114.0
+     - 114.8
+     - -6.8
+     - -5.3
    * - sf_0p90V_m40C
-     - 324.0
-     - 2377
-     - -59.4
-     - -50.0
+     - 363.2
+     - 1998
+     - -22.1
+     - -17.5
    * - fs_1p32V_125C
-     - 140.6
-     - 137.5
-     - -23.3
-     - -20.9
+     - 145.9
+     - 145.2
+     - -9.2
+     - -6.8
 
-The ERR capture still sees an SO that crosses 20 to 70 ps after the closing edge, so its setup costs the
-read nothing at any corner, and it takes a later SO than the DOUT capture at every corner. An SO that
-arrives between the two gives ERR with DOUT 1, and the read is replayed. M's setup includes soc and the
-look-back stage. Within 0.2 ps of M's balance, M takes 4.55 ns to decide at ss and 2.38 ns at sf. A read
-there leaves F low, which is the fail-safe outcome that the architecture relies on.
+The ERR capture still sees an SO that crosses 7 to 33 ps after the closing edge, so its setup costs the
+read nothing at any corner, and it takes a later SO than the DOUT capture at every corner, by 1.5 ps (ff)
+to 10 ps (ss). An SO that arrives between the two gives ERR with DOUT 1, and the read is replayed. The
+captures' margins are smaller than with the earlier captures (20 to 70 ps), whose keep devices were on
+from the edge: now the inputs alone move each latch until kclk, and an SO that has not crossed by then
+has lost (design notes, Captures and F split by mismatch). M's setup includes soc and the look-back stage.
+Within 0.2 ps of M's balance, M takes 4.69 ns to decide at ss and 2.00 ns at sf. A read there leaves F
+low, which is the fail-safe outcome that the architecture relies on.
 
 Crossings
 ---------
 
 The store bench was run once at each crossing that the supply and temperature ranges allow, with
-`signoff sim signoff/nowmask.toml store --corner CORNER --at vdd=VDD` (commit 6de7328). Every row of the
-store holds at every crossing.
+`signoff sim signoff/nowmask.toml store --corner CORNER --at vdd=VDD` (commit 432e044, the captures
+split by their inputs). Every row of the store holds at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -103,28 +106,28 @@ store holds at every crossing.
      - pass
      - 0
      - 0
-     - 0.257
-     - 0.169
-     - 238
+     - 0.259
+     - 0.172
+     - 239
    * - ff at 0.9 V, 125 C
      - pass
      - 0
      - 0
-     - 0.413
-     - 0.314
-     - 427
+     - 0.417
+     - 0.275
+     - 367
    * - fs at 0.9 V, 125 C
      - pass
      - 0
      - 0
-     - 0.534
-     - 0.393
-     - 530
+     - 0.539
+     - 0.358
+     - 491
    * - sf at 1.32 V, -40 C
      - pass
      - 0
      - 0
-     - 0.223
+     - 0.226
      - 0.145
      - 201
 
