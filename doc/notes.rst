@@ -711,3 +711,20 @@ deck) and none in 100 each at tt, ff, sf and fs. On the schematic, the mtbf benc
 detection and no false error, each replayed in one pass (the corner's fault-free period 5.109 ns on the
 schematic, commit 244468f).
 
+Read power after the mismatch fix
+---------------------------------
+
+The captures and F that split by their inputs cost energy every cycle. On the schematic store at tt
+(power_blocks with the store's supply split by section), the store went from 0.164 to 0.203 pJ a cycle:
+the captures' keep clock takes 0.019 pJ, F's keep clock and its keep gates 0.007 pJ, sop 0.005 pJ and
+the two captures 0.009 pJ more. The drawn core adds kclk (8.8 fF), sop (7.1 fF) and fkclk (4.1 fF), and
+read power on the extracted core rose from 0.0798 to 0.0851 mW, over the port's own 0.08 mW.
+
+The keep devices no longer load CLK (19.5 to 16.8 fF extracted), so the clock buffer's CLK driver was cut
+from 5.5/2.4 to 4.0/1.8 um and its pre-driver from 2.0/1.0 to 1.4/0.7 um. CLK to RWL at ss is 0.665 ns
+against 0.8 ns (decoder bench on the schematic), and read power is 0.0840 mW (power bench, commit
+432e044). Putting F's keep devices on F's own outputs and the captures' keep devices at 0.8 um saved
+0.021 pJ more on the schematic store, but the mtbf bench then fitted F's late side at 125 ps and found no
+fit for DOUT's resolution curve, whose points near the balance were no longer monotonic, so that change
+was undone. The row stays open in the pending list.
+
