@@ -728,3 +728,15 @@ against 0.8 ns (decoder bench on the schematic), and read power is 0.0840 mW (po
 fit for DOUT's resolution curve, whose points near the balance were no longer monotonic, so that change
 was undone. The row stays open in the pending list.
 
+F still rising at the window's close
+------------------------------------
+
+The CI run of commit f1d9b61, the first with the captures split by their inputs, had every row met or
+listed except the balance bench at tt and fs, which found F low at the earliest read of its bracket at 0.6
+of the fault-free period. There F crossed half the supply 0.81 ns after the falling edge at tt, 40 ps
+before the closing edge. Its load had grown with the drawn ERR capture (f from 6.0 to 8.5 fF extracted,
+and fbar's inverter on it), and its inverter was still the 0.3/0.4 um one. F's inverter is now 0.45/0.6
+um, with the same low trip. F is then at 0.87 V 50 ps before the close at tt, the balance bench has no
+unsafe step at tt, ff and fs on the extracted core, and τ of F's latch is 80 ps at ss (mtbf, schematic
+store, from 75 ps).
+
