@@ -21,7 +21,7 @@ SWEEP = re.compile(r"^(sweep_([\d.]+)|double) period ([\d.]+) ns: reads (\d+), t
 # decoder, clock buffer and far cells as schematics; signoff's table calls such runs schematic all the same.
 # power_blocks is the exception, with colcore built from its schematic blocks.
 EXTRACTED = {"pattern", "access", "detect", "detect_mc", "precharge", "power", "balance"}
-SCHEMATIC = {"decoder", "column", "store", "leakage", "power_blocks"}
+SCHEMATIC = {"decoder", "column", "store", "leakage", "power_blocks", "mtbf"}  # mtbf: the store alone
 
 
 def source_of(figure):

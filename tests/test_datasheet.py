@@ -73,6 +73,7 @@ def test_source_of_an_unknown_bench_fails():
     assert source_of("decoder.clk_to_rwl_ns") == "schematic" and source_of("detect.missed_detections") == "extracted"
     assert source_of("cosim.wrong_reads") == "extracted, with the RTL"
     assert source_of("power.read_power_mw") == "extracted"
+    assert source_of("mtbf.tau_f_ns") == "schematic"
     assert source_of("power_blocks.read_power_schematic_mw") == "schematic"
     with pytest.raises(ValueError):
         source_of("nobench.figure")
