@@ -16,8 +16,8 @@ How it is counted
 Side by side, runs slow each other down. The same deck (detect's float run at 0.70 of the fault-free
 period at ss, 12 cycles) took 20.7 CPU-s alone, 22.4 to 23.1 CPU-s with four copies side by side and
 31.7 to 36.4 CPU-s with eight on this eight-core machine. A two-core machine runs two at once, so
-``make signoff`` does the same (``SIGNOFF_JOBS``, 2 by default). The run then took 79 minutes of wall
-time here, over the 30-minute aim (listed).
+``make signoff`` does the same (``SIGNOFF_JOBS``, 2 by default). The run of commit 61531e0 then took 79
+minutes of wall time here, over the 30-minute aim (listed).
 
 Most benches simulate the whole port. One cycle of it cost 2.2 CPU-s at tt and 2.6 to 3.0 CPU-s at the
 other corners (detect in the CI run below), nearly all of it around the clock edges, where some 25 to 30 accepted steps each carry the decoder's 16 row slices,
@@ -131,19 +131,53 @@ Attempts
    * - c990b3f
      - the same benches, a second run (docs and a cache key changed)
      - 124.6
+   * - 7d57321
+     - the lean store of the project's own latches; two clean clones (one beside the locked limits)
+       side by side, three benches at once each
+     - 82.9
+
+Lean store
+----------
+
+The CI runs of commit 7d57321 simulated 4973 CPU-s each, or 82.9 CPU-minutes, planted faults included,
+in 30 minutes of wall time. Six benches ran at once on the eight cores, so the figures lean to the high
+side of a lone run. The flow took another 91 CPU-s, printed apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - CPU-s
+   * - detect
+     - 1584
+   * - detect_mc
+     - 1415
+   * - pattern
+     - 604
+   * - balance
+     - 596
+   * - cosim
+     - 145
+   * - model
+     - 113
+   * - mtbf
+     - 97
+   * - column
+     - 93
+   * - colcore's own read bench
+     - 70
+   * - the planted faults
+     - 109
+   * - the rest (decoder, store, precharge, power and its split, access, leakage, the controller's bench)
+     - 148
+
+Against 61531e0, detect took 47% less and detect_mc 40% less. The lean store has no kit cell left, and
+each of the 40 mismatch samples now settles its replays in one pass. The mtbf bench, new with the lean
+store, takes 97 CPU-s at its two corners.
 
 Room for what follows
 ---------------------
 
-The budget is not met (listed). The locked detect and mismatch rows alone took 88 CPU-minutes, because
-each holds about 1,000 cycles of the whole port and a cycle costs 2.2 CPU-s at tt and up to 3.0 at sf.
-Within the rule that a run holds at most one fault and its replay, no further cycle of theirs can go
-without losing a case: each sequence needs its RE-low cycle from the .ic state, its replay and the cycle
-that closes the last window.
-
-The cost of a cycle follows the port's transistor count, about 790: the decoder's 460, colcore's 210
-(of which the store's kit cells are about 145) and the array's 128. The lean store replaces those kit
-cells with latches and timing elements of the project's own, which should take the cost of a cycle down
-by roughly a tenth. The self-test and mtbf benches and the drawn array must then be counted against what
-is left, and we do not expect the budget to close without a cheaper cycle or fewer cycles per row than
-the present protocol needs.
+The budget is met with 37 CPU-minutes to spare. The self-test bench and the drawn array must fit in it.
+The 30-minute aim is not met on two cores, where 83 CPU-minutes of simulation need over 40 minutes of wall
+time (listed).

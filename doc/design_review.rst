@@ -422,22 +422,28 @@ the CI run's figures are in the datasheet.
        an own precharge gate and a sense hold that does not switch on a 1-read.
      - power (extracted, row read_power_budget at 0.08 mW beside the locked 0.1 mW); power_blocks
        (store_energy at 0.15 pJ).
-     - power at tt on the extracted core: 0.0798 mW (0.798 pJ a cycle, commit c610df2), with the clock
-       buffer's CLK driver cut from 7/3 to 5.5/2.4 um (design notes). power_blocks at tt: store 0.163 pJ,
-       clock buffer 0.169, decoder 0.118, precharge 0.120, sense 0.006 pJ; the port on the schematic
-       0.577 pJ. The store misses its 0.15 pJ by 9% (listed).
+     - power at tt on the extracted core: 0.0798 mW (commit c610df2) with the first lean store, then
+       0.0841 mW (CI run of commit 7d57321) once its captures and F split by their inputs, with the clock
+       buffer's CLK driver cut to 4.0/1.8 um (design notes, Read power after the mismatch fix). Both own
+       rows miss and are listed: read_power_budget by 5%, and the store (0.203 pJ in power_blocks of the
+       same run) its 0.15 pJ by 36%. The locked 0.1 mW is met.
    * - E7
      - serious
      - F was a kit latch and DOUT and ERR kit flops, with τ of about 2.5 ns at ss; a read parked on F's
        balance left ERR moving at the controller's edge, and no row saw it.
      - F and both captures are sense latches precharged high whose loads stay on while a node is high,
        so the nMOS regenerate at a common mode near VDD. F judges md against mn with an offset device, so
-       an unresolved M gives F low.
-     - mtbf at ss and sf (rows mtbf_tau_f, mtbf_tau_err, mtbf_tau_dout and mtbf_years).
-     - τ at ss: F 72 ps, ERR capture 93 ps and DOUT capture 101 ps with the input arrived (the method of
-       Metastability of the error path, commit 49f18e8), against 3.7 ns for the kit flop; 69, 83 and 91 ps
-       at sf. The DOUT capture misses 0.1 ns by 1% at ss, and the MTBF misses 1.5e7 years by many orders
-       (both listed with their attempts).
+       an unresolved M gives F low. Their keep devices join two gates after the clock (kclk, fkclk), so
+       the inputs alone split each latch first, and ERR and DOUT take complementary inputs (soc against
+       sop, and sop with F's complement in series against soc or F).
+     - mtbf at ss and sf (rows mtbf_tau_f, mtbf_tau_err, mtbf_tau_dout and mtbf_years); the mismatch row
+       (mc_missed_detections).
+     - τ at ss: F 80 ps, ERR capture 92 ps and DOUT capture 91 ps (CI run of commit 7d57321, the method
+       of Metastability of the error path), against 3.7 ns for the kit flop; 80, 82 and 81 ps at sf. The
+       MTBF misses 1.5e7 years by many orders (listed with its attempts). The first lean captures, with
+       their keep devices on from the edge, lost 11 of the 40 mismatch samples to the pair's mismatch
+       (design notes, Captures and F split by mismatch); the same CI run has 0 missed detections and 0
+       false errors in all 40.
    * - E8
      - serious
      - A sagging supply left reads whose SO crossed half the supply 0.06 to 0.12 ns before the window's

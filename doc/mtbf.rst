@@ -32,12 +32,12 @@ schematic at run time, so a change of the store changes the bench.
      - fclk
      - f, fbn
    * - ERR capture
-     - ERR capture, ERR hold, with F held low
+     - capture input, capture keep clock, ERR capture, ERR hold, with F held low
      - SO, through a kit buffer
      - CLK
      - es, er (and ERR)
    * - DOUT capture
-     - DOUT capture, DOUT hold
+     - capture input, capture keep clock, DOUT capture, DOUT hold
      - SO, through a kit buffer
      - CLK
      - dr, ds
@@ -108,10 +108,11 @@ times 10^6.
 Results
 -------
 
-``signoff sim signoff/nowmask.toml mtbf`` at ss and sf on the schematic store of commit 49f18e8. The
-periods are 0.6 of the fault-free periods of the fail-safe store that came before the lean store (6.9 and
-5.3 ns), rounded down. The lean store's own fault-free periods are longer (8.69 ns at ss in the detect
-bench at commit e22312a), so these periods give the chain less time than the port has at 0.6 T_ff.
+``signoff sim signoff/nowmask.toml mtbf`` at ss and sf in the CI run of commit 7d57321, on the schematic
+store whose captures and F split by their inputs before their keep devices join. The periods are 0.6 of
+the fault-free periods of the fail-safe store that came before the lean store (6.9 and 5.3 ns), rounded
+down. The lean store's own fault-free periods are longer (8.848 ns at ss in the detect bench of the same
+run), so these periods give the chain less time than the port has at 0.6 T_ff.
 
 .. list-table::
    :header-rows: 1
@@ -122,20 +123,20 @@ bench at commit e22312a), so these periods give the chain less time than the por
      - τ at sf (ps)
      - T_W at sf (ps)
    * - F's latch
-     - 72
-     - 2.94e5
-     - 69
-     - 2.20e4
+     - 80
+     - 9.39e4
+     - 80
+     - 9.46e3
    * - ERR capture
-     - 93
-     - 1.33e4
-     - 83
-     - 3.81e3
+     - 92
+     - 2.24e4
+     - 82
+     - 4.49e3
    * - DOUT capture
-     - 101
-     - 6.55e3
      - 91
-     - 1.54e3
+     - 1.48e4
+     - 81
+     - 2.54e3
    * - controller's register (kit flop)
      - 3725
      - 4.62
@@ -152,32 +153,32 @@ bench at commit e22312a), so these periods give the chain less time than the por
      - 4.1 ns
      - 3.1 ns
    * - Δ
-     - 0.673 ns
-     - 0.504 ns
+     - 0.691 ns
+     - 0.515 ns
    * - t_F, t_E, t_R
-     - 1.377, 1.664, 4.1 ns
-     - 1.046, 1.240, 3.1 ns
+     - 1.360, 1.664, 4.1 ns
+     - 1.035, 1.241, 3.1 ns
    * - MTBF
-     - 6.0e-7 years
-     - 2.4e-7 years
+     - 1.9e-7 years
+     - 7.9e-8 years
    * - shortest period for 1.5e7 years
-     - 6.52 ns
-     - 5.17 ns
+     - 6.74 ns
+     - 5.39 ns
    * - runs, CPU
-     - 99, 86 s
-     - 101, 79 s
+     - 99, 49 s
+     - 102, 47 s
 
-F and the ERR capture meet their τ rows at both corners. The DOUT capture misses by 1% at ss (listed).
-The chain misses the MTBF by 13 orders of magnitude. The store's elements each keep about 15 to 18 τ of
-their half periods, and the register adds almost nothing at ss, where its τ is close to the period,
-against about 53 τ that the parked case needs at 0.6 T_ff. The runs that came before are kept as the
-recorded attempts:
+Every decision of the port meets its τ row at both corners. The chain misses the MTBF by 14 orders of
+magnitude. The store's elements each keep about 15 to 18 τ of their half periods, and the register adds
+almost nothing at ss, where its τ is close to the period, against about 53 τ that the parked case needs
+at 0.6 T_ff. The runs that came before are kept as the recorded attempts:
 
 - first lean store (commit df72005): τ 64, 67 and 63 ps at ss, MTBF 1.2e-5 years at ss and 3.6e-8 at sf
 - captures taking SO through an inverter, NAND hold latches (commit 2c938ff era): τ of the captures 147
   ps at ss with the input arrived, MTBF 2e-9 and 1.3e-9 years
 - keep devices of the captures widened to 0.5, 0.8 and 1.0 um: τ of the ERR capture 115, 103 and 93 ps
-  at ss, MTBF 6e-7 years at ss
+  at ss, MTBF 6e-7 years at ss (commit 49f18e8, where the DOUT capture's 101 ps missed its row)
+- captures and F split by their inputs, keep devices on kclk and fkclk (the figures above)
 
 One more resolving stage of the port's own latches ahead of the controller, with one more squashed read,
 is the fix that the plan foresees. It is not designed yet, and the row stands on the pending list.

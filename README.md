@@ -71,15 +71,17 @@ of one of the two reads before it is above 0.8 VDD at the controller's edge.
 
 ## Results
 
-colcore is drawn (layout/colcore.py, 56.11 by 101.35 um) and passes the kit's DRC and an LVS match in
+colcore is drawn (layout/colcore.py, 53.01 by 73.45 um) and passes the kit's DRC and an LVS match in
 `signoff run signoff/colcore.toml`. Every bench of signoff/nowmask.toml that simulates the port takes
 colcore as extracted by Magic from that layout, with the decoder, clock buffer and far cells as schematics
-with estimated wire loads; the block benches (decoder, column, store), the leakage bench and power_blocks,
-which builds colcore from its schematic blocks to split its energy, are schematics.
-All figures below come from one run of `bash .ci/run` on a clean clone of commit 2958d87 beside the locked
-limits, in ngspice 45 with the kit's sg13_lv models, unless another run is named (the CI run). doc/datasheet.md
-gives every row at every corner from the same run, and doc/design_review.rst, doc/mtbf.rst,
-doc/store_timing.rst and doc/supply_sag.rst the runs of the lean store outside CI.
+with estimated wire loads; the block benches (decoder, column, store), the leakage bench, the mtbf bench
+(the store alone) and power_blocks, which builds colcore from its schematic blocks to split its energy,
+are schematics.
+All figures below come from one run of `bash .ci/run` on a clean clone of commit 7d57321 beside the locked
+limits, in ngspice 45 with the kit's sg13_lv models, unless another run is named (the CI run). A second
+clean clone of the same commit with nothing beside it gave the same rows. doc/datasheet.md gives every row
+at every corner from the CI run, and doc/design_review.rst, doc/mtbf.rst, doc/store_timing.rst and
+doc/supply_sag.rst the runs of the lean store outside CI.
 
 ![drawn column core](doc/colcore_layout.png)
 
@@ -88,48 +90,56 @@ timing fault, found by the detect bench on the extracted core:
 
 | corner | fault-free period | DOUT and ERR settled before the controller's edge at 0.6 of it |
 |---|---|---|
-| tt_1p20V_27C | 2.673 ns | 0.157 T |
-| ss_0p90V_m40C | 8.642 ns | 0.169 T |
-| ff_1p32V_125C | 2.065 ns | 0.166 T |
-| sf_0p90V_m40C | 6.241 ns | 0.156 T |
-| fs_1p32V_125C | 2.448 ns | 0.170 T |
+| tt_1p20V_27C | 2.727 ns | 0.185 T |
+| ss_0p90V_m40C | 8.848 ns | 0.188 T |
+| ff_1p32V_125C | 2.125 ns | 0.186 T |
+| sf_0p90V_m40C | 6.471 ns | 0.167 T |
+| fs_1p32V_125C | 2.498 ns | 0.175 T |
 
 Every corner had no missed detection from 1.0 down to 0.6 of that period, no false error at 1 and 2 times
-it, and no ERR in the power-up run. The periods are 23 to 25% longer than the fail-safe store's (2.170 ns
-at tt, 6.945 ns at ss), because F now takes md only near the rail and M sees SO through soc and a look-back
-chain that the drawn wires stretch (design notes; the plan's 7 ns at ss is listed).
+it, and no ERR in the power-up run. The 40 mismatch samples at ss, 0.9 V, -40 C had no missed detection
+and no false error at 0.7 of the corner's period. The periods are about 25% longer than the fail-safe
+store's (2.170 ns at tt, 6.945 ns at ss), because F takes md only near the rail and M sees SO through soc
+and a look-back chain that the drawn wires stretch (5.109 ns at ss on the schematic; the plan's 7 ns at ss
+is listed).
 
 Rows of the lean store's own (mtbf bench at ss and sf, schematic store, periods of 0.6 of the earlier
 fault-free periods):
 
 | row | limit | result |
 |---|---|---|
-| τ of F's latch | at most 0.1 ns | 72 ps at ss, 69 ps at sf |
-| τ of the ERR capture | at most 0.1 ns | 93 ps at ss, 83 ps at sf |
-| τ of the DOUT capture | at most 0.1 ns | 101 ps at ss (listed), 91 ps at sf |
-| mean time between split decisions, read parked on F's balance | at least 1.5e7 years | 5e-7 years at ss, 2e-7 at sf (listed) |
-| read power on the extracted core | at most 0.08 mW | 0.0798 mW |
-| store energy a cycle (power_blocks, schematic store) | at most 0.15 pJ | 0.163 pJ (listed) |
+| τ of F's latch | at most 0.1 ns | 80 ps at ss, 80 ps at sf |
+| τ of the ERR capture | at most 0.1 ns | 92 ps at ss, 82 ps at sf |
+| τ of the DOUT capture | at most 0.1 ns | 91 ps at ss, 81 ps at sf |
+| mean time between split decisions, read parked on F's balance | at least 1.5e7 years | 1.9e-7 years at ss, 7.9e-8 at sf (listed) |
+| read power on the extracted core | at most 0.08 mW | 0.0841 mW (listed; the locked 0.1 mW is met) |
+| store energy a cycle (power_blocks, schematic store) | at most 0.15 pJ | 0.203 pJ (listed) |
 
 The kit flop that stands for the controller's register regenerates with τ of 3.7 ns at ss, so the chain
-needs one more resolving stage of the port's own latches, which is not designed yet.
+needs one more resolving stage of the port's own latches, which is not designed yet. The captures and F
+split by their inputs before their keep devices join, which the mismatch row needs (design notes,
+Captures and F split by mismatch) and which costs the store 0.039 pJ a cycle.
 
 Planted faults: the precharge pMOS drawn at 0.3 um fails the precharge row, the RBL via left out of the
 layout fails LVS (signoff/colcore.toml) and a squash count of one in the controller fails its testbench.
 The two slips that moved the model's detection margin on the earlier stores (the read stack's driver at
 1.5 um and the complement clock's pull-up at 0.5 um) no longer move it past its limit on the lean store,
-whose M sees SO late on the drawn core (0.345 without a fault, 0.452 with the complement clock slip, limit
-0.7); both stay in the run as listed misses.
+whose M sees SO late on the drawn core (0.357 without a fault, limit 0.7); both stay in the run as listed
+misses.
+
+The CI run simulated 82.9 CPU-minutes, planted faults included, against the budget of 120 (doc/budget.rst),
+in 30 minutes on eight cores with three benches at once.
 
 Outside CI, on the lean store:
 
-- `make store-timing` (commit 49f18e8, schematic store): the ERR capture still takes an SO that crosses 20
-  to 70 ps after the closing edge, later than the DOUT capture at every corner; M needs SO 107 ps (ff) to
-  544 ps (ss) ahead of the falling edge. The store bench at the four crossings (commit 6de7328): every row
+- `make store-timing` (commit 244468f, schematic store): the ERR capture still takes an SO that crosses 7
+  to 33 ps after the closing edge, later than the DOUT capture at every corner; M needs SO 114 ps (ff) to
+  534 ps (ss) ahead of the falling edge. The store bench at the four crossings (commit 432e044): every row
   holds (Store timing and crossings).
-- `make sag` on the extracted core (commit c72b955): zero missed detections at 0.6 T_ff for a supply held
-  4.7% low at ss 1.0 V, 8.2% at tt and 10.9% at ff; below that the bench's replay count is not completed
-  (Supply sag at 0.6 of the fault-free period; listed).
+- `make sag` on the extracted core (commit c72b955, the first lean captures): zero missed detections at
+  0.6 T_ff for a supply held 4.7% low at ss 1.0 V, 8.2% at tt and 10.9% at ff; below that the bench's
+  replay count is not completed (Supply sag at 0.6 of the fault-free period; listed). It was not run again
+  on the captures that split by their inputs.
 - `make sweep`, `make tff-sweep`, `make powerup`, `make err-skew` and `make detect-late-address` were not
   run again on the lean store; their records in the design notes belong to the fail-safe store.
 
