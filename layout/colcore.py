@@ -732,11 +732,6 @@ def sense_columns(p, clock, outputs, side_a, side_b, hold=None):
         lower = [None] * (2 - len(inputs_a)) + [tail_device] + pairs
     else:
         lower = pairs + [tail_device]
-    # The tap's line to the VSS slot would meet the drain of rxb, which runs down past the empty
-    # upper nMOS place, so the tap moves one column on.
-    if len(lower) == 7:
-        lower.append(None)
-    lower.append(("ptap", "ud"))
     upper = [
         (pmos(p + "rxa", clock, xa), None),
         (pmos(inv_a + "p", a, out_a), nmos(inv_a + "n", "VSS", a, out_a)),
@@ -747,6 +742,11 @@ def sense_columns(p, clock, outputs, side_a, side_b, hold=None):
         (pmos(inv_b + "p", b, out_b), nmos(inv_b + "n", "VSS", b, out_b)),
         (pmos(p + "rxb", clock, xb), None),
     ]
+    # The tap's line to the VSS slot would meet the drain of rxb, which runs down past the empty
+    # upper nMOS place, so a tap that lands under rxb moves one column on.
+    if len(lower) == len(upper) - 1:
+        lower.append(None)
+    lower.append(("ptap", "ud"))
     first = []
     if hold:
         out, out_n = hold
