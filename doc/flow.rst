@@ -43,7 +43,10 @@ Corners
 -------
 
 Each corner is timed on its own library with its own SDC. Both SDCs hold a 5% derate (late 1.05, early
-0.95) on cells and wires. The period is the shortest that the port allows, 0.6 of its fault-free period.
+0.95) on cells and wires. Each period is 0.6 of an earlier store's fault-free period, as the table gives.
+The present fault-free periods in the datasheet are longer, so these periods lie below 0.6 of them, where the
+datasheet shows no missed-detection figure, and the port is not to be clocked at them. The controller has not
+been timed at 0.6 of the present fault-free periods.
 
 .. list-table::
    :header-rows: 1
@@ -57,14 +60,14 @@ Each corner is timed on its own library with its own SDC. Both SDCs hold a 5% de
      - sg13g2_stdcell_slow_1p08V_125C
      - 3.500 ns
      - 0.800 ns
-     - 0.6 of 5.833 ns, the port's fault-free period at ss, 0.9 V, -40 C (detect bench); decoder bench at
-       ss_0p90V_m40C
+     - 0.6 of 5.833 ns, an earlier store's fault-free period at ss, 0.9 V, -40 C (detect bench), and 0.40
+       of the present one in the datasheet; decoder bench at ss_0p90V_m40C
    * - fast
      - sg13g2_stdcell_fast_1p32V_m40C
      - 0.944 ns
      - 0.214 ns
-     - 0.6 of 1.573 ns, the port's fault-free period at ff, 1.32 V, 125 C (detect bench); decoder bench at
-       ff_1p32V_125C
+     - 0.6 of 1.573 ns, an earlier store's fault-free period at ff, 1.32 V, 125 C (detect bench), and 0.44
+       of the present one in the datasheet; decoder bench at ff_1p32V_125C
 
 The kit has no standard-cell library at 0.9 V, so the slow library (1.08 V) stands for the port's slow
 corner. Note that the libraries' temperatures are the opposite of the port's corners (125 C against -40 C

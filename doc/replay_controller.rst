@@ -196,10 +196,12 @@ Registers
 Timing
 ------
 
-ERR and DOUT each go straight into one flop. The ERR flop and the AND gate that drops ERR of a cycle
-without a read form a module of their own (err_register, marked keep_hierarchy), so the flop drives that
-one gate and a late or mid-rail ERR resolves once for every consumer. From that gate to the launched
-address there is one multiplexer, and a full period is available.
+ERR and DOUT each go straight into one flop. The port's figures hold only for the load on DOUT and ERR
+that its ports table gives (README, Ports and timing), and the wire from the port to these flops is part of
+that load. The ERR flop and the AND gate that drops ERR of a cycle without a read form a module of their
+own (err_register, marked keep_hierarchy), so the flop drives that one gate and a late or mid-rail ERR
+resolves once for every consumer. From that gate to the launched address there is one multiplexer, and a
+full period is available.
 
 Yosys 0.69 with read_slang inlines err_register unless it is read with ``--keep-hierarchy`` or
 ``--best-effort-hierarchy``. With either option ``synth -flatten`` keeps the module and the ERR flop

@@ -255,7 +255,7 @@ PORTS = """| port | direction | timing |
 | CLK | in | 50% duty, through the port's own buffer |
 | RE, A[3:0] | in | change at the earliest 0.1 ns after the falling edge of the previous read, settle a decoder setup before the rising edge |
 | WWL[15:0], WBL, WBLB | in | write port |
-| DOUT | out | not (SO or F) at the window's close, static for one period; settled at least 0.15 T before the next falling edge at 0.6 of the fault-free period, where the controller registers it |
+| DOUT | out | not (SO or F) at the window's close, static for one period; settled at least 0.15 T before the next falling edge at 0.6 of the fault-free period, where the controller registers it. Every figure holds for a load of one sg13g2_inv_1 input and no wire, as the benches load it; a heavier load, such as a long wire to the controller's register, is not covered |
 | ERR | out | SO and not F at the window's close, taken and held as DOUT |
 | VDD, VSS | supply | 0.9 to 1.32 V |"""
 

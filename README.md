@@ -61,7 +61,7 @@ the periphery belong to the drawn column core.
 | CLK | in | 50% duty, through the port's own buffer |
 | RE, A[3:0] | in | change at the earliest 0.1 ns after the falling edge of the previous read; latest 0.8 ns before the rising edge at ss, 0.9 V, -40 C (decoder bench) |
 | WWL[15:0], WBL, WBLB | in | write port, driven by the bench |
-| DOUT | out | not SO, taken at the rising edge that closes the window and static for one period; settled at least 0.15 T before the next falling edge at 0.6 of the fault-free period, where the controller registers it |
+| DOUT | out | not SO, taken at the rising edge that closes the window and static for one period; settled at least 0.15 T before the next falling edge at 0.6 of the fault-free period, where the controller registers it. Every figure holds for a load of one sg13g2_inv_1 input and no wire, as the benches load it; a heavier load, such as a long wire to the controller's register, is not covered |
 | ERR | out | SO and not F, taken and held as DOUT |
 
 After reset, one cycle with RE low must come before the first read. The controller registers DOUT and
