@@ -175,9 +175,19 @@ Against 61531e0, detect took 47% less and detect_mc 40% less. The lean store has
 each of the 40 mismatch samples now settles its replays in one pass. The mtbf bench, new with the lean
 store, takes 97 CPU-s at its two corners.
 
+A clean-clone CI run of commit 859f050, whose circuits and benches are those of 7d57321 (the layout script
+changed and gives the same GDS; the rest are documents and comments), on another machine of eight cores with nothing beside it and two benches at once, simulated
+12745 CPU-s, or 212.4 CPU-minutes, in 111 minutes of wall time. Every bench took 2.1 to 2.9 times its time
+above (detect 4107 CPU-s, detect_mc 3374, balance 1733, pattern 1533), 2.56 times in all. A lone run of the
+precharge bench at tt on that machine took 9.9 s of ngspice's elapsed time against 9.2 s inside the CI run,
+so the two benches at once did not cause it; the machine's own speed was not measured against the first.
+On that machine the budget is missed (listed). ``make signoff`` prints the total against the budget and
+does not fail on it.
+
 Room for what follows
 ---------------------
 
-The budget is met with 37 CPU-minutes to spare. The self-test bench and the drawn array must fit in it.
+On the machine of the 7d57321 runs the budget is met with 37 CPU-minutes to spare; on the machine of the
+859f050 run it is missed by 92 CPU-minutes. The self-test bench and the drawn array must fit in it.
 The 30-minute aim is not met on two cores, where 83 CPU-minutes of simulation need over 40 minutes of wall
 time (listed).
