@@ -176,13 +176,13 @@ each of the 40 mismatch samples now settles its replays in one pass. The mtbf be
 store, takes 97 CPU-s at its two corners.
 
 A clean-clone CI run of commit 859f050, whose circuits and benches are those of 7d57321 (the layout script
-changed and gives the same GDS; the rest are documents and comments), on another machine of eight cores with nothing beside it and two benches at once, simulated
-12745 CPU-s, or 212.4 CPU-minutes, in 111 minutes of wall time. Every bench took 2.1 to 2.9 times its time
-above (detect 4107 CPU-s, detect_mc 3374, balance 1733, pattern 1533), 2.56 times in all. A lone run of the
-precharge bench at tt on that machine took 9.9 s of ngspice's elapsed time against 9.2 s inside the CI run,
-so the two benches at once did not cause it; the machine's own speed was not measured against the first.
-On that machine the budget is missed (listed). ``make signoff`` prints the total against the budget and
-does not fail on it.
+changed and gives the same GDS; the rest are documents and comments), on another machine of eight cores,
+with nothing beside it and two benches at once, simulated 12745 CPU-s, or 212.4 CPU-minutes, in 111
+minutes of wall time. Every bench took 2.1 to 2.9 times its time above (detect 4107 CPU-s, detect_mc
+3374, balance 1733, pattern 1533), 2.56 times in all. A lone run of the precharge bench at tt on that
+machine took 9.9 s of ngspice's elapsed time against 9.2 s inside the CI run, so the two benches at once
+did not cause it; the machine's own speed was not measured against the first. On that machine the budget
+is missed (listed). ``make signoff`` prints the total against the budget and does not fail on it.
 
 Room for what follows
 ---------------------
