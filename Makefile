@@ -172,17 +172,19 @@ test: pytest check-decks signoff
 pytest: | $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
-# Eight runs side by side on this machine took 1.6 times the CPU time of a lone run, four 1.1 times
-# (doc/budget.rst). The budget is counted as a two-core machine would spend it, so signoff runs two at once.
-SIGNOFF_JOBS ?= 2
+# signoff runs as many benches at once as the machine has usable cores, at most four (nowmask.cores). Eight
+# side by side on an eight-core machine took 1.6 times the CPU time of a lone run, four 1.1 times
+# (doc/budget.rst). SIGNOFF_JOBS=2 counts the budget as a two-core machine spends it.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: decks layout
 	@echo "== pending (signoff/pending)"; cat signoff/pending; echo
-	@mkdir -p build; failed=0; \
+	@jobs=$${SIGNOFF_JOBS:-$$($(PYTHON) -m nowmask.cores)} || exit 1; \
+	echo "== $$jobs benches at once"; \
+	mkdir -p build; failed=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config -j $(SIGNOFF_JOBS) 2>&1 | tee build/signoff-$$name.log; \
+	  signoff run $$config -j $$jobs 2>&1 | tee build/signoff-$$name.log; \
 	  status=$${PIPESTATUS[0]}; \
 	  if [ $$status -ne 0 ] || tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF \(FAIL\|ERROR\)'; then failed=1; fi; \
 	done; \

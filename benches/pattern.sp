@@ -5,30 +5,30 @@ nowmask pattern bench (written by python3 -m nowmask.decks; edit the generator, 
 
 * SUPPLY AND STIMULUS
 Vdd vdd 0 {vdd}
-Vclk clk_src 0 PWL(0.0000n 0 1.0000n 0 1.0500n {vdd} 6.0000n {vdd} 6.0500n 0 11.0000n 0 11.0500n {vdd} 16.0000n {vdd} 16.0500n 0 21.0000n 0 21.0500n {vdd} 26.0000n {vdd} 26.0500n 0 31.0000n 0 31.0500n {vdd} 36.0000n {vdd} 36.0500n 0 41.0000n 0 41.0500n {vdd} 46.0000n {vdd} 46.0500n 0 51.0000n 0 51.0500n {vdd} 56.0000n {vdd} 56.0500n 0 61.0000n 0 61.0500n {vdd} 66.0000n {vdd} 66.0500n 0 71.0000n 0 71.0500n {vdd} 76.0000n {vdd} 76.0500n 0 81.0000n 0 81.0500n {vdd} 86.0000n {vdd} 86.0500n 0 91.0000n 0 91.0500n {vdd} 96.0000n {vdd} 96.0500n 0 101.0000n 0 101.0500n {vdd} 106.0000n {vdd} 106.0500n 0 111.0000n 0 111.0500n {vdd} 116.0000n {vdd} 116.0500n 0 121.0000n 0 121.0500n {vdd} 126.0000n {vdd} 126.0500n 0 131.0000n 0 131.0500n {vdd} 136.0000n {vdd} 136.0500n 0 141.0000n 0 141.0500n {vdd} 146.0000n {vdd} 146.0500n 0 151.0000n 0 151.0500n {vdd} 156.0000n {vdd} 156.0500n 0 161.0000n 0 161.0500n {vdd} 166.0000n {vdd} 166.0500n 0 171.0000n 0 171.0500n {vdd} 176.0000n {vdd} 176.0500n 0 181.0000n 0 181.0500n {vdd} 186.0000n {vdd} 186.0500n 0 191.0000n 0 191.0500n {vdd} 196.0000n {vdd} 196.0500n 0 201.0000n 0 201.0500n {vdd} 206.0000n {vdd} 206.0500n 0 211.0000n 0 211.0500n {vdd} 216.0000n {vdd} 216.0500n 0 221.0000n 0 221.0500n {vdd} 226.0000n {vdd} 226.0500n 0 231.0000n 0 231.0500n {vdd} 236.0000n {vdd} 236.0500n 0 241.0000n 0 241.0500n {vdd} 246.0000n {vdd} 246.0500n 0 251.0000n 0 251.0500n {vdd} 256.0000n {vdd} 256.0500n 0 261.0000n 0 261.0500n {vdd} 266.0000n {vdd} 266.0500n 0 271.0000n 0 271.0500n {vdd} 276.0000n {vdd} 276.0500n 0 281.0000n 0 281.0500n {vdd} 286.0000n {vdd} 286.0500n 0 291.0000n 0 291.0500n {vdd} 296.0000n {vdd} 296.0500n 0 301.0000n 0 301.0500n {vdd} 306.0000n {vdd} 306.0500n 0 311.0000n 0 311.0500n {vdd} 316.0000n {vdd} 316.0500n 0 321.0000n 0 321.0500n {vdd} 326.0000n {vdd} 326.0500n 0 331.0000n 0 331.0500n {vdd} 336.0000n {vdd} 336.0500n 0 341.0000n 0 341.0500n {vdd} 346.0000n {vdd} 346.0500n 0 351.0000n 0 351.0500n {vdd} 356.0000n {vdd} 356.0500n 0 361.0000n 0 361.0500n {vdd} 366.0000n {vdd} 366.0500n 0 371.0000n 0 371.0500n {vdd} 376.0000n {vdd} 376.0500n 0 381.0000n 0 381.0500n {vdd} 386.0000n {vdd} 386.0500n 0 391.0000n 0 391.0500n {vdd} 396.0000n {vdd} 396.0500n 0 401.0000n 0 401.0500n {vdd} 406.0000n {vdd} 406.0500n 0 411.0000n 0 411.0500n {vdd} 416.0000n {vdd} 416.0500n 0 421.0000n 0 421.0500n {vdd} 426.0000n {vdd} 426.0500n 0 431.0000n 0 431.0500n {vdd} 436.0000n {vdd} 436.0500n 0 441.0000n 0 441.0500n {vdd} 446.0000n {vdd} 446.0500n 0 451.0000n 0 451.0500n {vdd} 456.0000n {vdd} 456.0500n 0 461.0000n 0 461.0500n {vdd} 466.0000n {vdd} 466.0500n 0 471.0000n 0 471.0500n {vdd} 476.0000n {vdd} 476.0500n 0 481.0000n 0 481.0500n {vdd} 486.0000n {vdd} 486.0500n 0 491.0000n 0 491.0500n {vdd} 496.0000n {vdd} 496.0500n 0 501.0000n 0 501.0500n {vdd} 506.0000n {vdd} 506.0500n 0 511.0000n 0 511.0500n {vdd} 516.0000n {vdd} 516.0500n 0 521.0000n 0 521.0500n {vdd} 526.0000n {vdd} 526.0500n 0 531.0000n 0 531.0500n {vdd} 536.0000n {vdd} 536.0500n 0 541.0000n 0 541.0500n {vdd} 546.0000n {vdd} 546.0500n 0 551.0000n 0 551.0500n {vdd} 556.0000n {vdd} 556.0500n 0 561.0000n 0 561.0500n {vdd} 566.0000n {vdd} 566.0500n 0 571.0000n 0 571.0500n {vdd} 576.0000n {vdd} 576.0500n 0 581.0000n 0 581.0500n {vdd} 586.0000n {vdd} 586.0500n 0 591.0000n 0 591.0500n {vdd} 596.0000n {vdd} 596.0500n 0 601.0000n 0 601.0500n {vdd} 606.0000n {vdd} 606.0500n 0 611.0000n 0 611.0500n {vdd} 616.0000n {vdd} 616.0500n 0 621.0000n 0 621.0500n {vdd} 626.0000n {vdd} 626.0500n 0 631.0000n 0 631.0500n {vdd} 636.0000n {vdd} 636.0500n 0 641.0000n 0 641.0500n {vdd} 646.0000n {vdd} 646.0500n 0)
-Vre re_src 0 PWL(0.0000n 0 156.1000n 0 156.1500n {vdd} 316.1000n {vdd} 316.1500n 0 476.1000n 0 476.1500n {vdd} 636.1000n {vdd} 636.1500n 0)
-Va0 a0_src 0 PWL(0.0000n 0 166.1000n 0 166.1500n {vdd} 176.1000n {vdd} 176.1500n 0 186.1000n 0 186.1500n {vdd} 196.1000n {vdd} 196.1500n 0 206.1000n 0 206.1500n {vdd} 216.1000n {vdd} 216.1500n 0 226.1000n 0 226.1500n {vdd} 236.1000n {vdd} 236.1500n 0 246.1000n 0 246.1500n {vdd} 256.1000n {vdd} 256.1500n 0 266.1000n 0 266.1500n {vdd} 276.1000n {vdd} 276.1500n 0 286.1000n 0 286.1500n {vdd} 296.1000n {vdd} 296.1500n 0 306.1000n 0 306.1500n {vdd} 476.1000n {vdd} 476.1500n 0 486.1000n 0 486.1500n {vdd} 496.1000n {vdd} 496.1500n 0 506.1000n 0 506.1500n {vdd} 516.1000n {vdd} 516.1500n 0 526.1000n 0 526.1500n {vdd} 536.1000n {vdd} 536.1500n 0 546.1000n 0 546.1500n {vdd} 556.1000n {vdd} 556.1500n 0 566.1000n 0 566.1500n {vdd} 576.1000n {vdd} 576.1500n 0 586.1000n 0 586.1500n {vdd} 596.1000n {vdd} 596.1500n 0 606.1000n 0 606.1500n {vdd} 616.1000n {vdd} 616.1500n 0 626.1000n 0 626.1500n {vdd})
-Va1 a1_src 0 PWL(0.0000n 0 176.1000n 0 176.1500n {vdd} 196.1000n {vdd} 196.1500n 0 216.1000n 0 216.1500n {vdd} 236.1000n {vdd} 236.1500n 0 256.1000n 0 256.1500n {vdd} 276.1000n {vdd} 276.1500n 0 296.1000n 0 296.1500n {vdd} 476.1000n {vdd} 476.1500n 0 496.1000n 0 496.1500n {vdd} 516.1000n {vdd} 516.1500n 0 536.1000n 0 536.1500n {vdd} 556.1000n {vdd} 556.1500n 0 576.1000n 0 576.1500n {vdd} 596.1000n {vdd} 596.1500n 0 616.1000n 0 616.1500n {vdd})
-Va2 a2_src 0 PWL(0.0000n 0 196.1000n 0 196.1500n {vdd} 236.1000n {vdd} 236.1500n 0 276.1000n 0 276.1500n {vdd} 476.1000n {vdd} 476.1500n 0 516.1000n 0 516.1500n {vdd} 556.1000n {vdd} 556.1500n 0 596.1000n 0 596.1500n {vdd})
-Va3 a3_src 0 PWL(0.0000n 0 236.1000n 0 236.1500n {vdd} 476.1000n {vdd} 476.1500n 0 556.1000n 0 556.1500n {vdd})
-Vwbl wbl_src 0 PWL(0.0000n 0 6.1000n 0 6.1500n {vdd} 16.1000n {vdd} 16.1500n 0 26.1000n 0 26.1500n {vdd} 36.1000n {vdd} 36.1500n 0 46.1000n 0 46.1500n {vdd} 56.1000n {vdd} 56.1500n 0 66.1000n 0 66.1500n {vdd} 76.1000n {vdd} 76.1500n 0 86.1000n 0 86.1500n {vdd} 96.1000n {vdd} 96.1500n 0 106.1000n 0 106.1500n {vdd} 116.1000n {vdd} 116.1500n 0 126.1000n 0 126.1500n {vdd} 136.1000n {vdd} 136.1500n 0 146.1000n 0 146.1500n {vdd} 326.1000n {vdd} 326.1500n 0 336.1000n 0 336.1500n {vdd} 346.1000n {vdd} 346.1500n 0 356.1000n 0 356.1500n {vdd} 366.1000n {vdd} 366.1500n 0 376.1000n 0 376.1500n {vdd} 386.1000n {vdd} 386.1500n 0 396.1000n 0 396.1500n {vdd} 406.1000n {vdd} 406.1500n 0 416.1000n 0 416.1500n {vdd} 426.1000n {vdd} 426.1500n 0 436.1000n 0 436.1500n {vdd} 446.1000n {vdd} 446.1500n 0 456.1000n 0 456.1500n {vdd} 466.1000n {vdd} 466.1500n 0)
-Vwblb wblb_src 0 PWL(0.0000n {vdd} 6.1000n {vdd} 6.1500n 0 16.1000n 0 16.1500n {vdd} 26.1000n {vdd} 26.1500n 0 36.1000n 0 36.1500n {vdd} 46.1000n {vdd} 46.1500n 0 56.1000n 0 56.1500n {vdd} 66.1000n {vdd} 66.1500n 0 76.1000n 0 76.1500n {vdd} 86.1000n {vdd} 86.1500n 0 96.1000n 0 96.1500n {vdd} 106.1000n {vdd} 106.1500n 0 116.1000n 0 116.1500n {vdd} 126.1000n {vdd} 126.1500n 0 136.1000n 0 136.1500n {vdd} 146.1000n {vdd} 146.1500n 0 326.1000n 0 326.1500n {vdd} 336.1000n {vdd} 336.1500n 0 346.1000n 0 346.1500n {vdd} 356.1000n {vdd} 356.1500n 0 366.1000n 0 366.1500n {vdd} 376.1000n {vdd} 376.1500n 0 386.1000n 0 386.1500n {vdd} 396.1000n {vdd} 396.1500n 0 406.1000n 0 406.1500n {vdd} 416.1000n {vdd} 416.1500n 0 426.1000n 0 426.1500n {vdd} 436.1000n {vdd} 436.1500n 0 446.1000n 0 446.1500n {vdd} 456.1000n {vdd} 456.1500n 0 466.1000n 0 466.1500n {vdd})
-Vwwl0 wwl0_src 0 PWL(0.0000n 0 1.5000n 0 1.5500n {vdd} 5.5000n {vdd} 5.5500n 0 321.5000n 0 321.5500n {vdd} 325.5000n {vdd} 325.5500n 0)
-Vwwl1 wwl1_src 0 PWL(0.0000n 0 11.5000n 0 11.5500n {vdd} 15.5000n {vdd} 15.5500n 0 331.5000n 0 331.5500n {vdd} 335.5000n {vdd} 335.5500n 0)
-Vwwl2 wwl2_src 0 PWL(0.0000n 0 21.5000n 0 21.5500n {vdd} 25.5000n {vdd} 25.5500n 0 341.5000n 0 341.5500n {vdd} 345.5000n {vdd} 345.5500n 0)
-Vwwl3 wwl3_src 0 PWL(0.0000n 0 31.5000n 0 31.5500n {vdd} 35.5000n {vdd} 35.5500n 0 351.5000n 0 351.5500n {vdd} 355.5000n {vdd} 355.5500n 0)
-Vwwl4 wwl4_src 0 PWL(0.0000n 0 41.5000n 0 41.5500n {vdd} 45.5000n {vdd} 45.5500n 0 361.5000n 0 361.5500n {vdd} 365.5000n {vdd} 365.5500n 0)
-Vwwl5 wwl5_src 0 PWL(0.0000n 0 51.5000n 0 51.5500n {vdd} 55.5000n {vdd} 55.5500n 0 371.5000n 0 371.5500n {vdd} 375.5000n {vdd} 375.5500n 0)
-Vwwl6 wwl6_src 0 PWL(0.0000n 0 61.5000n 0 61.5500n {vdd} 65.5000n {vdd} 65.5500n 0 381.5000n 0 381.5500n {vdd} 385.5000n {vdd} 385.5500n 0)
-Vwwl7 wwl7_src 0 PWL(0.0000n 0 71.5000n 0 71.5500n {vdd} 75.5000n {vdd} 75.5500n 0 391.5000n 0 391.5500n {vdd} 395.5000n {vdd} 395.5500n 0)
-Vwwl8 wwl8_src 0 PWL(0.0000n 0 81.5000n 0 81.5500n {vdd} 85.5000n {vdd} 85.5500n 0 401.5000n 0 401.5500n {vdd} 405.5000n {vdd} 405.5500n 0)
-Vwwl9 wwl9_src 0 PWL(0.0000n 0 91.5000n 0 91.5500n {vdd} 95.5000n {vdd} 95.5500n 0 411.5000n 0 411.5500n {vdd} 415.5000n {vdd} 415.5500n 0)
-Vwwl10 wwl10_src 0 PWL(0.0000n 0 101.5000n 0 101.5500n {vdd} 105.5000n {vdd} 105.5500n 0 421.5000n 0 421.5500n {vdd} 425.5000n {vdd} 425.5500n 0)
-Vwwl11 wwl11_src 0 PWL(0.0000n 0 111.5000n 0 111.5500n {vdd} 115.5000n {vdd} 115.5500n 0 431.5000n 0 431.5500n {vdd} 435.5000n {vdd} 435.5500n 0)
-Vwwl12 wwl12_src 0 PWL(0.0000n 0 121.5000n 0 121.5500n {vdd} 125.5000n {vdd} 125.5500n 0 441.5000n 0 441.5500n {vdd} 445.5000n {vdd} 445.5500n 0)
-Vwwl13 wwl13_src 0 PWL(0.0000n 0 131.5000n 0 131.5500n {vdd} 135.5000n {vdd} 135.5500n 0 451.5000n 0 451.5500n {vdd} 455.5000n {vdd} 455.5500n 0)
-Vwwl14 wwl14_src 0 PWL(0.0000n 0 141.5000n 0 141.5500n {vdd} 145.5000n {vdd} 145.5500n 0 461.5000n 0 461.5500n {vdd} 465.5000n {vdd} 465.5500n 0)
-Vwwl15 wwl15_src 0 PWL(0.0000n 0 151.5000n 0 151.5500n {vdd} 155.5000n {vdd} 155.5500n 0 471.5000n 0 471.5500n {vdd} 475.5000n {vdd} 475.5500n 0)
+Vclk clk_src 0 PWL(0.0000n 0 1.0000n 0 1.0500n {vdd} 6.0000n {vdd} 6.0500n 0 11.0000n 0 11.0500n {vdd} 16.0000n {vdd} 16.0500n 0 21.0000n 0 21.0500n {vdd} 26.0000n {vdd} 26.0500n 0 31.0000n 0 31.0500n {vdd} 36.0000n {vdd} 36.0500n 0 41.0000n 0 41.0500n {vdd} 46.0000n {vdd} 46.0500n 0 51.0000n 0 51.0500n {vdd} 56.0000n {vdd} 56.0500n 0 61.0000n 0 61.0500n {vdd} 66.0000n {vdd} 66.0500n 0 71.0000n 0 71.0500n {vdd} 76.0000n {vdd} 76.0500n 0 81.0000n 0 81.0500n {vdd} 86.0000n {vdd} 86.0500n 0 91.0000n 0 91.0500n {vdd} 96.0000n {vdd} 96.0500n 0 101.0000n 0 101.0500n {vdd} 106.0000n {vdd} 106.0500n 0 111.0000n 0 111.0500n {vdd} 116.0000n {vdd} 116.0500n 0 121.0000n 0 121.0500n {vdd} 126.0000n {vdd} 126.0500n 0 131.0000n 0 131.0500n {vdd} 136.0000n {vdd} 136.0500n 0 141.0000n 0 141.0500n {vdd} 146.0000n {vdd} 146.0500n 0 151.0000n 0 151.0500n {vdd} 156.0000n {vdd} 156.0500n 0 161.0000n 0 161.0500n {vdd} 166.0000n {vdd} 166.0500n 0 171.0000n 0 171.0500n {vdd} 176.0000n {vdd} 176.0500n 0 181.0000n 0 181.0500n {vdd} 186.0000n {vdd} 186.0500n 0 191.0000n 0 191.0500n {vdd} 196.0000n {vdd} 196.0500n 0 201.0000n 0 201.0500n {vdd} 206.0000n {vdd} 206.0500n 0 211.0000n 0 211.0500n {vdd} 216.0000n {vdd} 216.0500n 0 221.0000n 0 221.0500n {vdd} 226.0000n {vdd} 226.0500n 0 231.0000n 0 231.0500n {vdd} 236.0000n {vdd} 236.0500n 0 241.0000n 0 241.0500n {vdd} 246.0000n {vdd} 246.0500n 0 251.0000n 0 251.0500n {vdd} 256.0000n {vdd} 256.0500n 0 261.0000n 0 261.0500n {vdd} 266.0000n {vdd} 266.0500n 0 271.0000n 0 271.0500n {vdd} 276.0000n {vdd} 276.0500n 0 281.0000n 0 281.0500n {vdd} 286.0000n {vdd} 286.0500n 0 291.0000n 0 291.0500n {vdd} 296.0000n {vdd} 296.0500n 0 301.0000n 0 301.0500n {vdd} 306.0000n {vdd} 306.0500n 0 311.0000n 0 311.0500n {vdd} 316.0000n {vdd} 316.0500n 0 321.0000n 0 321.0500n {vdd} 326.0000n {vdd} 326.0500n 0 331.0000n 0 331.0500n {vdd} 336.0000n {vdd} 336.0500n 0 341.0000n 0 341.0500n {vdd} 346.0000n {vdd} 346.0500n 0 351.0000n 0 351.0500n {vdd} 356.0000n {vdd} 356.0500n 0 361.0000n 0 361.0500n {vdd} 366.0000n {vdd} 366.0500n 0)
+Vre re_src 0 PWL(0.0000n 0 16.1000n 0 16.1500n {vdd} 176.1000n {vdd} 176.1500n 0 196.1000n 0 196.1500n {vdd} 356.1000n {vdd} 356.1500n 0)
+Va0 a0_src 0 PWL(0.0000n 0 26.1000n 0 26.1500n {vdd} 36.1000n {vdd} 36.1500n 0 46.1000n 0 46.1500n {vdd} 56.1000n {vdd} 56.1500n 0 66.1000n 0 66.1500n {vdd} 76.1000n {vdd} 76.1500n 0 86.1000n 0 86.1500n {vdd} 96.1000n {vdd} 96.1500n 0 106.1000n 0 106.1500n {vdd} 116.1000n {vdd} 116.1500n 0 126.1000n 0 126.1500n {vdd} 136.1000n {vdd} 136.1500n 0 146.1000n 0 146.1500n {vdd} 156.1000n {vdd} 156.1500n 0 166.1000n 0 166.1500n {vdd} 196.1000n {vdd} 196.1500n 0 206.1000n 0 206.1500n {vdd} 216.1000n {vdd} 216.1500n 0 226.1000n 0 226.1500n {vdd} 236.1000n {vdd} 236.1500n 0 246.1000n 0 246.1500n {vdd} 256.1000n {vdd} 256.1500n 0 266.1000n 0 266.1500n {vdd} 276.1000n {vdd} 276.1500n 0 286.1000n 0 286.1500n {vdd} 296.1000n {vdd} 296.1500n 0 306.1000n 0 306.1500n {vdd} 316.1000n {vdd} 316.1500n 0 326.1000n 0 326.1500n {vdd} 336.1000n {vdd} 336.1500n 0 346.1000n 0 346.1500n {vdd})
+Va1 a1_src 0 PWL(0.0000n 0 36.1000n 0 36.1500n {vdd} 56.1000n {vdd} 56.1500n 0 76.1000n 0 76.1500n {vdd} 96.1000n {vdd} 96.1500n 0 116.1000n 0 116.1500n {vdd} 136.1000n {vdd} 136.1500n 0 156.1000n 0 156.1500n {vdd} 196.1000n {vdd} 196.1500n 0 216.1000n 0 216.1500n {vdd} 236.1000n {vdd} 236.1500n 0 256.1000n 0 256.1500n {vdd} 276.1000n {vdd} 276.1500n 0 296.1000n 0 296.1500n {vdd} 316.1000n {vdd} 316.1500n 0 336.1000n 0 336.1500n {vdd})
+Va2 a2_src 0 PWL(0.0000n 0 56.1000n 0 56.1500n {vdd} 96.1000n {vdd} 96.1500n 0 136.1000n 0 136.1500n {vdd} 196.1000n {vdd} 196.1500n 0 236.1000n 0 236.1500n {vdd} 276.1000n {vdd} 276.1500n 0 316.1000n 0 316.1500n {vdd})
+Va3 a3_src 0 PWL(0.0000n 0 96.1000n 0 96.1500n {vdd} 196.1000n {vdd} 196.1500n 0 276.1000n 0 276.1500n {vdd})
+Vwbl wbl_src 0 PWL(0.0000n 0 6.1000n 0 6.1500n {vdd} 186.1000n {vdd} 186.1500n 0)
+Vwblb wblb_src 0 PWL(0.0000n {vdd} 6.1000n {vdd} 6.1500n 0 186.1000n 0 186.1500n {vdd})
+Vwwl0 wwl0_src 0 PWL(0.0000n 0 1.5000n 0 1.5500n {vdd} 5.5000n {vdd} 5.5500n 0 181.5000n 0 181.5500n {vdd} 185.5000n {vdd} 185.5500n 0)
+Vwwl1 wwl1_src 0 PWL(0.0000n 0 11.5000n 0 11.5500n {vdd} 15.5000n {vdd} 15.5500n 0 191.5000n 0 191.5500n {vdd} 195.5000n {vdd} 195.5500n 0)
+Vwwl2 wwl2_src 0 PWL(0.0000n 0 1.5000n 0 1.5500n {vdd} 5.5000n {vdd} 5.5500n 0 181.5000n 0 181.5500n {vdd} 185.5000n {vdd} 185.5500n 0)
+Vwwl3 wwl3_src 0 PWL(0.0000n 0 11.5000n 0 11.5500n {vdd} 15.5000n {vdd} 15.5500n 0 191.5000n 0 191.5500n {vdd} 195.5000n {vdd} 195.5500n 0)
+Vwwl4 wwl4_src 0 PWL(0.0000n 0 1.5000n 0 1.5500n {vdd} 5.5000n {vdd} 5.5500n 0 181.5000n 0 181.5500n {vdd} 185.5000n {vdd} 185.5500n 0)
+Vwwl5 wwl5_src 0 PWL(0.0000n 0 11.5000n 0 11.5500n {vdd} 15.5000n {vdd} 15.5500n 0 191.5000n 0 191.5500n {vdd} 195.5000n {vdd} 195.5500n 0)
+Vwwl6 wwl6_src 0 PWL(0.0000n 0 1.5000n 0 1.5500n {vdd} 5.5000n {vdd} 5.5500n 0 181.5000n 0 181.5500n {vdd} 185.5000n {vdd} 185.5500n 0)
+Vwwl7 wwl7_src 0 PWL(0.0000n 0 11.5000n 0 11.5500n {vdd} 15.5000n {vdd} 15.5500n 0 191.5000n 0 191.5500n {vdd} 195.5000n {vdd} 195.5500n 0)
+Vwwl8 wwl8_src 0 PWL(0.0000n 0 1.5000n 0 1.5500n {vdd} 5.5000n {vdd} 5.5500n 0 181.5000n 0 181.5500n {vdd} 185.5000n {vdd} 185.5500n 0)
+Vwwl9 wwl9_src 0 PWL(0.0000n 0 11.5000n 0 11.5500n {vdd} 15.5000n {vdd} 15.5500n 0 191.5000n 0 191.5500n {vdd} 195.5000n {vdd} 195.5500n 0)
+Vwwl10 wwl10_src 0 PWL(0.0000n 0 1.5000n 0 1.5500n {vdd} 5.5000n {vdd} 5.5500n 0 181.5000n 0 181.5500n {vdd} 185.5000n {vdd} 185.5500n 0)
+Vwwl11 wwl11_src 0 PWL(0.0000n 0 11.5000n 0 11.5500n {vdd} 15.5000n {vdd} 15.5500n 0 191.5000n 0 191.5500n {vdd} 195.5000n {vdd} 195.5500n 0)
+Vwwl12 wwl12_src 0 PWL(0.0000n 0 1.5000n 0 1.5500n {vdd} 5.5000n {vdd} 5.5500n 0 181.5000n 0 181.5500n {vdd} 185.5000n {vdd} 185.5500n 0)
+Vwwl13 wwl13_src 0 PWL(0.0000n 0 11.5000n 0 11.5500n {vdd} 15.5000n {vdd} 15.5500n 0 191.5000n 0 191.5500n {vdd} 195.5000n {vdd} 195.5500n 0)
+Vwwl14 wwl14_src 0 PWL(0.0000n 0 1.5000n 0 1.5500n {vdd} 5.5000n {vdd} 5.5500n 0 181.5000n 0 181.5500n {vdd} 185.5000n {vdd} 185.5500n 0)
+Vwwl15 wwl15_src 0 PWL(0.0000n 0 11.5000n 0 11.5500n {vdd} 15.5000n {vdd} 15.5500n 0 191.5000n 0 191.5500n {vdd} 195.5000n {vdd} 195.5500n 0)
 Xbclk clk clk_src vdd 0 sg13g2_buf_4
 Xbre re re_src vdd 0 sg13g2_buf_1
 Xba0 a0 a0_src vdd 0 sg13g2_buf_1
@@ -96,20 +96,44 @@ Xdut clk re a0 a1 a2 a3 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 
 .ic v(xdut.xcol.xstore_da)={vdd} v(xdut.xcol.xstore_db)={vdd} v(dout)=0 v(xdut.xcol.xstore_doutb)={vdd}
 .ic v(err)=0
 
-.tran 10p 646.3000n 0 200p uic
+.tran 10p 366.3000n 0 200p uic
 .control
 save v(dout) v(err) v(vdd)
 run
 rusage all
 let half = v(vdd)[0]/2
+meas tran dout_c2 find v(dout) at=36.0000n
+meas tran err_c2 find v(err) at=36.0000n
+meas tran dout_c3 find v(dout) at=46.0000n
+meas tran err_c3 find v(err) at=46.0000n
+meas tran dout_c4 find v(dout) at=56.0000n
+meas tran err_c4 find v(err) at=56.0000n
+meas tran dout_c5 find v(dout) at=66.0000n
+meas tran err_c5 find v(err) at=66.0000n
+meas tran dout_c6 find v(dout) at=76.0000n
+meas tran err_c6 find v(err) at=76.0000n
+meas tran dout_c7 find v(dout) at=86.0000n
+meas tran err_c7 find v(err) at=86.0000n
+meas tran dout_c8 find v(dout) at=96.0000n
+meas tran err_c8 find v(err) at=96.0000n
+meas tran dout_c9 find v(dout) at=106.0000n
+meas tran err_c9 find v(err) at=106.0000n
+meas tran dout_c10 find v(dout) at=116.0000n
+meas tran err_c10 find v(err) at=116.0000n
+meas tran dout_c11 find v(dout) at=126.0000n
+meas tran err_c11 find v(err) at=126.0000n
+meas tran dout_c12 find v(dout) at=136.0000n
+meas tran err_c12 find v(err) at=136.0000n
+meas tran dout_c13 find v(dout) at=146.0000n
+meas tran err_c13 find v(err) at=146.0000n
+meas tran dout_c14 find v(dout) at=156.0000n
+meas tran err_c14 find v(err) at=156.0000n
+meas tran dout_c15 find v(dout) at=166.0000n
+meas tran err_c15 find v(err) at=166.0000n
 meas tran dout_c16 find v(dout) at=176.0000n
 meas tran err_c16 find v(err) at=176.0000n
 meas tran dout_c17 find v(dout) at=186.0000n
 meas tran err_c17 find v(err) at=186.0000n
-meas tran dout_c18 find v(dout) at=196.0000n
-meas tran err_c18 find v(err) at=196.0000n
-meas tran dout_c19 find v(dout) at=206.0000n
-meas tran err_c19 find v(err) at=206.0000n
 meas tran dout_c20 find v(dout) at=216.0000n
 meas tran err_c20 find v(err) at=216.0000n
 meas tran dout_c21 find v(dout) at=226.0000n
@@ -134,40 +158,16 @@ meas tran dout_c30 find v(dout) at=316.0000n
 meas tran err_c30 find v(err) at=316.0000n
 meas tran dout_c31 find v(dout) at=326.0000n
 meas tran err_c31 find v(err) at=326.0000n
-meas tran dout_c48 find v(dout) at=496.0000n
-meas tran err_c48 find v(err) at=496.0000n
-meas tran dout_c49 find v(dout) at=506.0000n
-meas tran err_c49 find v(err) at=506.0000n
-meas tran dout_c50 find v(dout) at=516.0000n
-meas tran err_c50 find v(err) at=516.0000n
-meas tran dout_c51 find v(dout) at=526.0000n
-meas tran err_c51 find v(err) at=526.0000n
-meas tran dout_c52 find v(dout) at=536.0000n
-meas tran err_c52 find v(err) at=536.0000n
-meas tran dout_c53 find v(dout) at=546.0000n
-meas tran err_c53 find v(err) at=546.0000n
-meas tran dout_c54 find v(dout) at=556.0000n
-meas tran err_c54 find v(err) at=556.0000n
-meas tran dout_c55 find v(dout) at=566.0000n
-meas tran err_c55 find v(err) at=566.0000n
-meas tran dout_c56 find v(dout) at=576.0000n
-meas tran err_c56 find v(err) at=576.0000n
-meas tran dout_c57 find v(dout) at=586.0000n
-meas tran err_c57 find v(err) at=586.0000n
-meas tran dout_c58 find v(dout) at=596.0000n
-meas tran err_c58 find v(err) at=596.0000n
-meas tran dout_c59 find v(dout) at=606.0000n
-meas tran err_c59 find v(err) at=606.0000n
-meas tran dout_c60 find v(dout) at=616.0000n
-meas tran err_c60 find v(err) at=616.0000n
-meas tran dout_c61 find v(dout) at=626.0000n
-meas tran err_c61 find v(err) at=626.0000n
-meas tran dout_c62 find v(dout) at=636.0000n
-meas tran err_c62 find v(err) at=636.0000n
-meas tran dout_c63 find v(dout) at=646.0000n
-meas tran err_c63 find v(err) at=646.0000n
-let bit_errors = (dout_c16 gt half) + (dout_c17 lt half) + (dout_c18 gt half) + (dout_c19 lt half) + (dout_c20 gt half) + (dout_c21 lt half) + (dout_c22 gt half) + (dout_c23 lt half) + (dout_c24 gt half) + (dout_c25 lt half) + (dout_c26 gt half) + (dout_c27 lt half) + (dout_c28 gt half) + (dout_c29 lt half) + (dout_c30 gt half) + (dout_c31 lt half) + (dout_c48 lt half) + (dout_c49 gt half) + (dout_c50 lt half) + (dout_c51 gt half) + (dout_c52 lt half) + (dout_c53 gt half) + (dout_c54 lt half) + (dout_c55 gt half) + (dout_c56 lt half) + (dout_c57 gt half) + (dout_c58 lt half) + (dout_c59 gt half) + (dout_c60 lt half) + (dout_c61 gt half) + (dout_c62 lt half) + (dout_c63 gt half)
-let err_flags = (err_c16 gt half) + (err_c17 gt half) + (err_c18 gt half) + (err_c19 gt half) + (err_c20 gt half) + (err_c21 gt half) + (err_c22 gt half) + (err_c23 gt half) + (err_c24 gt half) + (err_c25 gt half) + (err_c26 gt half) + (err_c27 gt half) + (err_c28 gt half) + (err_c29 gt half) + (err_c30 gt half) + (err_c31 gt half) + (err_c48 gt half) + (err_c49 gt half) + (err_c50 gt half) + (err_c51 gt half) + (err_c52 gt half) + (err_c53 gt half) + (err_c54 gt half) + (err_c55 gt half) + (err_c56 gt half) + (err_c57 gt half) + (err_c58 gt half) + (err_c59 gt half) + (err_c60 gt half) + (err_c61 gt half) + (err_c62 gt half) + (err_c63 gt half)
+meas tran dout_c32 find v(dout) at=336.0000n
+meas tran err_c32 find v(err) at=336.0000n
+meas tran dout_c33 find v(dout) at=346.0000n
+meas tran err_c33 find v(err) at=346.0000n
+meas tran dout_c34 find v(dout) at=356.0000n
+meas tran err_c34 find v(err) at=356.0000n
+meas tran dout_c35 find v(dout) at=366.0000n
+meas tran err_c35 find v(err) at=366.0000n
+let bit_errors = (dout_c2 gt half) + (dout_c3 lt half) + (dout_c4 gt half) + (dout_c5 lt half) + (dout_c6 gt half) + (dout_c7 lt half) + (dout_c8 gt half) + (dout_c9 lt half) + (dout_c10 gt half) + (dout_c11 lt half) + (dout_c12 gt half) + (dout_c13 lt half) + (dout_c14 gt half) + (dout_c15 lt half) + (dout_c16 gt half) + (dout_c17 lt half) + (dout_c20 lt half) + (dout_c21 gt half) + (dout_c22 lt half) + (dout_c23 gt half) + (dout_c24 lt half) + (dout_c25 gt half) + (dout_c26 lt half) + (dout_c27 gt half) + (dout_c28 lt half) + (dout_c29 gt half) + (dout_c30 lt half) + (dout_c31 gt half) + (dout_c32 lt half) + (dout_c33 gt half) + (dout_c34 lt half) + (dout_c35 gt half)
+let err_flags = (err_c2 gt half) + (err_c3 gt half) + (err_c4 gt half) + (err_c5 gt half) + (err_c6 gt half) + (err_c7 gt half) + (err_c8 gt half) + (err_c9 gt half) + (err_c10 gt half) + (err_c11 gt half) + (err_c12 gt half) + (err_c13 gt half) + (err_c14 gt half) + (err_c15 gt half) + (err_c16 gt half) + (err_c17 gt half) + (err_c20 gt half) + (err_c21 gt half) + (err_c22 gt half) + (err_c23 gt half) + (err_c24 gt half) + (err_c25 gt half) + (err_c26 gt half) + (err_c27 gt half) + (err_c28 gt half) + (err_c29 gt half) + (err_c30 gt half) + (err_c31 gt half) + (err_c32 gt half) + (err_c33 gt half) + (err_c34 gt half) + (err_c35 gt half)
 echo "bit_errors = $&bit_errors"
 echo "err_flags = $&err_flags"
 .endc

@@ -15,13 +15,16 @@ How it is counted
 
 Side by side, runs slow each other down. The same deck (detect's float run at 0.70 of the fault-free
 period at ss, 12 cycles) took 20.7 CPU-s alone, 22.4 to 23.1 CPU-s with four copies side by side and
-31.7 to 36.4 CPU-s with eight on this eight-core machine. A two-core machine runs two at once, so
-``make signoff`` does the same (``SIGNOFF_JOBS``, 2 by default). The run of commit 61531e0 then took 79
-minutes of wall time here, over the 30-minute aim (listed).
+31.7 to 36.4 CPU-s with eight on this eight-core machine. ``make signoff`` therefore runs as many benches
+at once as the machine has usable cores, at most four (``python3 -m nowmask.cores``, which also reads a
+control group's CPU quota), so the count leans high by up to 10% on a machine of four cores or more.
+``SIGNOFF_JOBS=2`` counts it as a two-core machine spends it. The run of commit 61531e0, two at once,
+took 79 minutes of wall time, over the 30-minute aim (listed).
 
 Most benches simulate the whole port. One cycle of it cost 2.2 CPU-s at tt and 2.6 to 3.0 CPU-s at the
-other corners (detect in the CI run below), nearly all of it around the clock edges, where some 25 to 30 accepted steps each carry the decoder's 16 row slices,
-the store's kit cells and the column. On a detect search run the linear solver (KLU against the
+other corners (detect in the CI run below), nearly all of it around the clock edges, where some 25 to 30
+accepted steps each carry the decoder's 16 row slices, the store and the column. Nearly all of a step is
+the evaluation of the kit's PSP devices, about 5 Newton iterations of 811 devices on the port. On a detect search run the linear solver (KLU against the
 default), trapezoidal integration, device bypass, the integration order and the Newton iteration limit
 changed this by less than the spread between repeated runs. A looser truncation-error tolerance (trtol 20
 in place of 7) saved 30% and was not kept, because it loosens every timing figure. Each bench is
@@ -184,10 +187,86 @@ machine took 9.9 s of ngspice's elapsed time against 9.2 s inside the CI run, so
 did not cause it; the machine's own speed was not measured against the first. On that machine the budget
 is missed (listed). ``make signoff`` prints the total against the budget and does not fail on it.
 
+Idle rows merged
+----------------
+
+On the machine of the 859f050 run the locked detect and mismatch rows alone took 7481 CPU-s, over the
+budget before any other bench. Every step of a port run evaluates its 811 PSP devices about five times,
+and 457 of them are the decoder's. The detection programs never select rows 2 to 14, and their far cells
+all hold one bit, so these runs use nowmask_idle (nowmask/idle.py), which is built from the design's own
+netlists at run time:
+
+- decoder rows 2 to 14 keep their NAND of the predecoded lines, so every predecoded line keeps its four
+  loads, and share one hold latch, select and wordline driver whose devices are 13 times as wide, on one
+  wordline for the 13 rows
+- their far cells and wordline loads merge the same way, except that under mismatch each row keeps its
+  own read stack, so the leakage onto RBL keeps its spread, and only the storage loop and write port merge
+
+The port then has 489 devices (513 under mismatch). A run takes it only where the program reads none of
+rows 2 to 14, writes all of them or none in a cycle, and starts them with one bit; the co-simulation
+checks its testbench's list of rows and its tied-off write instead. The pattern, access, power and
+precharge decks and the column bench read or write single rows and keep the whole port. The balance bench
+and the model bench's charge and setup runs merge the far cells, which all sit on wordlines that stay
+off there, and the model bench's port read runs on nowmask_idle.
+
+Thirteen identical circuits in parallel with the same inputs are one circuit 13 times as wide, so the
+merge is exact, but the integration differs. At reltol 1e-4 and chgtol 1e-15 the critical read of the
+alternate run at 0.6 of 8.8618 ns (ss, 0.9 V, -40 C) took 2.66502 ns on the whole port and 2.66492 ns
+merged. At the project's tolerances it took 2.64543 and 2.65465 ns, so each netlist carries its own
+integration error of 10 to 20 ps there, and the outputs' lead of that sweep step was 0.189 and 0.177 T.
+In the detect bench at ss (signoff sim, one corner) the merged port moved the estimate's read time by
+4 ps and with it the search's grid, so the fault-free period came out at 8.8618 ns against 8.8480 ns in
+the CI run of efaefdf, with the same 24 timing faults, no missed detection and no false error. The
+balance bench at ss gave every figure of that CI run to five digits. The model bench at ss moved its
+access time by 13 ps (2.2096 against 2.2230 ns) and the detection margin from 0.357 to 0.356, and the
+co-simulation again delivered its 11 reads right with 2 stretched reissues. A merged netlist draws other
+mismatch samples for the same seed, because the kit draws per device; four samples of detect_mc had no
+missed detection.
+
+These single-corner runs (``signoff sim``, on the machine of the 859f050 run, with up to five runs side
+by side) took, against the CI run of efaefdf on the same machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - CI run of efaefdf, CPU-s
+     - merged, CPU-s
+   * - detect at ss
+     - 1078
+     - 561
+   * - balance at ss
+     - 446
+     - 291
+   * - cosim at ss
+     - 420
+     - 211
+   * - model at ss
+     - 149
+     - 85
+   * - detect_mc sample 2's alternate run at 0.7, each alone (other draws)
+     - 36.0
+     - 19.9
+   * - pattern at sf (ngspice's time, two cycles a write pass)
+     - 342
+     - 173
+
+With the benches left as they were (about 1900 CPU-s in that CI run), the whole run comes to about 140
+CPU-minutes on that machine, still over the budget (listed).
+
+Other cuts in the same change:
+
+- The pattern bench writes the checkerboard and its inverse through the write port in two cycles each,
+  the even rows and then the odd rows, as the power-up run writes fifteen rows at once, so it runs 36
+  cycles in place of 64. At sf it read all 32 words right, in 173 s of ngspice time against 342 s.
+- ``make signoff`` runs as many benches at once as the machine has usable cores, at most four, which
+  shortens the wall time and raises the count by up to 10% (How it is counted).
+
 Room for what follows
 ---------------------
 
-On the machine of the 7d57321 runs the budget is met with 37 CPU-minutes to spare; on the machine of the
-859f050 run it is missed by 92 CPU-minutes. The self-test bench and the drawn array must fit in it.
+On the machine of the 7d57321 runs the budget is met with 37 CPU-minutes to spare. On the machine of the
+859f050 run it was missed by 92 CPU-minutes before the idle rows were merged, and by about 20 after, as
+the single-corner runs above put it. The self-test bench and the drawn array must fit in it.
 The 30-minute aim is not met on two cores, where 83 CPU-minutes of simulation need over 40 minutes of wall
 time (listed).

@@ -361,14 +361,16 @@ the circuits.
      - serious
      - CI simulated 191 to 204 CPU-minutes on a clean clone, over the 120 CPU-minutes that a two-core
        machine has for the whole run.
-     - Cycles cut, never cases (doc/budget.rst). signoff runs two benches at once, so the CPU time is
-       what a two-core machine spends, and CI prints every bench's and every planted fault's CPU time
-       with the total.
+     - Cycles cut, never cases, and rows 2 to 14 merged into one row of 13-fold devices in the runs
+       that never select them (doc/budget.rst). CI prints every bench's and every planted fault's CPU
+       time with the total.
      - CI's time lines.
      - CI run of commit 61531e0: 141.8 CPU-minutes of simulation (detect 2967 CPU-s, detect_mc 2344,
        pattern 1000, balance 994), 79 minutes on 8 cores with two benches at once. Still over the budget
        (listed): the locked detect and mismatch rows alone took 88 CPU-minutes (doc/budget.rst). A second
-       clean-clone run (commit c990b3f, nothing beside it) took 124.6 CPU-minutes and 67 minutes.
+       clean-clone run (commit c990b3f, nothing beside it) took 124.6 CPU-minutes and 67 minutes. On a
+       slower machine the run of commit 859f050 took 212.4 CPU-minutes; with the idle rows merged, detect
+       at ss took 561 CPU-s there against 1078 in CI (listed).
    * - E4
      - moderate
      - .ci/run installed its packages with pip into the first python3, which a distribution's python3

@@ -3,10 +3,13 @@
 import re
 from dataclasses import dataclass
 
+from pathlib import Path
+
 from nowmask.balance import initial_conditions as core_state
+from nowmask.idle import IDLE_ROWS, far_cells
 from nowmask.program import idle, read, stimulus
-from nowmask.spice import (CRITICAL_ROW, LEVELS, ONE_ROW, ROOT, core, detection_states, drivers, initial_conditions,
-                           top_instance, transient)
+from nowmask.spice import (CRITICAL_ROW, DETECTION, LEVELS, ONE_ROW, ROOT, core, detection_states, drivers, idle_port,
+                           initial_conditions, merging, top_instance, transient)
 
 RAMP_START_NS = 1.0
 RAMP_NS = 20.0  # slow against the sense inverter, so that its output crossing gives the static trip point
@@ -33,6 +36,11 @@ def _levels(flat, *left_out):
     """Includes of the levels above the leaf cells; the netlist brings colcore when it is drawn."""
     skipped = set(left_out) | ({"spice/colcore.sp"} if flat else set())
     return "\n".join(f".include {ROOT / level}" for level in LEVELS if level not in skipped)
+
+
+def _far_cells(netlist):
+    """array_idle: every run here holds all far cells at one bit on wordlines that stay off."""
+    return far_cells(Path(netlist).read_text(errors="replace"), (ROOT / "spice/array.sp").read_text())
 
 
 def _ramp(name, start_ns, length_ns, vdd):
@@ -109,7 +117,8 @@ def charge(header, netlist, vdd, ramp_ns, output, extra="", flat=True):
     """Two copies of the column (drawn core and the far cells), every wordline off and the store in its high
     half, so that precharge is off and the sense is active; RBL of each is ramped down, one twice as slowly."""
     far = " ".join(["off"] * 14)
-    lines = [_head("charge on RBL, every wordline off", header, netlist, extra), _levels(flat, "spice/nowmask.sp"), ""]
+    lines = [_head("charge on RBL, every wordline off", header, netlist, extra), _levels(flat, "spice/nowmask.sp"),
+             _far_cells(netlist), ""]
     for name, length in (("fast", ramp_ns), ("slow", 2 * ramp_ns)):
         instance = f"xcol_{name}"
         lines += [
@@ -117,13 +126,13 @@ def charge(header, netlist, vdd, ramp_ns, output, extra="", flat=True):
             _ramp(f"ramp_{name}", CHARGE_SETTLE_NS, length, vdd),
             f"Vq_{name} ramp_{name} rbl_{name} 0",
             f"Xcol_{name} rbl_{name} off off off off on on on off so_{name} dout_{name} err_{name} vdd 0 colcore",
-            f"Xarr_{name} {far} on on off off {' '.join(['off'] * 14)} rbl_{name} vdd 0 array",
+            f"Xarr_{name} {far} on on off off {' '.join(['off'] * 14)} rbl_{name} vdd 0 array_idle",
             f"Xldout_{name} dout_load_{name} dout_{name} vdd 0 sg13g2_inv_1",
             f"Xlerr_{name} err_load_{name} err_{name} vdd 0 sg13g2_inv_1",
         ]
         for row in range(2):
             lines.append(f".ic v({core(f'xcell{row}.q', flat, instance)})=0 v({core(f'xcell{row}.qb', flat, instance)})={vdd:.6g}")
-        for row in range(2, 16):
+        for row in sorted(set(range(2, 16)) - set(IDLE_ROWS[1:])):
             lines.append(f".ic v(xarr_{name}.xcell{row}.q)=0 v(xarr_{name}.xcell{row}.qb)={vdd:.6g}")
         reset = {"xstore.sd": 1, "xstore.sn": 1, "xstore.md": 0, "xstore.mn": 0, "xstore.f": 0, "pcb": 1}
         store = " ".join(f"v({core(node, flat, instance)})={level * vdd:.6g}" for node, level in reset.items())
@@ -147,16 +156,18 @@ def port_read(header, netlist, vdd, output, extra="", flat=True):
     sources, timing = stimulus(read_program(), vdd)
     levels = _levels(flat)
     saved = " ".join(READ_PROBES.values())
+    merged = merging(read_program(), DETECTION, header)
     return f"""* model bench: the port's critical 0-read after a 1-read
 .include {header}
 .include {netlist}
 {levels}
+{idle_port(netlist, merged)}
 {extra}
 Vdd vdd 0 {vdd}
 {sources}
-{drivers()}
-{top_instance()}
-{initial_conditions(detection_states(), vdd, flat=flat)}
+{drivers(merged=merged)}
+{top_instance(cell="nowmask_idle" if merged else "nowmask", merged=merged)}
+{initial_conditions(detection_states(), vdd, flat=flat, merged=merged)}
 {transient(timing.end_ns, "10p", "500p", saved, output)}""", timing
 
 
@@ -212,6 +223,7 @@ def setup(header, netlist, vdd, program, output, extra="", flat=True):
 .include {header}
 .include {netlist}
 {_levels(flat, "spice/nowmask.sp")}
+{_far_cells(netlist)}
 {extra}
 Vdd vdd 0 {vdd}
 Vclk clk_src 0 PWL({_pwl(clock, vdd)})
@@ -232,7 +244,7 @@ Xlerr err_load err vdd 0 sg13g2_inv_1
 
 * COLUMN CORE AND THE FAR CELLS ON RBL
 Xdut rbl rwl0 rwl_off wwl_off wwl_off wbl wblb clk clkb so dout err vdd 0 colcore
-Xarr {far} wbl wblb rwl0 rwl_off {' '.join(['rwl_off'] * 14)} rbl vdd 0 array
+Xarr {far} wbl wblb rwl0 rwl_off {' '.join(['rwl_off'] * 14)} rbl vdd 0 array_idle
 
 {core_state(vdd, flat)}
 {transient(program.stop_ns, "5p", "50p", saved, output)}"""

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .idle import IDLE_ROWS, far_cells
 from .program import EDGE_NS, edges, idle, read
 from .reads import DECISION_LEAD_NS, Waves
 from .spice import RETRY_OPTIONS, ROOT, bench_command, STORE_NOT_DISCHARGED, Run, core, drawn_core, read_wrdata, run_ngspice, transient
@@ -92,6 +93,8 @@ def initial_conditions(vdd, flat=True, far=0):
     bits = {**STORED, **{row: far for row in ARRAY_ROWS}}
     lines = []
     for row, bit in bits.items():
+        if row in IDLE_ROWS[1:]:
+            continue  # merged into row 2's cell
         q, qb = (inner(f"xcell{row}.{node}", flat) for node in ("q", "qb")) if row < 2 else (f"xarr.xcell{row}.q", f"xarr.xcell{row}.qb")
         lines.append(f".ic v({q})={bit * vdd:.6g} v({qb})={(1 - bit) * vdd:.6g}")
     ports = {"pcb": inner("pcb", flat), "dout": "dout"}
@@ -127,6 +130,7 @@ def deck(period_ns, delay_ns, vdd, header, netlist, output, extra="", side=False
 .include {netlist}
 {core}
 .include {ROOT / 'spice/array.sp'}
+{far_cells(Path(netlist).read_text(errors="replace"), (ROOT / "spice/array.sp").read_text())}
 Vdd vdd 0 {vdd}
 {stimulus}
 Voff off_src 0 0
@@ -146,7 +150,7 @@ Xlerr err_load err vdd 0 sg13g2_inv_1
 
 * COLUMN CORE AND THE FAR CELLS ON RBL
 Xdut rbl rwl0 rwl1 wwl_off wwl_off wbl wblb clk clkb so dout err vdd 0 colcore
-Xarr {wwl_far} wbl wblb rwl0 rwl1 {rwl_far} rbl vdd 0 array
+Xarr {wwl_far} wbl wblb rwl0 rwl1 {rwl_far} rbl vdd 0 array_idle
 
 {initial_conditions(vdd, flat, far)}
 {side_decoder() if side else ""}

@@ -8,8 +8,9 @@ import sys
 from pathlib import Path
 
 from .detect import Bench, environment
-from .spice import (LEVELS, ROOT, Run, bench_command, detection_states, drawn_core, drivers, initial_conditions, probes,
-                    run_ngspice, top_instance, transient)
+from .idle import IDLE_ROWS
+from .spice import (LEVELS, ROOT, Run, bench_command, detection_states, drawn_core, drivers, idle_port,
+                    initial_conditions, merged_under, probes, run_ngspice, top_instance, transient)
 
 SHARE = 0.7
 CYCLES = 32  # 11 reads, the reset synchroniser and RE-low cycles, and room for three replays (two took 26.5)
@@ -20,6 +21,25 @@ LINE = re.compile(r"cosim: (.*)$", re.M)
 READ_LINE = re.compile(r"read (\d+) row (\d+) data (\S+) expected ([01]) at (\d+) ps")
 DONE_LINE = re.compile(r"done reads (\d+) wrong (\d+) errors (\d+) at (\d+) ps")
 STRETCH_LINE = re.compile(r"stretched cycle at (\d+) ps")
+TESTBENCH_ROWS = re.compile(r"rows\s*\[READS\]\s*=\s*'\{([^}]*)\}")
+NO_WRITES = re.compile(r"\.core_write\(1'b0\)")
+
+
+def controller_rows(text):
+    """Rows of the testbench's detection sequence."""
+    found = TESTBENCH_ROWS.search(text)
+    if not found:
+        raise ValueError("the co-simulation testbench has no list of rows")
+    words = [word.strip() for word in found[1].split(",")]
+    if not all(re.fullmatch(r"4'd\d+", word) for word in words):
+        raise ValueError(f"the testbench's rows read {found[1]!r}")
+    return [int(word[3:]) for word in words]
+
+
+def idle_rows_alike(text):
+    """Whether the controller leaves the idle rows alike, so the port may merge them: its reads miss them
+    and it writes nothing."""
+    return NO_WRITES.search(text) is not None and not set(controller_rows(text)) & set(IDLE_ROWS)
 
 
 def compile_rtl(folder, half_ps):
@@ -41,10 +61,12 @@ def deck(vvp, vdd, header, netlist, stop_ns, output):
     flat = drawn_core(netlist)
     levels = "\n".join(f".include {ROOT / level}" for level in LEVELS if not (flat and level == "spice/colcore.sp"))
     saved = " ".join(probes(flat).values())
+    merged = merged_under(header) if idle_rows_alike((ROOT / VERILOG[0]).read_text()) else None
     return f"""* nowmask co-simulation with the replay controller
 .include {header}
 .include {netlist}
 {levels}
+{idle_port(netlist, merged)}
 Vdd vdd 0 {vdd}
 
 * CONTROLLER
@@ -61,9 +83,9 @@ adout [dout] [dout_d] dout_bridge
 .model dout_bridge adc_bridge in_low={0.2 * vdd:.4g} in_high={0.8 * vdd:.4g} rise_delay=1p fall_delay=1p
 
 * PORT
-{drivers()}
-{top_instance()}
-{initial_conditions(detection_states(), vdd, flat=flat)}
+{drivers(merged=merged)}
+{top_instance(cell="nowmask_idle" if merged else "nowmask", merged=merged)}
+{initial_conditions(detection_states(), vdd, flat=flat, merged=merged)}
 {transient(stop_ns, "10p", "500p", saved, output)}"""
 
 

@@ -44,15 +44,16 @@ def _body(cycles, stored, writes=False, supply="vdd", supply_source="Vdd vdd 0 {
 
 def pattern_program():
     """Checkerboard written and read back, then its inverse, all at 100 MHz: the cycles, the bit expected
-    at each read (keyed by its cycle) and the bit each row starts with."""
+    at each read (keyed by its cycle) and the bit each row starts with. The bench's write port takes the
+    even rows in one cycle and the odd rows in the next, as the power-up run writes fifteen rows at once."""
     checker = [row % 2 for row in range(ROWS)]
     inverse = [1 - bit for bit in checker]
-    cycles = [idle(PERIOD_NS, write=(row, checker[row])) for row in range(ROWS)]
-    cycles += [read(PERIOD_NS, row) for row in range(ROWS)]
-    cycles += [idle(PERIOD_NS, write=(row, inverse[row])) for row in range(ROWS)]
-    cycles += [read(PERIOD_NS, row) for row in range(ROWS)]
-    expected = {index: checker[cycle.row] for index, cycle in enumerate(cycles[ROWS:2 * ROWS], start=ROWS)}
-    expected.update({index: inverse[cycle.row] for index, cycle in enumerate(cycles[3 * ROWS:], start=3 * ROWS)})
+    halves = (tuple(range(0, ROWS, 2)), tuple(range(1, ROWS, 2)))
+    cycles, expected = [], {}
+    for bits in (checker, inverse):
+        cycles += [idle(PERIOD_NS, write=(rows, bits[rows[0]])) for rows in halves]
+        expected.update({len(cycles) + row: bits[row] for row in range(ROWS)})
+        cycles += [read(PERIOD_NS, row) for row in range(ROWS)]
 
     # Every cell starts opposite to what is written first, so each write must flip it.
     start = {row: inverse[row] for row in range(ROWS)}

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import idle
+from .idle import IDLE_ROWS
 from .program import ROWS, edges, stimulus
 from .reads import Waves
 from .supplies import subcircuit
@@ -80,14 +82,17 @@ STORE_NOT_DISCHARGED = {**STORE_DISCHARGED, "sd": 1, "sn": 0, "md": 0, "mn": 1, 
                         "pcb": 1, "dout": 1, "doutb": 0}
 
 
-def initial_conditions(stored, vdd, held=(), store=STORE_DISCHARGED, flat=True, bitline=None):
+def initial_conditions(stored, vdd, held=(), store=STORE_DISCHARGED, flat=True, bitline=None, merged=None):
     """Cells, hold latches (rows in `held` on) and the store at the start of a run, by default a low half with
     the store decided "discharged", so RBL is being precharged. A settled bitline sits at VDD on the keeper
-    with SO low, an empty one at 0 V. vdd is a number or the string "vdd"."""
+    with SO low, an empty one at 0 V. vdd is a number or the string "vdd". On nowmask_idle (merged, see
+    merging), the merged instances take the first idle row's state."""
     lines = []
     for row in range(ROWS):
         bit = stored[row]
         hold = int(row in held)
+        if merged and row in IDLE_ROWS[1:]:
+            continue
         lines.append(f".ic v({cell_node(row, 'q', flat)})={_volts(bit, vdd)} v({cell_node(row, 'qb', flat)})={_volts(1 - bit, vdd)}")
         lines.append(f".ic v(xdut.xdec.xrow{row}.hold)={_volts(hold, vdd)} v(xdut.xdec.xrow{row}.holdb)={_volts(1 - hold, vdd)}")
     ports = {"pcb": core("pcb", flat), "dout": "dout"}
@@ -138,17 +143,22 @@ class Run:
     cycles: int = 0  # simulated, the trailing cycle and reruns included
 
 
-def top_instance(writes=False, supply="vdd", cell="nowmask", supplies=()):
-    wwl = " ".join(f"wwl{row}" if writes else "wwl_off" for row in range(ROWS))
+def _wwl(row, merged):
+    return f"wwl{IDLE_ROWS[0]}" if merged and row in IDLE_ROWS else f"wwl{row}"
+
+
+def top_instance(writes=False, supply="vdd", cell="nowmask", supplies=(), merged=None):
+    wwl = " ".join(_wwl(row, merged) if writes else "wwl_off" for row in range(ROWS))
     return " ".join(["Xdut clk re a0 a1 a2 a3", wwl, "wbl wblb dout err", supply, "0", *supplies, cell])
 
 
-def drivers(writes=False):
-    """Kit buffers after the ideal sources, so every input has a real impedance and real edges."""
+def drivers(writes=False, merged=None):
+    """Kit buffers after the ideal sources, so every input has a real impedance and real edges. With the idle
+    rows merged, their WWL buffers drive the merged cell side by side."""
     lines = ["Xbclk clk clk_src vdd 0 sg13g2_buf_4", "Xbre re re_src vdd 0 sg13g2_buf_1"]
     lines += [f"Xba{bit} a{bit} a{bit}_src vdd 0 sg13g2_buf_1" for bit in range(4)]
     if writes:
-        lines += [f"Xbwwl{row} wwl{row} wwl{row}_src vdd 0 sg13g2_buf_1" for row in range(ROWS)]
+        lines += [f"Xbwwl{row} {_wwl(row, merged)} wwl{row}_src vdd 0 sg13g2_buf_1" for row in range(ROWS)]
         lines += ["Xbwbl wbl wbl_src vdd 0 sg13g2_buf_4", "Xbwblb wblb wblb_src vdd 0 sg13g2_buf_4"]
     else:
         lines += ["Vwrite_off wwl_src 0 0", "Xbwwl wwl_off wwl_src vdd 0 sg13g2_buf_1"]
@@ -172,8 +182,29 @@ wrdata {output} {saved}
 """
 
 
+def merging(cycles, start, header):
+    """How a run may merge the idle rows: not at all, with the far cells' read stacks kept apart under
+    mismatch ("stacks"), where a merged stack would average their leakage, or whole ("cells")."""
+    if not idle.alike(cycles, start.bits()):
+        return None
+    return merged_under(header)
+
+
+def merged_under(header):
+    return "stacks" if MISMATCH_SECTION.search(Path(header).read_text()) else "cells"
+
+
+def idle_port(netlist, merged):
+    """nowmask_idle's subcircuits for signoff's netlist, or nothing for the full port."""
+    if not merged:
+        return ""
+    return idle.port(Path(netlist).read_text(errors="replace"), (ROOT / "spice/array.sp").read_text(),
+                     (ROOT / "spice/nowmask.sp").read_text(), stacks=merged == "stacks")
+
+
 def deck(cycles, start, vdd, header, netlist, output, extra="", setup_ns=None, flat=True, supply=None):
-    """The run's deck. `supply` is a source value (a PWL) for the supply in place of the constant vdd."""
+    """The run's deck, on nowmask_idle where the program allows (merging). `supply` is a source value (a PWL)
+    for the supply in place of the constant vdd."""
     sources, timing = stimulus(cycles, vdd, setup_ns)
     levels = "\n".join(f".include {ROOT / level}" for level in LEVELS if not (flat and level == "spice/colcore.sp"))
     saved = " ".join(probes(flat).values())
@@ -181,15 +212,19 @@ def deck(cycles, start, vdd, header, netlist, output, extra="", setup_ns=None, f
     supplies = f"Vdd vdd 0 {supply or vdd}"
     if start.ramp_ns:
         supplies += f"\nVport vdd_port 0 PWL(0 0 {start.ramp_ns}n {vdd})"
-    state = initial_conditions(start.bits(), vdd, store=dict(start.store), flat=flat, bitline=start.bitline)
+    merged = merging(cycles, start, header)
+    port = idle_port(netlist, merged)
+    state = initial_conditions(start.bits(), vdd, store=dict(start.store), flat=flat, bitline=start.bitline,
+                               merged=merged)
     return f"""* nowmask detection run
 .include {header}
 .include {netlist}
 {levels}
+{port}
 {supplies}
 {sources}
-{drivers(writes)}
-{top_instance(writes, "vdd_port" if start.ramp_ns else "vdd")}
+{drivers(writes, merged)}
+{top_instance(writes, "vdd_port" if start.ramp_ns else "vdd", "nowmask_idle" if merged else "nowmask", merged=merged)}
 {state}
 {extra}
 {transient(timing.end_ns, "10p", "500p", saved, output, uic=start.bitline != "settled")}"""

@@ -417,12 +417,12 @@ def test_power_up_counts_every_raised_err_as_false(levels, false, missed):
     assert "power_up period 2.2000 ns" in bench.log.getvalue()
 
 
-def test_slow_start_runs_from_an_operating_point_and_power_up_ramps():
-    settled = deck(slow_start(2.0), SLOW_START, 1.2, "header.spice", "cells.spice", "out.txt")
+def test_slow_start_runs_from_an_operating_point_and_power_up_ramps(port_files):
+    settled = deck(slow_start(2.0), SLOW_START, 1.2, *port_files, "out.txt")
     tran = next(line for line in settled.split("\n") if line.startswith(".tran"))
     assert not tran.endswith("uic")
-    plain = deck(detection_sequences(2.0)["float"], DETECTION, 1.2, "header.spice", "cells.spice", "out.txt")
+    plain = deck(detection_sequences(2.0)["float"], DETECTION, 1.2, *port_files, "out.txt")
     assert next(line for line in plain.split("\n") if line.startswith(".tran")).endswith(" uic")
-    powered = deck(detect.power_up_sequence(2.0), detect.POWER_UP, 1.2, "header.spice", "cells.spice", "out.txt")
-    assert "Vport vdd_port 0 PWL(0 0 0.8n 1.2)" in powered and " vdd_port 0 nowmask" in powered
+    powered = deck(detect.power_up_sequence(2.0), detect.POWER_UP, 1.2, *port_files, "out.txt")
+    assert "Vport vdd_port 0 PWL(0 0 0.8n 1.2)" in powered and " vdd_port 0 nowmask_idle" in powered
     assert "Xbwwl15 wwl15 wwl15_src" in powered and "Vwwl15 wwl15_src" in powered

@@ -281,16 +281,27 @@ def test_mismatch_header_of_nothing_fails():
         with_mismatch("")
 
 
-def test_decks_include_signoff_header_and_netlist():
+def test_decks_include_signoff_header_and_netlist(port_files):
     program = SetupProgram(6.0, 1.0, 2.0, 8.0)
-    for text in (decks.blocks("H.spice", "N.spice", VDD, "out.txt"),
-                 decks.mismatch("H.spice", "N.spice", VDD, "out.txt", 3),
-                 decks.charge("H.spice", "N.spice", VDD, 2.0, "out.txt"),
-                 decks.port_read("H.spice", "N.spice", VDD, "out.txt")[0],
-                 decks.setup("H.spice", "N.spice", VDD, program, "out.txt")):
-        assert ".include H.spice\n.include N.spice\n" in text
+    header, netlist = port_files
+    for text in (decks.blocks(header, netlist, VDD, "out.txt"),
+                 decks.mismatch(header, netlist, VDD, "out.txt", 3),
+                 decks.charge(header, netlist, VDD, 2.0, "out.txt"),
+                 decks.port_read(header, netlist, VDD, "out.txt")[0],
+                 decks.setup(header, netlist, VDD, program, "out.txt")):
+        assert f".include {header}\n.include {netlist}\n" in text
         assert "wrdata out.txt" in text
-    assert decks.mismatch("H.spice", "N.spice", VDD, "out.txt", 3).count("cell8t\n") == 3
+    assert decks.mismatch(header, netlist, VDD, "out.txt", 3).count("cell8t\n") == 3
+
+
+def test_far_cells_merge_where_every_wordline_stays_off(port_files):
+    header, netlist = port_files
+    setup = decks.setup(header, netlist, VDD, SetupProgram(6.0, 1.0, 2.0, 8.0), "out.txt")
+    charge = decks.charge(header, netlist, VDD, 2.0, "out.txt")
+    read = decks.port_read(header, netlist, VDD, "out.txt")[0]
+    assert " rbl vdd 0 array_idle" in setup and "xarr.xcell3.q" not in setup and "xarr.xcell15.q" in setup
+    assert charge.count(" vdd 0 array_idle") == 2 and "xarr_fast.xcell3.q" not in charge
+    assert " vdd 0 nowmask_idle" in read and "xrow3.hold" not in read
 
 
 # CORNERS THAT NEED THE RATES

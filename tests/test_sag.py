@@ -33,11 +33,11 @@ def test_supply_without_a_read_fails():
         sag.supply([sag.idle(2.0)], 1.2, 1.0)
 
 
-def test_deck_takes_the_sagged_supply():
+def test_deck_takes_the_sagged_supply(port_files):
     cycles = sag.program(2.0)
-    text = deck(cycles, DETECTION, 1.2, "header.spice", "cells.spice", "out.txt", supply=sag.supply(cycles, 1.2, 1.0))
+    text = deck(cycles, DETECTION, 1.2, *port_files, "out.txt", supply=sag.supply(cycles, 1.2, 1.0))
     assert "Vdd vdd 0 PWL(0 1.2 4.0000n 1.2 5.0000n 1 " in text
-    assert "Vdd vdd 0 1.2\n" in deck(cycles, DETECTION, 1.2, "header.spice", "cells.spice", "out.txt")
+    assert "Vdd vdd 0 1.2\n" in deck(cycles, DETECTION, 1.2, *port_files, "out.txt")
 
 
 def test_program_has_two_critical_reads_between_one_reads():

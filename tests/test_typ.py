@@ -24,9 +24,9 @@ def test_clean_run_reads_every_word_right():
 def test_wrong_read_and_flag_found():
     table = reads(CASES / "typ_log_wrong.txt", VDD)
     wrong = [read for read in table if read.wrong]
-    assert [(read.cycle, read.word, read.written, read.value) for read in wrong] == [(53, 5, 0, 1)]
-    assert [read.cycle for read in table if read.flagged] == [53]
-    marginal = next(read for read in table if read.cycle == 54)
+    assert [(read.cycle, read.word, read.written, read.value) for read in wrong] == [(25, 5, 0, 1)]
+    assert [read.cycle for read in table if read.flagged] == [25]
+    marginal = next(read for read in table if read.cycle == 26)
     assert (marginal.written, marginal.value, marginal.wrong) == (1, 1, False)  # 0.62 V against 0.6 V
     lines = render(table, VDD, "tt_1p20V_27C").split("\n")
     assert lines[-1] == "32 reads, 1 wrong, 1 with ERR high"
@@ -48,12 +48,12 @@ def test_written_values_follow_the_deck_generator():
 
 
 def test_garbled_value_fails():
-    with pytest.raises(ValueError, match="dout_c21 is not a number"):
+    with pytest.raises(ValueError, match="dout_c7 is not a number"):
         reads(CASES / "typ_log_garbled.txt", VDD)
 
 
 def test_missing_read_fails():
-    with pytest.raises(ValueError, match="no err_c55"):
+    with pytest.raises(ValueError, match="no err_c27"):
         reads(CASES / "typ_log_missing_read.txt", VDD)
 
 

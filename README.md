@@ -76,7 +76,9 @@ colcore is drawn (layout/colcore.py, 53.01 by 73.45 um) and passes the kit's DRC
 colcore as extracted by Magic from that layout, with the decoder, clock buffer and far cells as schematics
 with estimated wire loads; the block benches (decoder, column, store), the leakage bench, the mtbf bench
 (the store alone) and power_blocks, which builds colcore from its schematic blocks to split its energy,
-are schematics.
+are schematics. The detect, detect_mc, cosim, balance and model benches merge rows 2 to 14, which their
+programs never select, into one row of 13-fold devices (doc/budget.rst, Idle rows merged); the figures
+below come from the whole port.
 All figures below come from one run of `bash .ci/run` on a clean clone of commit 7d57321 beside the locked
 limits, in ngspice 45 with the kit's sg13_lv models, unless another run is named (the CI run). A second
 clean clone of the same commit with nothing beside it gave the same rows. doc/datasheet.md gives every row
@@ -128,7 +130,9 @@ whose M sees SO late on the drawn core (0.357 without a fault, limit 0.7); both 
 misses.
 
 The CI run simulated 82.9 CPU-minutes, planted faults included, against the budget of 120 (doc/budget.rst),
-in 30 minutes on eight cores with three benches at once.
+in 30 minutes on eight cores with three benches at once. The same benches took 212.4 CPU-minutes on a
+slower machine, where the budget is missed (listed). Runs of single benches on that machine put the merged
+idle rows' cut at about a third.
 
 Outside CI, on the lean store:
 
