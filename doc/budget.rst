@@ -251,8 +251,44 @@ by side) took, against the CI run of efaefdf on the same machine:
      - 342
      - 173
 
-With the benches left as they were (about 1900 CPU-s in that CI run), the whole run comes to about 140
-CPU-minutes on that machine, still over the budget (listed).
+A clean-clone run of ``bash .ci/run`` on commit 013e6a8, on the same machine with nothing beside it and
+four benches at once, simulated 8707 CPU-s, or 145.1 CPU-minutes, planted faults included, in 40 minutes
+of wall time, still over the budget (listed). Its flow stopped on a missing Python package (yaml) and
+.ci/run now installs it, so that run printed no flow figure; the rest passed or failed as listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - CI run of efaefdf (two at once, a second clone beside), CPU-s
+     - CI run of 013e6a8 (four at once), CPU-s
+   * - detect
+     - 4389
+     - 2600
+   * - detect_mc
+     - 3429
+     - 2142
+   * - balance
+     - 1685
+     - 1231
+   * - pattern
+     - 1719
+     - 878
+   * - cosim
+     - 420
+     - 243
+   * - model
+     - 381
+     - 221
+   * - the planted faults
+     - 324
+     - 250
+   * - mtbf, column, decoder, store, precharge, power and its split, access, leakage, colcore's read bench
+     - 1166
+     - 1141
+   * - in all
+     - 13513
+     - 8707
 
 Other cuts in the same change:
 
@@ -266,7 +302,7 @@ Room for what follows
 ---------------------
 
 On the machine of the 7d57321 runs the budget is met with 37 CPU-minutes to spare. On the machine of the
-859f050 run it was missed by 92 CPU-minutes before the idle rows were merged, and by about 20 after, as
-the single-corner runs above put it. The self-test bench and the drawn array must fit in it.
+859f050 run it was missed by 92 CPU-minutes before the idle rows were merged, and by 25 after (CI run of
+013e6a8). The self-test bench and the drawn array must fit in it.
 The 30-minute aim is not met on two cores, where 83 CPU-minutes of simulation need over 40 minutes of wall
 time (listed).

@@ -369,8 +369,8 @@ the circuits.
        pattern 1000, balance 994), 79 minutes on 8 cores with two benches at once. Still over the budget
        (listed): the locked detect and mismatch rows alone took 88 CPU-minutes (doc/budget.rst). A second
        clean-clone run (commit c990b3f, nothing beside it) took 124.6 CPU-minutes and 67 minutes. On a
-       slower machine the run of commit 859f050 took 212.4 CPU-minutes; with the idle rows merged, detect
-       at ss took 561 CPU-s there against 1078 in CI (listed).
+       slower machine the run of commit 859f050 took 212.4 CPU-minutes, and with the idle rows merged the
+       run of 013e6a8 took 145.1 there (listed).
    * - E4
      - moderate
      - .ci/run installed its packages with pip into the first python3, which a distribution's python3

@@ -131,8 +131,8 @@ misses.
 
 The CI run simulated 82.9 CPU-minutes, planted faults included, against the budget of 120 (doc/budget.rst),
 in 30 minutes on eight cores with three benches at once. The same benches took 212.4 CPU-minutes on a
-slower machine, where the budget is missed (listed). Runs of single benches on that machine put the merged
-idle rows' cut at about a third.
+slower machine, where the budget is missed (listed). With rows 2 to 14 merged where no program selects
+them, the CI run of 013e6a8 took 145.1 CPU-minutes there.
 
 Outside CI, on the lean store:
 
