@@ -3,13 +3,11 @@
 import re
 from dataclasses import dataclass
 
-from pathlib import Path
-
 from nowmask.balance import initial_conditions as core_state
-from nowmask.idle import IDLE_ROWS, far_cells
+from nowmask.idle import IDLE_ROWS
 from nowmask.program import idle, read, stimulus
-from nowmask.spice import (CRITICAL_ROW, DETECTION, LEVELS, ONE_ROW, ROOT, core, detection_states, drivers, idle_port,
-                           initial_conditions, merging, top_instance, transient)
+from nowmask.spice import (CRITICAL_ROW, DETECTION, LEVELS, ONE_ROW, ROOT, core, detection_states, drivers,
+                           idle_far_cells, idle_port, initial_conditions, merging, top_instance, transient)
 
 RAMP_START_NS = 1.0
 RAMP_NS = 20.0  # slow against the sense inverter, so that its output crossing gives the static trip point
@@ -36,11 +34,6 @@ def _levels(flat, *left_out):
     """Includes of the levels above the leaf cells; the netlist brings colcore when it is drawn."""
     skipped = set(left_out) | ({"spice/colcore.sp"} if flat else set())
     return "\n".join(f".include {ROOT / level}" for level in LEVELS if level not in skipped)
-
-
-def _far_cells(netlist):
-    """array_idle: every run here holds all far cells at one bit on wordlines that stay off."""
-    return far_cells(Path(netlist).read_text(errors="replace"), (ROOT / "spice/array.sp").read_text())
 
 
 def _ramp(name, start_ns, length_ns, vdd):
@@ -118,7 +111,7 @@ def charge(header, netlist, vdd, ramp_ns, output, extra="", flat=True):
     half, so that precharge is off and the sense is active; RBL of each is ramped down, one twice as slowly."""
     far = " ".join(["off"] * 14)
     lines = [_head("charge on RBL, every wordline off", header, netlist, extra), _levels(flat, "spice/nowmask.sp"),
-             _far_cells(netlist), ""]
+             idle_far_cells(netlist), ""]
     for name, length in (("fast", ramp_ns), ("slow", 2 * ramp_ns)):
         instance = f"xcol_{name}"
         lines += [
@@ -223,7 +216,7 @@ def setup(header, netlist, vdd, program, output, extra="", flat=True):
 .include {header}
 .include {netlist}
 {_levels(flat, "spice/nowmask.sp")}
-{_far_cells(netlist)}
+{idle_far_cells(netlist)}
 {extra}
 Vdd vdd 0 {vdd}
 Vclk clk_src 0 PWL({_pwl(clock, vdd)})

@@ -7,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .idle import IDLE_ROWS, far_cells
+from .idle import IDLE_ROWS
 from .program import EDGE_NS, edges, idle, read
 from .reads import DECISION_LEAD_NS, Waves
-from .spice import RETRY_OPTIONS, ROOT, bench_command, STORE_NOT_DISCHARGED, Run, core, drawn_core, read_wrdata, run_ngspice, transient
+from .spice import (RETRY_OPTIONS, ROOT, STORE_NOT_DISCHARGED, Run, bench_command, core, drawn_core, idle_far_cells,
+                    read_wrdata, run_ngspice, transient)
 
 LONG_PERIOD_NS = 10.0
 FAULT_FREE_BRACKET = (1.7, 4.5)  # shares of the CLK to SO time; the lean store's fault-free period lies at 3.0 to 3.5 on the drawn core
@@ -130,7 +131,7 @@ def deck(period_ns, delay_ns, vdd, header, netlist, output, extra="", side=False
 .include {netlist}
 {core}
 .include {ROOT / 'spice/array.sp'}
-{far_cells(Path(netlist).read_text(errors="replace"), (ROOT / "spice/array.sp").read_text())}
+{idle_far_cells(netlist)}
 Vdd vdd 0 {vdd}
 {stimulus}
 Voff off_src 0 0

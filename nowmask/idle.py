@@ -40,11 +40,6 @@ def _ports(lines):
     return _code(lines[0]).split()[2:]
 
 
-def _check_flat(lines, name):
-    if any(line.lstrip().startswith("+") for line in lines):
-        raise ValueError(f"{name}: continuation lines are not handled here")
-
-
 def _times(line, count):
     """An element line for `count` copies in parallel: a kit MOS or a capacitor with its m scaled."""
     code, _, comment = line.partition(";")
@@ -196,8 +191,6 @@ def port(netlist, array, top, stacks=False):
     given the same wiring in every idle row, which is checked."""
     row = subcircuit(netlist, "decoder_row")
     decoder = subcircuit(netlist, "decoder")
-    for lines, name in ((row, "decoder_row"), (decoder, "decoder")):
-        _check_flat(lines, name)
     front, tail = _split_row(row)
     parts = [
         "* IDLE ROWS MERGED",
@@ -216,7 +209,5 @@ def far_cells(netlist, array, stacks=False):
     select or write one alone."""
     cell = subcircuit(netlist, "cell8t")
     far = subcircuit(array, "array")
-    _check_flat(cell, "cell8t")
-    _check_flat(far, "array")
     merged = _stacked_cell(cell) if stacks else _idle_cell(cell)
     return "\n".join([*merged, *_idle_array(far, merged[0].split()[1])]) + "\n"

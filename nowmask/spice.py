@@ -194,6 +194,12 @@ def merged_under(header):
     return "stacks" if MISMATCH_SECTION.search(Path(header).read_text()) else "cells"
 
 
+def idle_far_cells(netlist):
+    """array_idle for signoff's netlist, for runs that hold every far cell at one bit on wordlines that stay
+    off."""
+    return idle.far_cells(Path(netlist).read_text(errors="replace"), (ROOT / "spice/array.sp").read_text())
+
+
 def idle_port(netlist, merged):
     """nowmask_idle's subcircuits for signoff's netlist, or nothing for the full port."""
     if not merged:
