@@ -210,7 +210,8 @@ and the model bench's charge and setup runs merge the far cells, which all sit o
 off there, and the model bench's port read runs on nowmask_idle.
 
 Thirteen identical circuits in parallel with the same inputs are one circuit 13 times as wide, so the
-merge is exact, but the integration differs. At reltol 1e-4 and chgtol 1e-15 the critical read of the
+merge is exact, but the integration differs. Every run below takes colcore as extracted, with the
+decoder, clock buffer and far cells as schematics. At reltol 1e-4 and chgtol 1e-15 the critical read of the
 alternate run at 0.6 of 8.8618 ns (ss, 0.9 V, -40 C) took 2.66502 ns on the whole port and 2.66492 ns
 merged. At the project's tolerances it took 2.64543 and 2.65465 ns, so each netlist carries its own
 integration error of 10 to 20 ps there, and the outputs' lead of that sweep step was 0.189 and 0.177 T.
